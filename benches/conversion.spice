@@ -13,6 +13,8 @@
 .tran 250n 614u
 
 .control
+* ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it
+set xtrtol=3
 run
 set wr_singlescale
 set wr_vecnames

@@ -25,6 +25,8 @@ rpd low_source pd_in 1k
 xpd pd pd_in vdd vss sg13g2_buf_2
 rint_rst low_source int_rst_in 1k
 xint_rst int_rst int_rst_in vdd vss sg13g2_buf_2
+rint_chop low_source int_chop_in 1k
+xint_chop int_chop int_chop_in vdd vss sg13g2_buf_2
 rheat low_source heat_in 1k
 xheat heat heat_in vdd vss sg13g2_buf_2
 rcmp_clk low_source cmp_clk_in 1k
@@ -35,7 +37,7 @@ rph high_source ph_in 1k
 xph ph ph_in vdd vss sg13g2_buf_2
 
 * load the macro with a noiseless sensor; the probe in series with etfp is the input of .noise
-xtds vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst etfp etfn vcm hout bs tdsense
+xtds vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs tdsense
 xsensor hout vssh sensor_p etfn vcm vdd etf noisy=0
 vprobe etfp sensor_p dc 0 ac 0
 

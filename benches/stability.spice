@@ -18,6 +18,8 @@ rpd low_source pd_in 1k
 xpd pd pd_in vdd vss sg13g2_buf_2
 rint_rst low_source int_rst_in 1k
 xint_rst int_rst int_rst_in vdd vss sg13g2_buf_2
+rint_chop low_source int_chop_in 1k
+xint_chop int_chop int_chop_in vdd vss sg13g2_buf_2
 rcmp_clk low_source cmp_clk_in 1k
 xcmp_clk cmp_clk cmp_clk_in vdd vss sg13g2_buf_2
 rchop low_source chop_in 1k
@@ -30,7 +32,7 @@ xph ph ph_in vdd vss sg13g2_buf_2
 * its level shifter stalls the operating point at ss/-40C.
 xbias vdd vss iref pd vcm vocm ib_gm ib_int bias
 xcore vdd vss pd ib_gm vocm etfp etfn chop ph vgp vgn core
-xint vdd vss pd ib_int vocm int_rst vgp vgn outp outn integrator
+xint vdd vss pd ib_int vocm int_rst int_chop vgp vgn outp outn integrator
 xcmp vdd vss cmp_clk outn outp bs comparator
 xsensor vssh vssh etfp etfn vcm vdd etf noisy=0
 xwire_vgp vgp vss cparasitic c=30f

@@ -18,10 +18,12 @@ vheater_ground vssh 0 0
 biref vlogic iref i={10u*(temper+273.15)/300}
 
 * Clock, reset and enable
-* The clock must stay square. A sine lost edges in the adc_bridge at long time steps, and so did a
-* 200 ps pulse, whose whole cycle could fall inside one step.
-vclk clk 0 pulse(0 {vdd} 100n 200p 200p {clk_period/2-200p} {clk_period})
-vreset rst_n 0 pwl(0 0 300n 0 300.2n {vdd})
+* The controller acts on rising clock edges only, so the clock rises in 200 ps and falls over the
+* rest of the period. A square clock delivered some rising edges 4 to 9 ns late after about 60 us,
+* and its falling corners cost time points where nothing switches. Reset is released after the
+* first rise, near 372 ns.
+vclk clk 0 pulse({vdd} 0 {100n+200p} {clk_period-201p} 200p 1p {clk_period})
+vreset rst_n 0 pwl(0 0 500n 0 500.2n {vdd})
 venable enable 0 pwl(0 0 {t_enable} 0 {t_enable+0.2n} {vdd})
 
 * Controller in Icarus, through bridges with explicit delays
@@ -29,8 +31,8 @@ venable enable 0 pwl(0 0 {t_enable} 0 {t_enable+0.2n} {vdd})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
 .model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=100p)
 abridge_in [clk rst_n enable bs] [clk_d rst_n_d enable_d bs_d] to_digital
-acontroller [clk_d rst_n_d enable_d bs_d] [heat_d chop_d ph_d cmp_clk_d int_rst_d pd_d done_d] controller
-abridge_out [heat_d chop_d ph_d cmp_clk_d int_rst_d pd_d done_d] [heat_c chop_c ph_c cmp_clk_c int_rst_c pd_c done] to_analog
+acontroller [clk_d rst_n_d enable_d bs_d] [heat_d chop_d ph_d cmp_clk_d int_rst_d int_chop_d pd_d done_d] controller
+abridge_out [heat_d chop_d ph_d cmp_clk_d int_rst_d int_chop_d pd_d done_d] [heat_c chop_c ph_c cmp_clk_c int_rst_c int_chop_c pd_c done] to_analog
 
 * Kit buffers on their own supply, so that vsupply carries the macro's current alone
 xbuffer_heat heat heat_c vlogic vss sg13g2_buf_2
@@ -38,10 +40,11 @@ xbuffer_chop chop chop_c vlogic vss sg13g2_buf_2
 xbuffer_ph ph ph_c vlogic vss sg13g2_buf_2
 xbuffer_cmp_clk cmp_clk cmp_clk_c vlogic vss sg13g2_buf_2
 xbuffer_int_rst int_rst int_rst_c vlogic vss sg13g2_buf_2
+xbuffer_int_chop int_chop int_chop_c vlogic vss sg13g2_buf_2
 xbuffer_pd pd pd_c vlogic vss sg13g2_buf_2
 
 * Sensor, its heater on hout and its midpoint on vcm
 xetf hout vssh etfp etfn vcm vdd etf
 
 * Macro
-xdut vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst etfp etfn vcm hout bs tdsense
+xdut vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs tdsense

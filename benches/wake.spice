@@ -11,6 +11,8 @@
 .tran 100n 58u
 
 .control
+* ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it
+set xtrtol=3
 run
 set wr_singlescale
 set wr_vecnames

@@ -13,6 +13,7 @@ module tdsense_ctrl (
     output logic        ph,
     output logic        cmp_clk,
     output logic        int_rst,
+    output logic        int_chop,
     output logic        pd,
     output logic [15:0] count,
     output logic        done,
@@ -94,6 +95,7 @@ module tdsense_ctrl (
     if (!rst_n) begin
       pd        <= 1'b1;
       int_rst   <= 1'b1;
+      int_chop  <= 1'b0;
       heat      <= 1'b0;
       chop      <= 1'b0;
       ph        <= 1'b0;
@@ -111,6 +113,7 @@ module tdsense_ctrl (
       // Hold every drive still and discard a running conversion
       pd        <= 1'b1;
       int_rst   <= 1'b1;
+      int_chop  <= 1'b0;
       heat      <= 1'b0;
       chop      <= 1'b0;
       ph        <= 1'b0;
@@ -132,6 +135,12 @@ module tdsense_ctrl (
       chop    <= slot_next[0];
       ph      <= reference(select_next, slot_next) ^ slot_next[0];
       cmp_clk <= (slot_next == 5'(STROBE_SLOT));
+
+      // Swap the integrator's first stage once a period, at the selection slot after the strobe. It
+      // stays low during int_rst and restarts low with each conversion, so that every conversion sees
+      // the same sequence and an even one cancels the integrator's offset.
+      if (int_rst) int_chop <= 1'b0;
+      else if (counted) int_chop <= (decisions_next == length) ? 1'b0 : !int_chop;
 
       // Release the integrator on a slot 5 once it has settled
       if (release_edge) begin

@@ -8,7 +8,7 @@ module tdsense_ctrl_cosim #(
     parameter int PERIODS = 72
 ) (
     input  logic [3:0] in_vec,
-    output logic [6:0] out_vec
+    output logic [7:0] out_vec
 );
 
   logic [3:0]  in_known = 4'b0000;
@@ -29,11 +29,12 @@ module tdsense_ctrl_cosim #(
       .enable   (in_known[1]),
       .periods  (16'(PERIODS)),
       .bs       (in_known[0]),
-      .heat     (out_vec[6]),
-      .chop     (out_vec[5]),
-      .ph       (out_vec[4]),
-      .cmp_clk  (out_vec[3]),
-      .int_rst  (out_vec[2]),
+      .heat     (out_vec[7]),
+      .chop     (out_vec[6]),
+      .ph       (out_vec[5]),
+      .cmp_clk  (out_vec[4]),
+      .int_rst  (out_vec[3]),
+      .int_chop (out_vec[2]),
       .pd       (out_vec[1]),
       .count    (count),
       .done     (out_vec[0]),

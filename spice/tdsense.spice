@@ -1,6 +1,6 @@
 * tdsense macro
 
-.subckt tdsense vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst etfp etfn vcm hout bs
+.subckt tdsense vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs
 
 * Bias and references
 xbias vdd vss iref pd vcm vocm ib_gm ib_int bias
@@ -9,7 +9,7 @@ xbias vdd vss iref pd vcm vocm ib_gm ib_int bias
 xcore vdd vss pd ib_gm vocm etfp etfn chop ph vgp vgn core
 
 * Integrator
-xintegrator vdd vss pd ib_int vocm int_rst vgp vgn outp outn integrator
+xintegrator vdd vss pd ib_int vocm int_rst int_chop vgp vgn outp outn integrator
 
 * Comparator, inputs crossed so that a falling outp - outn gives a one
 xcomparator vdd vss cmp_clk outn outp bs comparator

@@ -10,6 +10,7 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=pd}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=ib}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=vocm}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=int_rst}
+C {ipin.sym} -400 440 0 0 {name=p11 lab=int_chop}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vgp}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vgn}
 C {opin.sym} -400 320 0 0 {name=p9 lab=outp}

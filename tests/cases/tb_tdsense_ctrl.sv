@@ -20,7 +20,7 @@ module tb_tdsense_ctrl;
   logic        enable = 1'b0;
   logic [15:0] periods = 16'd8;
   logic        bs = 1'b0;
-  logic        heat, chop, ph, cmp_clk, int_rst, pd, done, overrange;
+  logic        heat, chop, ph, cmp_clk, int_rst, int_chop, pd, done, overrange;
   logic [15:0] count;
 
   tdsense_ctrl dut (.*);
@@ -52,11 +52,12 @@ module tb_tdsense_ctrl;
   int          count_ref;
   logic        overrange_ref;
   logic        done_ref;
+  logic        int_chop_ref;
   int          conversions = 0;
   int          index;
   int          slot;
   logic        reference;
-  logic [24:0] outputs;
+  logic [25:0] outputs;
 
   int checks = 0;
   int failures = 0;
@@ -78,6 +79,7 @@ module tb_tdsense_ctrl;
       count_ref     <= 0;
       overrange_ref <= 1'b0;
       done_ref      <= 1'b0;
+      int_chop_ref  <= 1'b0;
       length_ref    <= 1;
     end else begin
       enable_seen <= {enable_seen[0], enable};
@@ -88,6 +90,7 @@ module tb_tdsense_ctrl;
         select_ref    <= 1'b0;
         decisions_ref <= 0;
         ones_ref      <= 0;
+        int_chop_ref  <= 1'b0;
       end else begin
         index = awake_ref ? slot_index + 1 : 0;
         awake_ref  <= 1'b1;
@@ -95,6 +98,7 @@ module tb_tdsense_ctrl;
         if (index == SETTLE_SLOTS) length_ref <= clamp_periods(periods);
         if (index > SETTLE_SLOTS && index % 32 == 0) begin
           select_ref <= bs;
+          int_chop_ref <= (decisions_ref + 1 == length_ref) ? 1'b0 : !int_chop_ref;
           if (decisions_ref + 1 == length_ref) begin
             count_ref     <= ones_ref + bs;
             overrange_ref <= (ones_ref + bs == 0) || (ones_ref + bs == length_ref);
@@ -167,7 +171,7 @@ module tb_tdsense_ctrl;
   // Compare every output in the middle of each slot
   always @(negedge clk) begin
     if (checking) begin
-      outputs = {heat, chop, ph, cmp_clk, int_rst, pd, count, done, overrange};
+      outputs = {heat, chop, ph, cmp_clk, int_rst, int_chop, pd, count, done, overrange};
       if ($isunknown(outputs)) begin
         unknown_outputs = unknown_outputs + 1;
         $display("  UNKNOWN output at %0t: %b", $time, outputs);
@@ -189,6 +193,7 @@ module tb_tdsense_ctrl;
         expect_bit("cmp_clk", cmp_clk, STROBE_MASK[slot]);
         expect_bit("int_rst", int_rst, slot_index < SETTLE_SLOTS);
       end
+      expect_bit("int_chop", int_chop, int_chop_ref);
       expect_bit("done", done, done_ref);
       expect_bit("overrange", overrange, overrange_ref);
       checks = checks + 1;
@@ -214,7 +219,7 @@ module tb_tdsense_ctrl;
     rst_n = 1'b0;
     #1;
     checking = 1'b1;
-    if ($isunknown({heat, chop, ph, cmp_clk, int_rst, pd, count, done, overrange})) begin
+    if ($isunknown({heat, chop, ph, cmp_clk, int_rst, int_chop, pd, count, done, overrange})) begin
       unknown_outputs = unknown_outputs + 1;
       $display("  UNKNOWN output during reset");
     end
