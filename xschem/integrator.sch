@@ -27,40 +27,40 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {feeds the fold-source diode, about 2.8 uA} 360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=M3 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=M3 w=24u l=2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {fold-source diode, 4 um fingers as in M11, M12} 780 60 0 0 0.2 0.2 {}
+T {fold-source diode, a quarter of M11, M12 in equal 4 um fingers} 780 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {feeds the PMOS cascode bias, about 2 uA} 1200 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M5 w=1.5u l=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M5 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 1 {name=l17 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {strong-inversion diode: puts M11, M12 about 60 mV above saturation at every corner} 1620 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M6 w=6u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS cascode replica at the density of M13, M14: pcas sits one cascode VSG below pcd, so the fold nodes sit at pcd} 1620 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M6 w=9.6u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {feeds the NMOS cascode bias, about 1.1 uA} 2040 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=0.5e-6 l=155e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 230 0 1 {name=l25 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 0 290 0 1 {name=l26 sig_type=std_logic lab=ncd}
-T {80 kOhm with a PTAT current: adds a PTAT step so that M17, M18 track their saturation voltage over temperature} -60 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=M7 w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 230 0 1 {name=l27 sig_type=std_logic lab=ncd}
-C {lab_pin.sym} 400 260 0 0 {name=l28 sig_type=std_logic lab=ncd}
-C {lab_pin.sym} 440 290 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {feeds the NMOS cascode bias, about 1.8 uA PTAT} 2040 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=0.5e-6 l=356e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 230 0 1 {name=l25 sig_type=std_logic lab=ncd}
+C {lab_pin.sym} 0 290 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {185 kOhm with a PTAT current puts the sinks 50 to 120 mV into saturation. Their saturation voltage is PTAT too (94 mV at ss/-40C, 158 mV at ss/125C)} -60 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=M7 w=10.2u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 230 0 1 {name=l27 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 400 260 0 0 {name=l28 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 440 290 0 1 {name=l29 sig_type=std_logic lab=ncd}
 C {lab_pin.sym} 440 260 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {NMOS cascode bias diode} 360 320 0 0 0.2 0.2 {}
+T {NMOS cascode replica at the density of M15, M16: the cascode sources sit at ncd} 360 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 260 0 0 {name=M8 w=15u l=4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 260 0 0 {name=l32 sig_type=std_logic lab=ib}
@@ -69,71 +69,71 @@ C {lab_pin.sym} 860 260 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {tail, 15 uA} 780 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 260 0 0 {name=M9 w=80u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=l35 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1240 260 0 0 {name=l36 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1240 260 0 0 {name=l36 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1280 290 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 260 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {input pair in weak inversion: its low VGS keeps the tail out of triode down to 0.45 V input common mode} 1200 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=M10 w=80u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 1 {name=l39 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1660 260 0 0 {name=l40 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1660 260 0 0 {name=l40 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1700 290 0 1 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1700 260 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {input pair, second device} 1620 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=M11 w=64u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=M11 w=96u l=2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 260 0 0 {name=l44 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2120 290 0 1 {name=l45 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 2120 260 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {fold source, 11 uA, wide for a low saturation voltage} 2040 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M12 w=64u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fold source, 11 uA, wide for a low saturation voltage (0.10 V at ss/-40C, 0.17 V at 125C)} 2040 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M12 w=96u l=2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 550 0 1 {name=l49 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 20 520 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {fold source, second side} -60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=M13 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=l51 sig_type=std_logic lab=fn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=M13 w=40u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 490 0 1 {name=l51 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 400 520 0 0 {name=l52 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 440 550 0 1 {name=l53 sig_type=std_logic lab=an}
 C {lab_pin.sym} 440 520 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {PMOS cascode, about 3.5 uA, long for output resistance} 360 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 520 0 0 {name=M14 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 490 0 1 {name=l55 sig_type=std_logic lab=fp}
+T {PMOS cascode, about 3.5 uA, wide for weak inversion and a low saturation voltage} 360 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 520 0 0 {name=M14 w=40u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 490 0 1 {name=l55 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 820 520 0 0 {name=l56 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 860 550 0 1 {name=l57 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 860 520 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {PMOS cascode, second side} 780 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M15 w=10u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=M15 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 1 {name=l59 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1240 520 0 0 {name=l60 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 1280 550 0 1 {name=l61 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1280 550 0 1 {name=l61 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1280 520 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {NMOS cascode: the NMOS output resistance is poor, so the sink must be cascoded for 80 dB} 1200 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=M16 w=10u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode in weak inversion: its saturation voltage stays near 0.16 V at 125C, where the stack under an is 0.51 V} 1200 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=M16 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 490 0 1 {name=l63 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1660 520 0 0 {name=l64 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 1700 550 0 1 {name=l65 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1700 550 0 1 {name=l65 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 1700 520 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {NMOS cascode, second side} 1620 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=M17 w=3.4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=M17 w=13.6u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 490 0 1 {name=l67 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2080 520 0 0 {name=l68 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 2120 550 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 520 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {first-stage sink, set by the first-stage common-mode loop} 2040 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M18 w=3.4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first-stage sink, set by the first-stage common-mode loop. Short and wide for a low saturation voltage; the cascode restores its output resistance} 2040 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M18 w=13.6u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l71 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 780 0 0 {name=l72 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 20 810 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 780 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {first-stage sink, second side} -60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=M19 w=7u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=M19 w=10.5u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 750 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 780 0 0 {name=l76 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 440 810 0 1 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 440 780 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {output stage, 13 uA. Sized for VSG near 0.5 V, so the first-stage stack fits above and below its gate at ss/125C and ff/125C} 360 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=M20 w=7u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output stage, 16 uA. Sized for VSG near 0.5 V at ss/125C, which places the first-stage outputs in the middle of the window between the two stacks} 360 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=M20 w=10.5u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 750 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 780 0 0 {name=l80 sig_type=std_logic lab=an}
 C {lab_pin.sym} 860 810 0 1 {name=l81 sig_type=std_logic lab=outn}
@@ -225,12 +225,12 @@ C {lab_pin.sym} 400 1560 0 0 {name=l132 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 440 1590 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1560 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {cmfb diode, one fifth of M21. Only the gates of M21, M22 sit on it, so its pole stays above 10 MHz} 360 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1560 0 0 {name=M30 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1560 0 0 {name=M30 w=1.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1530 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1560 0 0 {name=l136 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 860 1590 0 1 {name=l137 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 860 1560 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {replica of M19 at one seventh: vref is the gate level that gives M19 its 13 uA} 780 1620 0 0 0.2 0.2 {}
+T {replica of M19 at one seventh: vref is the gate level that gives M19 its current} 780 1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1560 0 0 {name=M31 w=1.85u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1530 0 1 {name=l139 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1240 1560 0 0 {name=l140 sig_type=std_logic lab=ib}
@@ -291,12 +291,12 @@ C {lab_pin.sym} -20 2080 0 0 {name=l176 sig_type=std_logic lab=dsum}
 C {lab_pin.sym} 20 2110 0 1 {name=l177 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 20 2080 0 1 {name=l178 sig_type=std_logic lab=vdd}
 T {mirror into the cm1 diode, 1 uA} -60 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2080 0 0 {name=M41 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2080 0 0 {name=M41 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2050 0 1 {name=l179 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 400 2080 0 0 {name=l180 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 440 2110 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 2080 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {cm1 diode, drives M17, M18} 360 2140 0 0 0.2 0.2 {}
+T {cm1 diode at the density of M17, M18, which it drives} 360 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 2080 0 0 {name=C5 model=cap_cmim w=66.6e-6 l=66.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 2050 0 1 {name=l183 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 840 2110 0 1 {name=l184 sig_type=std_logic lab=outp}
@@ -457,3 +457,115 @@ C {lab_pin.sym} 400 3380 0 0 {name=l280 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 440 3410 0 1 {name=l281 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 3380 0 1 {name=l282 sig_type=std_logic lab=vss}
 T {power-down: output sinks off} 360 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3670 0 0 {name=R6 w=0.5e-6 l=177e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3640 0 1 {name=l283 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3700 0 1 {name=l284 sig_type=std_logic lab=pcd}
+T {92 kOhm with a PTAT current sets the fold sources 60 to 110 mV into saturation and leaves the PMOS cascodes 70 mV or more at ff/125C} -60 3730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3960 0 0 {name=M62 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3930 0 1 {name=l285 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -20 3960 0 0 {name=l286 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 3990 0 1 {name=l287 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 20 3960 0 1 {name=l288 sig_type=std_logic lab=vss}
+T {input chopper, transmission gate: 15 kOhm at ss/-40C, where both halves see only 0.54 V of drive} -60 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4250 0 0 {name=M63 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4220 0 1 {name=l289 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -20 4250 0 0 {name=l290 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 4280 0 1 {name=l291 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 20 4250 0 1 {name=l292 sig_type=std_logic lab=vdd}
+T {input chopper, PMOS half} -60 4310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4540 0 0 {name=M64 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4510 0 1 {name=l293 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -20 4540 0 0 {name=l294 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 4570 0 1 {name=l295 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 20 4540 0 1 {name=l296 sig_type=std_logic lab=vss}
+T {input chopper, straight} -60 4600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4830 0 0 {name=M65 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4800 0 1 {name=l297 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -20 4830 0 0 {name=l298 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 4860 0 1 {name=l299 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 20 4830 0 1 {name=l300 sig_type=std_logic lab=vdd}
+T {input chopper, straight} -60 4890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5120 0 0 {name=M66 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5090 0 1 {name=l301 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -20 5120 0 0 {name=l302 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 5150 0 1 {name=l303 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 20 5120 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {input chopper, crossed} -60 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5410 0 0 {name=M67 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5380 0 1 {name=l305 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -20 5410 0 0 {name=l306 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 5440 0 1 {name=l307 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 20 5410 0 1 {name=l308 sig_type=std_logic lab=vdd}
+T {input chopper, crossed} -60 5470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=M68 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5670 0 1 {name=l309 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -20 5700 0 0 {name=l310 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 5730 0 1 {name=l311 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 20 5700 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {input chopper, crossed} -60 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5990 0 0 {name=M69 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5960 0 1 {name=l313 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -20 5990 0 0 {name=l314 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 6020 0 1 {name=l315 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 20 5990 0 1 {name=l316 sig_type=std_logic lab=vdd}
+T {input chopper, crossed} -60 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6280 0 0 {name=M70 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6250 0 1 {name=l317 sig_type=std_logic lab=fn}
+C {lab_pin.sym} -20 6280 0 0 {name=l318 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 6310 0 1 {name=l319 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 20 6280 0 1 {name=l320 sig_type=std_logic lab=vdd}
+T {output chopper at the PMOS cascode sources: swaps the pair drains and fold sources together, 3 mV drop} -60 6340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6570 0 0 {name=M71 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6540 0 1 {name=l321 sig_type=std_logic lab=fp}
+C {lab_pin.sym} -20 6570 0 0 {name=l322 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 6600 0 1 {name=l323 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 20 6570 0 1 {name=l324 sig_type=std_logic lab=vdd}
+T {output chopper, straight} -60 6630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6860 0 0 {name=M72 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6830 0 1 {name=l325 sig_type=std_logic lab=fn}
+C {lab_pin.sym} -20 6860 0 0 {name=l326 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 6890 0 1 {name=l327 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 20 6860 0 1 {name=l328 sig_type=std_logic lab=vdd}
+T {output chopper, crossed} -60 6920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 7150 0 0 {name=M73 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 7120 0 1 {name=l329 sig_type=std_logic lab=fp}
+C {lab_pin.sym} -20 7150 0 0 {name=l330 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 7180 0 1 {name=l331 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 20 7150 0 1 {name=l332 sig_type=std_logic lab=vdd}
+T {output chopper, crossed} -60 7210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7440 0 0 {name=M74 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7410 0 1 {name=l333 sig_type=std_logic lab=sn}
+C {lab_pin.sym} -20 7440 0 0 {name=l334 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 7470 0 1 {name=l335 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 20 7440 0 1 {name=l336 sig_type=std_logic lab=vss}
+T {sink chopper at the NMOS cascode sources, so the sinks mismatch is chopped too; 2 mV drop} -60 7500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7730 0 0 {name=M75 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7700 0 1 {name=l337 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -20 7730 0 0 {name=l338 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 7760 0 1 {name=l339 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 20 7730 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {sink chopper, straight} -60 7790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 8020 0 0 {name=M76 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7990 0 1 {name=l341 sig_type=std_logic lab=sn}
+C {lab_pin.sym} -20 8020 0 0 {name=l342 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 8050 0 1 {name=l343 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 20 8020 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {sink chopper, crossed} -60 8080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 8310 0 0 {name=M77 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 8280 0 1 {name=l345 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -20 8310 0 0 {name=l346 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 8340 0 1 {name=l347 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 20 8310 0 1 {name=l348 sig_type=std_logic lab=vss}
+T {sink chopper, crossed} -60 8370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8600 0 0 {name=M78 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8570 0 1 {name=l349 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 8600 0 0 {name=l350 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 8630 0 1 {name=l351 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 8600 0 1 {name=l352 sig_type=std_logic lab=vdd}
+T {int_chop inverter} -60 8660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 8890 0 0 {name=M79 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 8860 0 1 {name=l353 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} -20 8890 0 0 {name=l354 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 8920 0 1 {name=l355 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 8890 0 1 {name=l356 sig_type=std_logic lab=vss}
+T {int_chop inverter} -60 8950 0 0 0.2 0.2 {}
