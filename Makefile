@@ -20,10 +20,14 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	test -s $@
 
-logic: build/ctrl.vvp
+logic: build/ctrl.vvp build/ctrl_charge.vvp
 
 build/ctrl.vvp: $(LOGIC) | build
 	iverilog -g2012 -o $@ $(LOGIC)
+
+# controller for the charge bench: int_rst for 8 slots, and no end of conversion within the run
+build/ctrl_charge.vvp: $(LOGIC) | build
+	iverilog -g2012 -Ptdsense_ctrl_cosim.SETTLE_SLOTS=8 -Ptdsense_ctrl_cosim.PERIODS=1000 -o $@ $(LOGIC)
 
 build build/xschem:
 	mkdir -p $@

@@ -2,6 +2,11 @@
 .include ../spice/tdsense.spice
 .include etf.spice
 .include system.spice
+
+* the controller reads the comparator and drives the heater
+.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=100p)
+rdecision bs decision 1
+rheat_drive heat_c heat_drive 1
 .param t_enable=1u
 
 * int_rst falls near 19 us, and 68 decisions (4 of lead-in) follow at 8.7 us each

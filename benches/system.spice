@@ -1,7 +1,8 @@
 * tdsense system harness
 
 * The macro with its sensor, supplies and the controller in Icarus. A deck that includes this sets
-* t_enable, the time at which enable rises.
+* t_enable, the time at which enable rises, defines the model controller, and joins the controller's
+* decision input (decision) and the heater buffer's input (heat_drive) to their sources.
 
 .param clk_period={1/3.68e6}
 
@@ -29,13 +30,12 @@ venable enable 0 pwl(0 0 {t_enable} 0 {t_enable+0.2n} {vdd})
 * Controller in Icarus, through bridges with explicit delays
 .model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
-.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=100p)
-abridge_in [clk rst_n enable bs] [clk_d rst_n_d enable_d bs_d] to_digital
+abridge_in [clk rst_n enable decision] [clk_d rst_n_d enable_d bs_d] to_digital
 acontroller [clk_d rst_n_d enable_d bs_d] [heat_d chop_d ph_d cmp_clk_d int_rst_d int_chop_d pd_d done_d] controller
 abridge_out [heat_d chop_d ph_d cmp_clk_d int_rst_d int_chop_d pd_d done_d] [heat_c chop_c ph_c cmp_clk_c int_rst_c int_chop_c pd_c done] to_analog
 
 * Kit buffers on their own supply, so that vsupply carries the macro's current alone
-xbuffer_heat heat heat_c vlogic vss sg13g2_buf_2
+xbuffer_heat heat heat_drive vlogic vss sg13g2_buf_2
 xbuffer_chop chop chop_c vlogic vss sg13g2_buf_2
 xbuffer_ph ph ph_c vlogic vss sg13g2_buf_2
 xbuffer_cmp_clk cmp_clk cmp_clk_c vlogic vss sg13g2_buf_2

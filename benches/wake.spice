@@ -2,6 +2,11 @@
 .include ../spice/tdsense.spice
 .include etf.spice
 .include system.spice
+
+* the controller reads the comparator and drives the heater
+.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=100p)
+rdecision bs decision 1
+rheat_drive heat_c heat_drive 1
 .param t_enable=20u
 
 * pd falls about 0.5 us after enable, int_rst 17.4 us later, and two heater periods follow

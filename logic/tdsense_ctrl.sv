@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module tdsense_ctrl (
+module tdsense_ctrl #(
+    parameter int SETTLE_SLOTS = 64
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
@@ -30,10 +32,9 @@ module tdsense_ctrl (
   localparam int STROBE_SLOT = 4;
   localparam int DECISION_SLOT = 5;
 
-  // Start the slot counter at slot 5 on wake-up, so that int_rst falls exactly 64 slots later and
-  // at the start of a slot 5.
-  localparam int WAKE_SLOT = DECISION_SLOT;
-  localparam int SETTLE_SLOTS = 64;
+  // Start the slot counter SETTLE_SLOTS before a slot 5 on wake-up, so that int_rst falls exactly
+  // SETTLE_SLOTS later and at the start of a slot 5.
+  localparam int WAKE_SLOT = (DECISION_SLOT - SETTLE_SLOTS % 32 + 32) % 32;
 
   function automatic logic in_slots(input int slot, input int first, input int last);
     in_slots = (slot >= first) && (slot <= last);

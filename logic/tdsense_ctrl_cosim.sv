@@ -5,7 +5,8 @@
 // Pack the ports into one input and one output vector, because a simulator bridge may reorder
 // separate ports. The first node of each vector in the d_cosim instance is its left bit.
 module tdsense_ctrl_cosim #(
-    parameter int PERIODS = 72
+    parameter int PERIODS = 72,
+    parameter int SETTLE_SLOTS = 64
 ) (
     input  logic [3:0] in_vec,
     output logic [7:0] out_vec
@@ -23,7 +24,9 @@ module tdsense_ctrl_cosim #(
     end
   end
 
-  tdsense_ctrl ctrl (
+  tdsense_ctrl #(
+      .SETTLE_SLOTS(SETTLE_SLOTS)
+  ) ctrl (
       .clk      (in_known[3]),
       .rst_n    (in_known[2]),
       .enable   (in_known[1]),
