@@ -100,7 +100,9 @@ node with a plain NMOS on it limited the gain, and a telescopic NMOS cascode did
 output at 0.75 V of input common mode and 1.08 V.
 
 Fix: a folded-cascode first stage (NMOS pair into PMOS cascodes, cascoded NMOS sinks) and a plain PMOS
-common-source second stage. DC gain is 90.7 to 98.9 dB at nine process and temperature points.
+common-source second stage. This entry first claimed 90.7 to 98.9 dB at nine process and temperature points.
+Later runs of the stability bench found 66.7 dB at ss_hot and 69.7 dB at ff_hot on that circuit, because the
+NMOS cascodes were in triode there (next entry but one).
 
 ## Integrator: wide PMOS fingers raised the threshold
 
@@ -117,7 +119,8 @@ also drifted about 0.1 V over temperature.
 
 Fix: an output device sized for a source-gate voltage of 0.47 V at ff, 125 C and 0.57 V at ss, 125 C, cascode
 bias diodes chosen by a corner sweep, and an 80 kOhm rppd step carrying a PTAT current in the NMOS cascode bias.
-Every analog device keeps at least 57 mV beyond saturation at the nine points.
+This entry claimed at least 57 mV beyond saturation for every analog device at nine points. That was wrong:
+the NMOS cascodes XM15 and XM16 had -29 mV at ss_hot (see the entry on the cascode bias below).
 
 ## Integrator: common-mode loop through both stages had 45 to 56 deg
 
@@ -240,3 +243,46 @@ time ("XSPICE time is behind vtime"), and ngspice stopped the run early without 
 
 Fix: a square clock with 200 ps edges, whose corners are breakpoints. The post script now fails when two
 strobes are not one heater period apart, and when the run holds fewer than 68 decisions.
+
+## Integrator: NMOS cascodes in triode at ss, 125 C
+
+At ss, 125 C and 1.08 V the NMOS cascodes XM15 and XM16 were 29 mV into triode (21 mV at fs, 125 C), and the
+DC gain fell to 66.7 dB.
+
+Cause: the cascode bias was a long strong-inversion diode plus a PTAT step, and rose by 100 mV from -40 to
+125 C, while the weak-inversion cascode's VGS fell. The cascode sources climbed from 0.21 to 0.37 V, and the
+first-stage outputs, held at the output devices' gate level, sat at only 0.44 V at ss, 125 C.
+
+Fix: each cascode is biased from a replica at its own current density, stacked on an rppd resistor that carries
+a PTAT current (185 kOhm under the NMOS replica, 92 kOhm above the PMOS one). The resistor drop then sets the
+sinks' and fold sources' drain voltage, which tracks their PTAT saturation voltage. The sinks are short and wide
+(13.6/2 um) and the PMOS cascodes wide (40/2 um) for lower saturation voltages, and a wider output device
+(10.5/1 um) lifts the first-stage outputs by about 60 mV. The margins of every stack device are in the headroom
+table of the datasheet.
+
+## Stability bench: operating point lost at ss, -40 C after a buffer was added
+
+Adding the kit buffer that holds int_chop low made the operating point at ss, -40 C fail in every stepping
+method and fall into a transient operating point that did not finish in ten minutes.
+
+Cause: the same badly conditioned Newton search as in the noise and lag benches.
+
+Fix: rshunt=1e12 in the stability bench as well.
+
+## Charge bench: heater gated by a behavioural source
+
+A B source that multiplied the controller's heat by a gate voltage stopped the transient at 1.56 us with a time
+step too small in a sensor diode.
+
+Fix: the gate is an XSPICE AND of the controller's digital heat and a bridged gate signal.
+
+## Charge bench: first period after the release
+
+Taken from the first period after int_rst fell, the heater-off steps gave offset shifts of 0.026 to 0.15 in five
+mismatch samples at tt.
+
+Cause: that period holds the recovery from reset (the reset switches' charge and the start of the chopped
+offset ripple), which a conversion meets once and absorbs in its lead-in periods.
+
+Fix: the bench leaves the first period out and takes the offset from the second and third. A run of sample 5
+with eight heater-off periods then gave the same two steps in every period (+2.51 and -4.04 mV).
