@@ -1,35 +1,13 @@
 #!/usr/bin/env python3
-# Chopped noise estimate for the noise bench
-
-"""Refer the noise of the chopped core to its input at 115 kHz.
-
-The bench runs .noise with the chopper and the demodulator static. In operation the demodulator
-multiplies the noise current i(t) at the core outputs by a +-1 square wave m(t) of frequency fch:
-
-    m(t) = sum over odd k of 4 / (pi k) * sin(2 pi k fch t)
-
-Each harmonic is a pair of lines at +-k fch of power (2 / (pi k))^2 each, and the product moves the
-noise around them down to f, so the one-sided density at f is
-
-    S_chopped(f) = sum over odd k > 0 of (2 / (pi k))^2 * [S(k fch - f) + S(k fch + f)]
-
-Because the sum of 8 / (pi k)^2 over odd k is 1, white noise keeps its density (m(t)^2 = 1), and
-1/f noise lands at about 0.85 of its density at fch. The sum stops at the last harmonic in the data;
-its remaining weight is put on the level of that harmonic, which is white by then.
-
-The fold applies to the current at the core outputs, not to the input-referred spectrum, because
-the demodulated signal sees the transconductance at f, not at k fch. Contributions from the core and
-the bias (all upstream of the demodulator) are folded; the rest of the readout (the integrator and
-what follows) is taken at f as it is. The sensor and the bench's own sources are left out.
-"""
+"""Chopped noise estimate of the noise bench"""
 
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
+import waveform
 from timing import CHOPPER_HZ, HEATER_HZ
 
 THERMOPILE_OHM = 7100.0
@@ -38,69 +16,17 @@ CHOPPED = ("xtds.xcore.", "xtds.xbias.")
 READOUT = "xtds."
 
 
-class InputError(Exception):
+class InputError(ValueError):
     pass
-
-
-def read_raw(path):
-    """Plots of an ASCII ngspice raw file: [(names, rows)], each row a list of values."""
-    if not path.is_file():
-        raise InputError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    plots, i = [], 0
-    while i < len(lines):
-        if not lines[i].startswith("Title:"):
-            i += 1
-            continue
-        header = {}
-        while i < len(lines) and not lines[i].startswith("Variables:"):
-            key, _, value = lines[i].partition(":")
-            header[key.strip()] = value.strip()
-            i += 1
-        try:
-            count, points = int(header["No. Variables"]), int(header["No. Points"])
-        except (KeyError, ValueError):
-            raise InputError(f"{path}: a plot has no variable or point count")
-        complex_values = "complex" in header.get("Flags", "")
-        names = []
-        for line in lines[i + 1:i + 1 + count]:
-            fields = line.strip("\n").split("\t")
-            if len(fields) < 3:
-                raise InputError(f"{path}: unreadable variable line {line!r}")
-            names.append(fields[2])
-        i += 1 + count
-        if i >= len(lines) or not lines[i].startswith("Values:"):
-            raise InputError(f"{path}: no values after the variables")
-        numbers, i = [], i + 1
-        while len(numbers) < points * count and i < len(lines):
-            line, i = lines[i], i + 1
-            if not line.strip():
-                continue
-            text = line.split("\t")[-1].strip()
-            try:
-                if complex_values:
-                    real, imag = text.split(",")
-                    numbers.append(complex(float(real), float(imag)))
-                else:
-                    numbers.append(float(text.split(",")[0]))
-            except ValueError:
-                raise InputError(f"{path}: unreadable value {line!r}")
-        if len(numbers) != points * count:
-            raise InputError(f"{path}: {len(numbers)} values where {points * count} were due")
-        rows = [numbers[p * count:(p + 1) * count] for p in range(points)]
-        plots.append((names, rows))
-    if not plots:
-        raise InputError(f"{path} holds no plot")
-    return plots
 
 
 def response(path, nodes=("v(xtds.outp)", "v(xtds.outn)")):
     """{frequency: v(outp) - v(outn)} from an .ac raw file."""
-    names, rows = read_raw(path)[0]
+    names, rows = waveform.read_raw(path)[0]
     try:
         where = [names.index(name) for name in ("frequency", *nodes)]
     except ValueError:
-        raise InputError(f"{path} lacks one of frequency, {', '.join(nodes)}")
+        raise InputError(f"{path} lacks one of frequency, {', '.join(nodes)}") from None
     return {abs(row[where[0]]): row[where[1]] - row[where[2]] for row in rows}
 
 
@@ -128,7 +54,7 @@ def device_totals(names):
 def spectra(path, chopped, readout):
     """{frequency: (chopped V^2/Hz, readout rest V^2/Hz, left out V^2/Hz)} at the integrator output."""
     table = {}
-    for names, rows in read_raw(path):
+    for names, rows in waveform.read_raw(path):
         if "frequency" not in names or "onoise_spectrum" not in names:
             raise InputError(f"{path}: a plot is not a noise spectrum")
         totals = device_totals(names)
@@ -147,12 +73,17 @@ def spectra(path, chopped, readout):
     return table
 
 
-def fold(level, harmonics):
-    """Chopped density at the heater frequency from level(F) at k fch -+ f, k odd up to harmonics."""
+def fold(level, harmonics, lower=None):
+    """Sum over odd k up to harmonics of (2 / (pi k))^2 [lower(k fch - f) + level(k fch + f)].
+
+    A +-1 square wave at fch has a line pair of power (2 / (pi k))^2 at each odd harmonic, and the
+    weights of all pairs add up to 1. The weight beyond the last harmonic goes on the level there,
+    which is white by then."""
+    lower = lower or level
     weight_left, total = 1.0, 0.0
     for k in range(1, harmonics + 1, 2):
         weight = (2 / (math.pi * k)) ** 2
-        below, above = level(k * CHOPPER_HZ - HEATER_HZ), level(k * CHOPPER_HZ + HEATER_HZ)
+        below, above = lower(k * CHOPPER_HZ - HEATER_HZ), level(k * CHOPPER_HZ + HEATER_HZ)
         total += weight * (below + above)
         weight_left -= 2 * weight
     return total + weight_left * (below + above) / 2
@@ -178,7 +109,7 @@ def temperature(path):
     try:
         return float(fields[-1])
     except (IndexError, ValueError):
-        raise InputError(f"{path} holds no temperature")
+        raise InputError(f"{path} holds no temperature") from None
 
 
 def estimate(folder, chopped=CHOPPED, readout=READOUT):
@@ -193,20 +124,34 @@ def estimate(folder, chopped=CHOPPED, readout=READOUT):
     harmonics = last_harmonic(list(noise))
     print(f"noise_post: {len(noise)} noise points at {celsius:g} C, folded up to harmonic {harmonics}")
 
-    # turn the chopped part into a current density at the core outputs and fold it
+    # split each gain into the core's transconductance and the integrator's transimpedance
+    def ohms(frequency):
+        value = lookup(transimpedance, frequency, "noise_transimpedance.raw")
+        if value == 0:
+            raise InputError(f"zero transimpedance at {frequency:.6g} Hz")
+        return value
+
+    def transconductance(frequency):
+        return lookup(gain, frequency, "noise_gain.raw") / ohms(frequency)
+
+    # fold the chopped noise current at the core outputs down to the heater frequency
     def current(frequency):
-        squared = lookup(noise, frequency, "noise_spectra.raw")[0]
-        return squared / abs(lookup(transimpedance, frequency, "noise_transimpedance.raw")) ** 2
+        return lookup(noise, frequency, "noise_spectra.raw")[0] / abs(ohms(frequency)) ** 2
 
     chopped_current = fold(current, harmonics)
 
-    # refer both parts to the probe at the heater frequency
-    signal = lookup(gain, HEATER_HZ, "noise_gain.raw")
-    ohms = lookup(transimpedance, HEATER_HZ, "noise_transimpedance.raw")
-    if signal == 0 or ohms == 0:
-        raise InputError("zero gain or transimpedance at the heater frequency")
-    transconductance = abs(signal / ohms)
-    chopped_part = chopped_current / transconductance ** 2
+    # The input chopper moves the signal to k fch +- f and the demodulator brings it back, so the
+    # signal sees the transconductance folded with the same weights. The lower sideband comes back
+    # with its phase reversed, hence the conjugate.
+    folded = fold(transconductance, harmonics, lambda frequency: transconductance(frequency).conjugate())
+    if folded == 0:
+        raise InputError("the folded transconductance is zero")
+    signal = folded * ohms(HEATER_HZ)
+    print(f"noise_post: transconductance {abs(transconductance(HEATER_HZ)) * 1e3:.4f} mS at 115 kHz, "
+          f"{abs(folded) * 1e3:.4f} mS folded")
+
+    # refer both parts to the probe
+    chopped_part = chopped_current / abs(folded) ** 2
     _, rest, left_out = lookup(noise, HEATER_HZ, "noise_spectra.raw")
     rest_part = rest / abs(signal) ** 2
     print(f"noise_post: chopped core and bias {math.sqrt(chopped_part) * 1e9:.3f} nV/rtHz, "
@@ -225,7 +170,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         vn, etf, harmonics = estimate(arguments.dir, arguments.chopped)
-    except InputError as error:
+    except ValueError as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1
     print(f"vn_nv = {vn:.4f}")

@@ -1,5 +1,6 @@
 """Made-up .noise results for the noise post script"""
 
+import cmath
 import math
 
 F, FCH = 115e3, 1.84e6
@@ -56,7 +57,7 @@ def write_case(folder, harmonics, core, rest, gain, transimpedance, celsius=25.0
 
 
 def write_all(root):
-    """The four cases that the tests use, under root."""
+    """The cases that the tests use, under root."""
     # white current at the core outputs, 2 pA/rtHz through 100 kOhm, transconductance 1 mS: 2 nV,
     # plus 1.5 nV of integrator noise at 115 kHz only: 2.5 nV in all; elsewhere the integrator is loud
     write_case(root / "noise_white", 3, core=lambda f: 2e-12 * 1e5, rest=lambda f: 1.5e-7 if f == F else 1e-5,
@@ -70,6 +71,12 @@ def write_all(root):
     write_case(root / "noise_sideband", 3, core=lambda f: 3e-12 * 1e5 if abs(f - (FCH + F)) < 1 else 0.0,
                rest=lambda f: 0.0, gain=lambda f: 1e-3 * 1e5, transimpedance=lambda f: 1e5)
 
-    # white current, but the transconductance at the chopper harmonics is half that at 115 kHz
-    write_case(root / "noise_gain_rolloff", 3, core=lambda f: 2e-12 * 1e5, rest=lambda f: 0.0,
+    # white current, but the transconductance at the chopper harmonics is half that at 115 kHz,
+    # and 1.5 uV/rtHz of integrator noise at 115 kHz
+    write_case(root / "noise_gain_rolloff", 3, core=lambda f: 2e-12 * 1e5, rest=lambda f: 1.5e-7 if f == F else 1e-5,
                gain=lambda f: (1e-3 if f == F else 0.5e-3) * 1e5, transimpedance=lambda f: 1e5)
+
+    # white current through a transconductance delayed by a sixth of a chopper period, first harmonic only
+    delay = 1 / (6 * FCH)
+    write_case(root / "noise_gain_delay", 1, core=lambda f: 2e-12 * 1e5, rest=lambda f: 0.0,
+               gain=lambda f: 1e-3 * 1e5 * cmath.exp(-2j * math.pi * f * delay), transimpedance=lambda f: 1e5)

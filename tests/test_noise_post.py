@@ -60,11 +60,19 @@ def test_upper_sideband_weight(cases):
     assert figures["vn_nv"] == pytest.approx(2 / math.pi * 3, rel=1e-4)
 
 
-def test_referred_with_the_transconductance_at_the_heater_frequency(cases):
-    print("the transconductance halves at the harmonics, the folded current still refers to 1 mS: 2 nV, not 4 nV")
+def test_referred_with_the_folded_transconductance(cases):
+    print("the transconductance halves at the harmonics where the chopper puts the signal: 4 nV from the core,")
+    print("and the integrator's 1.5 uV at the output refers through 0.5 mS and 100 kOhm to 3 nV: 5 nV in all")
     code, figures, _ = run(cases / "noise_gain_rolloff")
     assert code == 0
-    assert figures["vn_nv"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["vn_nv"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_lower_sideband_returns_conjugated(cases):
+    print("a delay of fch/6 turns the sidebands by +-60 deg: they add to half, 4 nV; unconjugated they add to 2.004 nV")
+    code, figures, _ = run(cases / "noise_gain_delay")
+    assert code == 0
+    assert figures["vn_nv"] == pytest.approx(4.0, rel=1e-4)
 
 
 @pytest.mark.parametrize("missing", ["noise_gain.raw", "noise_transimpedance.raw", "noise_spectra.raw", "noise_temperature.txt"])
