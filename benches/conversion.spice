@@ -5,7 +5,7 @@
 .param t_enable=1u
 
 * int_rst falls near 19 us, and 68 decisions (4 of lead-in) follow at 8.7 us each
-.save v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) i(vsupply)
+.save v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) i(vsupply) v(clk) v(chop) v(ph)
 * Loosened tolerances and a 250 ns maximum step keep the run near 15 CPU minutes, against about 47 with
 * reltol=1e-4 and a 20 ns step. The comparator decides on tens of millivolts here, so the 1 mV accuracy
 * that reltol=1e-4 buys is not needed.
@@ -19,5 +19,5 @@ run
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vsupply)
-wrdata conversion.txt v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) idd
+wrdata conversion.txt v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) idd v(clk) v(chop) v(ph)
 .endc

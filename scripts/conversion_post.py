@@ -8,11 +8,50 @@ import numpy as np
 
 import analytic
 import waveform
-from timing import HEATER_PERIOD_S
+from timing import CLOCK_PERIOD_S, HEATER_PERIOD_S
 
 LEAD_IN = 4
 PERIODS = 64
-COLUMNS = ["v(bs)", "v(cmp_clk)", "v(int_rst)", "v(xdut.outp)", "v(xdut.outn)", "idd"]
+GRID_TOLERANCE_S = 1e-9
+CLOCK = "v(clk)"
+GRID_SIGNALS = ["v(chop)", "v(ph)", "v(cmp_clk)"]
+COLUMNS = ["v(bs)", "v(cmp_clk)", "v(int_rst)", "v(xdut.outp)", "v(xdut.outn)", "idd", CLOCK, "v(chop)", "v(ph)"]
+
+
+def grid_offsets(table, threshold):
+    """{signal: offsets in s of its edges, both ways, from the nearest rising edge of the clock}."""
+    time = table["time"]
+    ticks = waveform.crossings(time, table[CLOCK], threshold, rising=True)
+    if len(ticks) < 2:
+        raise ValueError(f"the clock rises {len(ticks)} times in the run")
+
+    # Lay the grid on the median phase of the clock's rising edges, so that a late clock edge
+    # shows as late signal edges instead of moving the grid.
+    phase = ticks - ticks[0]
+    phase -= np.round(phase / CLOCK_PERIOD_S) * CLOCK_PERIOD_S
+    origin = ticks[0] + float(np.median(phase))
+
+    # measure every edge against the grid
+    offsets = {}
+    for name in GRID_SIGNALS:
+        edges = np.sort(np.concatenate([waveform.crossings(time, table[name], threshold, rising=rising)
+                                        for rising in (True, False)]))
+        if len(edges) == 0:
+            raise ValueError(f"{name} has no edge in the run")
+        offsets[name] = (edges, edges - origin - np.round((edges - origin) / CLOCK_PERIOD_S) * CLOCK_PERIOD_S)
+    return offsets
+
+
+def check_grid(table, threshold):
+    """Largest distance of a chop, ph or cmp_clk edge from the slot grid; beyond 1 ns the run fails."""
+    worst = 0.0
+    for name, (edges, offsets) in grid_offsets(table, threshold).items():
+        index = int(np.argmax(np.abs(offsets)))
+        if abs(offsets[index]) > GRID_TOLERANCE_S:
+            raise ValueError(f"{name} has an edge at {edges[index] * 1e6:.4f} us that lies "
+                             f"{offsets[index] * 1e9:+.2f} ns from the clock's rising edge")
+        worst = max(worst, abs(offsets[index]))
+    return worst
 
 
 def figures(table, temp_c, threshold, lead_in=LEAD_IN, periods=PERIODS):
@@ -36,6 +75,10 @@ def figures(table, temp_c, threshold, lead_in=LEAD_IN, periods=PERIODS):
     if np.any(np.abs(spacing - HEATER_PERIOD_S) > 0.01 * HEATER_PERIOD_S):
         worst = spacing[np.argmax(np.abs(spacing - HEATER_PERIOD_S))]
         raise ValueError(f"two strobes lie {worst * 1e6:.3f} us apart, not one heater period")
+
+    # a clock edge that came late shows as a switch edge off the slot grid
+    grid_offset = check_grid(table, threshold)
+
     bits = waveform.sample(time, table["v(bs)"], edges[1:]) > threshold
     mean = float(np.mean(bits))
     expected = analytic.bitstream_mean(temp_c)
@@ -53,18 +96,29 @@ def figures(table, temp_c, threshold, lead_in=LEAD_IN, periods=PERIODS):
         "idd_ua": waveform.finite(idd * 1e6, "idd"),
         "swing_peak_v": swing,
         "ones": int(np.sum(bits)),
+        "grid_offset_ns": grid_offset * 1e9,
     }
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"reading {folder / 'conversion.txt'} at {temp_c:g} C, {vdd:g} V", file=sys.stderr)
-    table = waveform.read_table(folder / "conversion.txt", COLUMNS)
-    for name, value in figures(table, temp_c, vdd / 2).items():
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"conversion_post: no corner temperature or supply ({error})", file=sys.stderr)
+        return 1
+    print(f"conversion_post: reading {folder / 'conversion.txt'} at {temp_c:g} C, {vdd:g} V", file=sys.stderr)
+    try:
+        table = waveform.read_table(folder / "conversion.txt", COLUMNS)
+        found = figures(table, temp_c, vdd / 2)
+    except ValueError as error:
+        print(f"conversion_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
