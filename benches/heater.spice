@@ -6,7 +6,7 @@
 .param period={1/115k}
 .param edge=2n
 
-* supplies with the package and grid on vddh
+* supplies with the package and grid on vddh and vssh
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvddh vddh_pin 0 {vddh}
@@ -24,17 +24,22 @@ rpd_source pd_source pd_in 1k
 xpd_buffer pd pd_in vdd vss sg13g2_buf_2
 
 xdriver vddh vssh vdd vss heat pd hout heater_driver
-xsensor hout vssh etfp etfn mid vdd etf noisy=0
+
+* Each heater terminal is wired over about 80 um of 5 um TopMetal1 (18 mOhm/sq) with its vias,
+* taken as 0.3 Ohm each way on top of the 0.45 Ohm of the supply path.
+rhout_wire hout heater_high 0.3
+rvssh_wire heater_low vssh 0.3
+xsensor heater_high heater_low etfp etfn mid vdd etf noisy=0
 vmid mid_source 0 0.6
 rmid mid_source mid 10k
 
-* heater power as a share of vddh^2/(2 R), over two whole periods from a rising edge
-bshare share 0 v={200 / (vddh * vddh)} * v(hout, vssh) * v(hout, vssh)
-
+* run three heater periods and write the voltage across the heater
 .control
-save v(share) v(hout)
-tran 1n 19u 0 2n
-meas tran power_pct avg v(share) from=1u to=18.391304u
-print power_pct
+save v(heater_high) v(heater_low)
+tran 1n 28u 0 2n
+set wr_singlescale
+set wr_vecnames
+let heater_v = v(heater_high) - v(heater_low)
+wrdata heater.txt heater_v
 .endc
 .end
