@@ -17,7 +17,7 @@ FREQUENCIES = (115e3, 345e3)
 TOLERANCE_DEG = 0.5
 
 
-def run_ac(folder, temperatures=TEMPERATURES):
+def run_ac(folder, temperatures=TEMPERATURES, model=ROOT / "benches/etf.spice", outputs="etfp etfn"):
     """Phases of etfp - etfn in degrees, {(temp, frequency): phase}, from ngspice .ac runs."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -30,11 +30,11 @@ def run_ac(folder, temperatures=TEMPERATURES):
     deck = folder / "etf_ac.spice"
     deck.write_text(f"""* etf phase test
 .lib {models} dio_tt
-.include {ROOT / 'benches/etf.spice'}
+.include {model}
 vheater hin 0 dc 0.6 ac 1
 vnwell nwell 0 1.2
 vmid mid 0 0.5
-xetf hin 0 etfp etfn mid nwell etf
+xetf hin 0 {outputs} mid nwell etf
 .control
 {sweeps}
 .endc
@@ -64,12 +64,41 @@ def test_phase_follows_the_law(tmp_path):
         assert phase == pytest.approx(law, abs=TOLERANCE_DEG)
 
 
-def test_tolerance_catches_wrong_diffusivity_and_offset():
-    print("a factor of 2 in D or a 45 deg offset lies far outside the tolerance")
-    law = math.degrees(analytic.lag_rad(25))
-    doubled = math.degrees(analytic.lag_rad(25)) / math.sqrt(2)
-    assert abs(law - doubled) > 20 * TOLERANCE_DEG
-    assert 45 > 20 * TOLERANCE_DEG
+PLANTED = {
+    "diffusivity doubled": ("diffusivity=0.88e-4", "diffusivity=1.76e-4"),
+    "line driven by a current": ("bdrive t0 0 v={kth*v(hin,hlo)*v(hin,hlo)/288}",
+                                 "bdrive 0 t0 i={1e-6*kth*v(hin,hlo)*v(hin,hlo)/288}"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(PLANTED))
+def test_law_check_catches_a_wrong_model(tmp_path, slip):
+    print(f"a copy of the sensor model with its {slip} must leave the law by more than the tolerance")
+    old, new = PLANTED[slip]
+    text = (ROOT / "benches/etf.spice").read_text()
+    assert text.count(old) == 1
+    model = tmp_path / "etf.spice"
+    model.write_text(text.replace(old, new))
+    phases = run_ac(tmp_path, temperatures=(25,), model=model)
+    assert len(phases) == len(FREQUENCIES)
+    for (temp, freq), phase in sorted(phases.items()):
+        law = -math.degrees(analytic.lag_rad(temp, freq))
+        print(f"{temp:4d} C {freq / 1e3:5.0f} kHz: planted model {phase:8.3f} deg, law {law:8.3f} deg")
+        if slip == "diffusivity doubled":
+            assert phase == pytest.approx(law / math.sqrt(2), abs=TOLERANCE_DEG)
+        else:
+            # the first sections of the discrete line bring 45 deg down to about 43 and 42
+            assert 40 < law - phase < 46
+        assert abs(phase - law) > 10 * TOLERANCE_DEG
+
+
+def test_law_check_catches_swapped_outputs(tmp_path):
+    print("the thermopile read from etfn to etfp is 180 deg off the law")
+    phases = run_ac(tmp_path, temperatures=(25,), outputs="etfn etfp")
+    assert len(phases) == len(FREQUENCIES)
+    for (temp, freq), phase in sorted(phases.items()):
+        law = -math.degrees(analytic.lag_rad(temp, freq))
+        assert phase == pytest.approx(law + 180, abs=TOLERANCE_DEG)
 
 
 def test_garbled_output_fails():
