@@ -38,8 +38,12 @@ xph ph ph_in vdd vss sg13g2_buf_2
 
 * load the macro with its sensor and drive an unloaded copy from the same heater source
 xtds vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs tdsense
-xsensor heater 0 etfp etfn vcm vdd etf
+xsensor heater 0 sensor_p etfn vcm vdd etf
 xreference heater 0 reference_p reference_n reference_mid vdd etf
+
+* vhold takes the thermopile's DC term before the AC run, so that the integrator's DC path can be
+* weak. It carries no signal current and adds nothing at 115 kHz.
+vhold sensor_p etfp dc 0
 
 * The copy's midpoint follows vcm, so that both thermopiles see the same junction bias.
 ereference reference_mid 0 vcm 0 1
@@ -47,19 +51,28 @@ ereference reference_mid 0 vcm 0 1
 * Heater power is V^2/R, so the small signal rides on a DC bias of vddh/2.
 vheater heater 0 dc {vddh/2} ac 1
 
-* The integrator has no DC feedback. 20 kOhm across each integrating capacitor keeps it linear under
-* the thermopile's DC term, which a larger resistor would turn into a railed output.
-rdc_p xtds.outp xtds.vgp 20k
-rdc_n xtds.outn xtds.vgn 20k
+* The integrator has no DC feedback. The first operating point uses 20 kOhm across each integrating
+* capacitor, which holds the integrator against the thermopile's DC term. Once vhold takes that term,
+* 100 MOhm replaces it, so that the integrator stays an integrator from 80 Hz up.
+rdc_p xtds.outp xtds.vgp r=20k
+rdc_n xtds.outn xtds.vgn r=20k
 
 .control
-op
-ac lin 1 115k 115k
+set filetype=ascii
 
-* compare the loaded thermopile's phase with the copy's, in mdeg
-let loaded = 180 / pi * cph(v(etfp) - v(etfn))
-let unloaded = 180 / pi * cph(v(reference_p) - v(reference_n))
-let extra_mdeg = abs(1000 * (unloaded - loaded))
-print extra_mdeg
+* take the thermopile's DC term from the unloaded copy
+op
+let dc_term = v(reference_p) - v(reference_n)
+
+* hold it in series with etfp and weaken the integrator's DC path
+alter @vhold[dc] = $&dc_term
+alter rdc_p = 100meg
+alter rdc_n = 100meg
+op
+write lag_op.raw v(etfp) v(etfn) v(xtds.outp) v(xtds.outn)
+
+* write both thermopiles' outputs at 115 kHz
+ac lin 1 115k 115k
+write lag_ac.raw v(etfp) v(etfn) v(reference_p) v(reference_n)
 .endc
 .end

@@ -12,10 +12,10 @@ REST = "onoise_n.xtds.xintegrator.xm1.nsg13_lv_nmos"
 SENSOR = "onoise_d.xsensor.xs1.xd1.d1"
 
 
-def plot_text(title, names, types, rows, complex_values=False):
+def plot_text(title, names, types, rows, complex_values=False, plotname=None):
     """One plot of an ngspice ASCII raw file."""
-    out = [f"Title: {title}", "Date: Sat Dec 19 22:00:00  2026", "Command: ngspice-45",
-           "Plotname: " + ("AC Analysis" if complex_values else "Noise Spectral Density Curves"),
+    plotname = plotname or ("AC Analysis" if complex_values else "Noise Spectral Density Curves")
+    out = [f"Title: {title}", "Date: Sat Dec 19 22:00:00  2026", "Command: ngspice-45", f"Plotname: {plotname}",
            "Flags: " + ("complex" if complex_values else "real"),
            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
     out += [f"\t{i}\t{name}\t{kind}" for i, (name, kind) in enumerate(zip(names, types))]
