@@ -81,7 +81,12 @@ input read 500 fF instead of 185 fF (37 to 45 mdeg).
 
 Cause: a DC path too weak to hold the integrator against the DC term of a heater biased at vddh/2.
 
-Fix: 20 kOhm across each integrating capacitor in the lag bench.
+Fix: 20 kOhm across each integrating capacitor in the lag bench. This held the output, but 20 kOhm against the
+69 kOhm of 20 pF at 115 kHz made the integrator a resistor there. The bench now takes the DC term from an
+unloaded copy of the sensor in a first operating point and holds it with a DC source in series with etfp. Then
+100 MOhm replaces the 20 kOhm, so the integrator is an integrator from 80 Hz up, and lag_post.py fails a run
+whose integrator output stands more than 0.1 V off zero. The figure moved from 26.9 to 27.2 mdeg at tt (27.0 at
+ss_cold, 27.2 at ss_hot, 27.9 at ff_hot), from `signoff sim signoff/tdsense.toml lag --corner CORNER`.
 
 ## PMOS cascode bias across process
 
@@ -100,7 +105,9 @@ node with a plain NMOS on it limited the gain, and a telescopic NMOS cascode did
 output at 0.75 V of input common mode and 1.08 V.
 
 Fix: a folded-cascode first stage (NMOS pair into PMOS cascodes, cascoded NMOS sinks) and a plain PMOS
-common-source second stage. DC gain is 90.7 to 98.9 dB at nine process and temperature points.
+common-source second stage. The stability bench prints the DC gain as integrator_dc_gain_db. With the present
+integrator it is 87.9 to 98.9 dB at the four corners and -40, 25 and 125 C, lowest at ss and 125 C
+(`signoff sim signoff/tdsense.toml stability --corner CORNER`).
 
 ## Integrator: wide PMOS fingers raised the threshold
 
@@ -166,7 +173,17 @@ driver out. It takes no part in these loops.
 While the bench was edited, the line that set one impedance of the transconductor loop was lost, so its loop
 gain used the integrator's vector and reported a wrong crossover. The cut check found it.
 
-Fix: each common-mode loop gain is formed in one line from its own runs.
+Fix: each run now writes its own file, named after the node that it drives, and scripts/stability_post.py
+forms every loop gain from the files of that loop. Its tests hold the algebra to the return ratio of a known
+network.
+
+## Stability bench: operating point at ss, -40 C failed again
+
+With the present integrator, the .nodeset no longer carried the operating point at ss, -40 C. Gmin stepping,
+source stepping and the transient start all failed, and the node voltages ended in NaN.
+
+Fix: the stability bench sets rshunt=1e12, as the noise and lag benches do. It changed no margin at tt, and the
+DC gain by 0.001 dB.
 
 ## Heater driver: shoot-through at the falling edge at ff, 125 C
 
@@ -240,3 +257,36 @@ time ("XSPICE time is behind vtime"), and ngspice stopped the run early without 
 
 Fix: a square clock with 200 ps edges, whose corners are breakpoints. The post script now fails when two
 strobes are not one heater period apart, and when the run holds fewer than 68 decisions.
+
+## Conversion bench: late switch edges passed the strobe check
+
+The square clock delivered some edges 4 to 9 ns late after about 60 us. The post script's check that strobes lie
+one heater period apart within 1% (87 ns) let them pass.
+
+Fix: conversion_post.py lays a grid on the clock's rising edges (by their median phase, so that a late clock edge
+cannot move it) and fails the run when any chop, ph or cmp_clk edge at the macro's pins lies more than 1 ns
+from it. The deck saves clk, chop and ph for this. A 40 us run of the conversion deck put every such edge 0.29
+to 0.39 ns after the clock at ff_hot, tt and ss_cold. No whole conversion has been run with the check yet.
+
+## Heater bench: power taken at the macro's pins
+
+The heater bench took the power from the voltage between hout and vssh at the macro, with no wiring between the
+macro and the heater.
+
+Fix: 0.3 Ohm on each heater terminal (about 80 um of 5 um TopMetal1 with its vias), beside the 0.45 Ohm of the
+supply path, and the power taken across the heater itself by scripts/heater_post.py over the whole periods after
+the first. The share fell from 97.5 to 97.1% at tt (97.0 at ss_cold, 96.2 at ss_hot, 97.2 at ff_hot), from
+`signoff sim signoff/tdsense.toml heater --corner CORNER`.
+
+## Noise estimate referred through the unchopped transconductance
+
+The noise post script folded the core's noise current over the chopper harmonics but referred it to the input
+through the transconductance at 115 kHz.
+
+Cause: the input chopper moves the signal to k fch +- f as well, so the demodulated signal sees the
+transconductance folded with the same weights as the noise, the lower sideband with its phase reversed. A
+transconductance that falls at the harmonics hides half of the noise.
+
+Fix: noise_post.py refers both the chopped current and the rest of the readout through the folded
+transconductance. The estimate moved from 7.226 to 7.244 nV/rtHz at tt (7.82 at ss_cold, 8.79 at ss_hot, 7.76
+at ff_hot), from `signoff sim signoff/tdsense.toml noise --corner CORNER`.
