@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 import heater_post
-import waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 32 / 3.68e6
