@@ -15,8 +15,9 @@ vvss vss 0 0
 vvddh vddh 0 {vddh}
 vvssh vssh 0 0
 
-* PTAT reference current, 10 uA at 300 K
-biref vdd iref i={10e-6 * (temper + 273.15) / 300}
+* PTAT reference current, 10 uA at 300 K, through the bench mirror
+.include reference.spice
+xreference vdd iref reference
 
 * hold the controls through kit buffers on vdd: running, macro heater off, chop low and ph high
 vlow low_source 0 0

@@ -9,8 +9,9 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvssh vssh 0 0
 
-* PTAT reference current, 10 uA at 300 K
-biref vdd iref i={10e-6 * (temper + 273.15) / 300}
+* PTAT reference current, 10 uA at 300 K, through the bench mirror
+.include reference.spice
+xreference vdd iref reference
 
 * static controls from kit buffers on vdd, chopper and demodulator parked
 vlow low_source 0 0

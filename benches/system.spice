@@ -14,9 +14,6 @@ vlogic vlogic 0 {vdd}
 vground vss 0 0
 vheater_ground vssh 0 0
 
-* PTAT reference current into the macro
-biref vlogic iref i={10u*(temper+273.15)/300}
-
 * Clock, reset and enable
 * The controller acts on rising clock edges only, so the clock rises in 200 ps and falls over the
 * rest of the period. A square clock delivered some rising edges 4 to 9 ns late after about 60 us,
@@ -48,3 +45,8 @@ xetf hout vssh etfp etfn vcm vdd etf
 
 * Macro
 xdut vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs tdsense
+
+* Reference current from a mirror on the counted supply
+* Place it after the macro, so that the macro keeps the mismatch draws that it had.
+.include reference.spice
+xreference vdd_source iref reference

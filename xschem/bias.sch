@@ -13,14 +13,14 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=vocm}
 C {opin.sym} -400 240 0 0 {name=p7 lab=ib_gm}
 C {opin.sym} -400 280 0 0 {name=p8 lab=ib_int}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref_diode}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref_diode}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {iref diode, long for matching} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=4u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=iref_diode}
 C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {5 uA} 260 60 0 0 0.2 0.2 {}
@@ -81,11 +81,11 @@ C {lab_pin.sym} 1620 270 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 240 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {logic, short for speed} 1540 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l45 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 450 0 1 {name=l45 sig_type=std_logic lab=iref_diode}
 C {lab_pin.sym} -20 480 0 0 {name=l46 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 510 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {power-down switches: iref goes to vss} -60 540 0 0 0.2 0.2 {}
+T {power-down: holds the mirror gates at vss} -60 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 480 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 510 0 1 {name=l49 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 300 480 0 0 {name=l50 sig_type=std_logic lab=pd_b}
@@ -99,3 +99,9 @@ C {lab_pin.sym} 660 510 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 480 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {logic, short for speed} 580 540 0 0 0.2 0.2 {}
 T {Bias currents, vcm and vocm} -400 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 770 0 0 {name=M14 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 740 0 1 {name=l57 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -20 770 0 0 {name=l58 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 800 0 1 {name=l59 sig_type=std_logic lab=iref_diode}
+C {lab_pin.sym} 20 770 0 1 {name=l60 sig_type=std_logic lab=iref}
+T {iref switch, opens in power-down; body on the pin, which keeps it conducting at ss_cold (0.19 V drop)} -60 830 0 0 0.2 0.2 {}
