@@ -1,24 +1,35 @@
-* tdsense wake-up from power-down
+* tdsense sleep and wake
 .include ../spice/tdsense.spice
 .include etf.spice
 .include system.spice
-.param t_enable=20u
+.param t_enable=1u
+.csparam enable_level={vdd}
 
-* pd falls about 0.5 us after enable, int_rst 17.4 us later, and two heater periods follow
-.save v(pd) v(int_rst) v(vcm) v(xdut.vocm) v(xdut.outp) v(xdut.outn) v(xdut.vgp) v(xdut.vgn)
-+ v(xdut.xcore.xtransconductor.cmfb) v(xdut.xintegrator.cmfb) i(vsupply) i(vheater_supply)
+* The first wake releases int_rst near 19 us and converts two heater periods. enable falls at 37 us and
+* rises again at 55 us, and the run ends one heater period after the second release.
+.save v(pd) v(int_rst) v(cmp_clk) v(vcm) v(xdut.vocm) v(xdut.ib_gm) v(xdut.ib_int) v(xdut.outp) v(xdut.outn)
++ v(xdut.vgp) v(xdut.vgn) v(xdut.xcore.xtransconductor.cmfb) v(xdut.xintegrator.cmfb) i(vsupply) i(vheater_supply)
++ v(iref) i(v.xreference.vmeasure)
 .option reltol=1e-3 abstol=1e-10 chgtol=1e-13
-.tran 100n 58u
+.tran 100n 83u
 
 .control
+* Replace the harness's single enable edge with a run, a sleep and a second wake. The harness
+* takes one enable time only, so its source is altered here.
+alter @venable[pwl] = [ 0 0 1u 0 1.0002u $&enable_level 37u $&enable_level 37.0002u 0 55u 0 55.0002u $&enable_level ]
+
 * ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it
 set xtrtol=3
 run
+
+* write the waveforms for the post script
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vsupply)
 let iddh = -i(vheater_supply)
 let cmfb_gm = v(xdut.xcore.xtransconductor.cmfb)
 let cmfb_int = v(xdut.xintegrator.cmfb)
-wrdata wake.txt v(pd) v(int_rst) v(vcm) v(xdut.vocm) v(xdut.outp) v(xdut.outn) v(xdut.vgp) v(xdut.vgn) idd iddh cmfb_gm cmfb_int
+let ireference = i(v.xreference.vmeasure)
+wrdata wake.txt v(pd) v(int_rst) v(cmp_clk) v(vcm) v(xdut.vocm) v(xdut.ib_gm) v(xdut.ib_int) v(xdut.outp)
++ v(xdut.outn) v(xdut.vgp) v(xdut.vgn) idd iddh cmfb_gm cmfb_int v(iref) ireference
 .endc
