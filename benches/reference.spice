@@ -12,6 +12,5 @@ xdiode gate gate reference_supply reference_supply sg13_lv_pmos w=40u l=4u ng=8 
 
 * Mirror it into iref from the counted supply
 * The 4 um length holds the copy within 1.2% of the PTAT current at the four corners.
-xoutput output gate supply supply sg13_lv_pmos w=40u l=4u ng=8 m=1
-vmeasure output iref 0
+xoutput iref gate supply supply sg13_lv_pmos w=40u l=4u ng=8 m=1
 .ends reference

@@ -9,7 +9,7 @@
 * rises again at 55 us, and the run ends one heater period after the second release.
 .save v(pd) v(int_rst) v(cmp_clk) v(vcm) v(xdut.vocm) v(xdut.ib_gm) v(xdut.ib_int) v(xdut.outp) v(xdut.outn)
 + v(xdut.vgp) v(xdut.vgn) v(xdut.xcore.xtransconductor.cmfb) v(xdut.xintegrator.cmfb) i(vsupply) i(vheater_supply)
-+ v(iref) i(v.xreference.vmeasure)
++ v(iref)
 .option reltol=1e-3 abstol=1e-10 chgtol=1e-13
 .tran 100n 83u
 
@@ -29,7 +29,6 @@ let idd = -i(vsupply)
 let iddh = -i(vheater_supply)
 let cmfb_gm = v(xdut.xcore.xtransconductor.cmfb)
 let cmfb_int = v(xdut.xintegrator.cmfb)
-let ireference = i(v.xreference.vmeasure)
 wrdata wake.txt v(pd) v(int_rst) v(cmp_clk) v(vcm) v(xdut.vocm) v(xdut.ib_gm) v(xdut.ib_int) v(xdut.outp)
-+ v(xdut.outn) v(xdut.vgp) v(xdut.vgn) idd iddh cmfb_gm cmfb_int v(iref) ireference
++ v(xdut.outn) v(xdut.vgp) v(xdut.vgn) idd iddh cmfb_gm cmfb_int v(iref)
 .endc

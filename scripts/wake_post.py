@@ -10,7 +10,7 @@ import waveform
 from timing import CHOP_PERIOD_S, HEATER_PERIOD_S
 
 COLUMNS = ["v(pd)", "v(int_rst)", "v(cmp_clk)", "v(vcm)", "v(xdut.vocm)", "v(xdut.ib_gm)", "v(xdut.ib_int)",
-           "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vgp)", "v(xdut.vgn)", "idd", "iddh", "cmfb_gm", "cmfb_int", "v(iref)", "ireference"]
+           "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vgp)", "v(xdut.vgn)", "idd", "iddh", "cmfb_gm", "cmfb_int", "v(iref)"]
 BIAS = ["v(vcm)", "v(xdut.vocm)", "v(xdut.ib_gm)", "v(xdut.ib_int)"]
 CMFB = ["cmfb_gm", "cmfb_int"]
 BIAS_BAND_V = 2e-3
@@ -89,9 +89,8 @@ def figures(table, vdd):
     pd_current = waveform.average(time, table["idd"] + table["iddh"], start, stop)
     awake_current = waveform.average(time, table["idd"], sleep - HEATER_PERIOD_S, sleep)
 
-    # reference current into the iref pin, asleep and awake
-    reference_asleep = waveform.average(time, table["ireference"], start, stop)
-    reference_awake = waveform.average(time, table["ireference"], sleep - HEATER_PERIOD_S, sleep)
+    # iref pin, which rises to vdd once the macro blocks it
+    pin_asleep = waveform.average(time, table["v(iref)"], start, stop)
     pin_awake = waveform.average(time, table["v(iref)"], sleep - HEATER_PERIOD_S, sleep)
 
     # bias settled against its level in the last heater period
@@ -143,9 +142,8 @@ def figures(table, vdd):
         "integrator_us": (integrator_settled - wake) * 1e6,
         "reset_us": (release - wake) * 1e6,
         "awake_ua": waveform.finite(awake_current * 1e6, "awake current"),
-        "iref_pd_ua": waveform.finite(reference_asleep * 1e6, "reference current asleep"),
-        "iref_ua": waveform.finite(reference_awake * 1e6, "reference current awake"),
-        "iref_v": waveform.finite(pin_awake, "iref pin voltage"),
+        "iref_pd_v": waveform.finite(pin_asleep, "iref pin voltage asleep"),
+        "iref_v": waveform.finite(pin_awake, "iref pin voltage awake"),
         "output_cm_mv": output_error * 1e3,
         "vg_cm_mv": vg_error * 1e3,
         "cmfb_gm_v": at_release(table["cmfb_gm"]),

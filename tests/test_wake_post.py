@@ -66,8 +66,7 @@ def made_up_run(reset=17.4e-6, bias_settle=(0.5e-6, 0.5e-6), slow_bias="v(vcm)",
     decay = 100e-6 * np.exp(-np.clip(time - SLEEP, 0, None) / 0.5e-6) * (time >= SLEEP)
     table["idd"] = np.where(asleep, supply_ua[0] * 1e-6 + decay, awake_ua * 1e-6)
     table["iddh"] = np.where(asleep, supply_ua[1] * 1e-6, 4.1e-3)
-    table["ireference"] = np.where(asleep, 0.05e-6 + decay / 10, 10e-6)
-    table["v(iref)"] = np.where(asleep, VDD, 0.5)
+    table["v(iref)"] = np.where(asleep, VDD - 0.01, 0.5)
     return table
 
 
@@ -84,9 +83,8 @@ def test_known_answer():
     assert found["reset_us"] == pytest.approx(17.4, abs=0.01)
     assert found["pd_ua"] == pytest.approx(5.0, abs=0.01)
     assert found["awake_ua"] == pytest.approx(285.0, abs=0.01)
-    assert found["iref_ua"] == pytest.approx(10.0, abs=0.01)
-    assert found["iref_pd_ua"] == pytest.approx(0.05, abs=0.001)
     assert found["iref_v"] == pytest.approx(0.5, abs=1e-3)
+    assert found["iref_pd_v"] == pytest.approx(VDD - 0.01, abs=1e-3)
     assert found["output_cm_mv"] == pytest.approx(3.0, abs=0.1)
     assert found["vg_cm_mv"] == pytest.approx(1.0, abs=0.1)
 

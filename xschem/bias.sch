@@ -104,4 +104,4 @@ C {lab_pin.sym} 20 740 0 1 {name=l57 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 770 0 0 {name=l58 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 800 0 1 {name=l59 sig_type=std_logic lab=iref_diode}
 C {lab_pin.sym} 20 770 0 1 {name=l60 sig_type=std_logic lab=iref}
-T {iref switch, opens in power-down; body on the pin, which keeps it conducting at ss_cold (0.19 V drop)} -60 830 0 0 0.2 0.2 {}
+T {iref switch, opens in power-down; 4 um with its body on the pin, so that it conducts at ss_cold with the pin at 0.59 V} -60 830 0 0 0.2 0.2 {}

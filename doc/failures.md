@@ -240,3 +240,53 @@ time ("XSPICE time is behind vtime"), and ngspice stopped the run early without 
 
 Fix: a square clock with 200 ps edges, whose corners are breakpoints. The post script now fails when two
 strobes are not one heater period apart, and when the run holds fewer than 68 decisions.
+
+## Bias: power-down kept drawing the reference current
+
+In power-down an NMOS switch tied iref to vss, so the macro went on sinking the whole reference current
+(13.3 uA at 125 C). The wake bench fed iref from an ideal source on the logic supply, which it did not count,
+and reported 4.76 uA at ff_hot, which left out the 13.3 uA that the macro still took from the reference.
+
+Cause: a switch that parks a current input on a rail still sinks that current, and a bench source on an
+uncounted supply hid it.
+
+Fix: a PMOS switch (M14, gate on pd, body on the pin) opens the path from iref to the mirror diode, and the NMOS
+that held iref at vss now holds the mirror gates there. In power-down the iref pin rises to vdd and no branch
+of the block conducts. Every bench feeds iref from a PMOS mirror whose reference branch has its own uncounted
+supply and whose output branch is on the readout supply, so the macro is charged for what it takes from the
+reference. The table gives the wake bench's figures at each corner
+(`signoff sim signoff/tdsense.toml wake --corner CORNER`).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Sleep current, vdd and vddh (uA) | 0.030 | 0.0015 | 0.60 | 4.82 |
+| iref pin asleep (V) | 1.20 | 1.08 | 1.08 | 1.32 |
+| iref pin awake (V) | 0.50 | 0.59 | 0.53 | 0.40 |
+| Bias settled after pd falls (us) | 0.43 | 0.46 | 0.43 | 0.42 |
+
+A reference must keep its output saturated with the pin at up to 0.59 V (ss_cold). The readout current now
+includes the reference current, and the wake bench reads 286.2 uA on vdd while converting at tt.
+
+## Wake bench: wake time left out the integrator reset
+
+The wake bench measured only the analog settling after pd fell (0.85 us at tt). The macro cannot convert before
+the controller releases int_rst, 64 slots (17.4 us) after pd falls, so the figure understated the wake-up
+twentyfold. Its tests also stayed green with the settling checks, the common-mode checks or the power-down
+window taken out of the post script.
+
+Fix: wake_us runs from pd falling to the later of a settled bias and the release of a settled integrator. A run
+whose integrator has not settled when int_rst falls, or whose common modes stray more than 30 mV from vocm
+afterwards, fails. The bench now takes the converting macro into power-down and wakes it again, measures the
+second wake-up, and averages the sleep current over a window that starts 5 us after pd rises and ends 0.2 us
+before it falls.
+
+## Wake bench: operating point at ss_hot with a sense source
+
+A zero-volt source in series with the bench mirror's output, added to read the reference current, made the
+wake bench's operating point fail at ss_hot (NaN in a sensor diode, then "timestep too small"). The same
+circuit without it converged.
+
+Cause: the badly conditioned Newton search of the whole macro with its sensor, which one more branch tipped over.
+
+Fix: no sense source. The bench reports the iref pin voltage instead, which sits at vdd in power-down once the
+macro blocks the pin.
