@@ -39,7 +39,7 @@ def last_outside(time, value, reference, band, start, stop):
 def worst_from(time, value, reference, start, stop):
     """Largest distance of value from reference in [start, stop], both averaged over a chopper period."""
     kept = (time >= start) & (time <= stop)
-    grid, averaged = waveform.smoothed(time[kept], value[kept] - reference[kept], CHOP_PERIOD_S)
+    _, averaged = waveform.smoothed(time[kept], value[kept] - reference[kept], CHOP_PERIOD_S)
     return float(np.max(np.abs(averaged)))
 
 
@@ -63,7 +63,7 @@ def edges(table, threshold):
     first_release = one_edge(releases, first_wake, sleep, "int_rst fell")
     release = one_edge(releases, wake, time[-1], "int_rst fell")
 
-    # the macro must be converting when it is sent to sleep, and convert again after the second wake
+    # require a conversion before the sleep and after the second wake
     strobes = waveform.crossings(time, table["v(cmp_clk)"], threshold, rising=True)
     before = np.count_nonzero((strobes > first_release) & (strobes < sleep))
     if before < RUNNING_PERIODS:
@@ -81,25 +81,27 @@ def figures(table, vdd):
     time = table["time"]
     sleep, wake, release = edges(table, vdd / 2)
     end = time[-1]
+    print(f"asleep from {sleep * 1e6:.2f} to {wake * 1e6:.2f} us, int_rst released at {release * 1e6:.2f} us",
+          file=sys.stderr)
 
-    # sleep current from both supplies, in a window wholly inside power-down
+    # average both supply currents inside the sleep
     start, stop = sleep + PD_SETTLE_S, wake - PD_GUARD_S
     if stop - start < PD_WINDOW_MIN_S:
         raise ValueError(f"the sleep leaves {(stop - start) * 1e6:.2f} us after settling, not {PD_WINDOW_MIN_S * 1e6:g}")
     pd_current = waveform.average(time, table["idd"] + table["iddh"], start, stop)
     awake_current = waveform.average(time, table["idd"], sleep - HEATER_PERIOD_S, sleep)
 
-    # iref pin, which rises to vdd once the macro blocks it
+    # read the iref pin, which rises to vdd once the macro blocks it
     pin_asleep = waveform.average(time, table["v(iref)"], start, stop)
     pin_awake = waveform.average(time, table["v(iref)"], sleep - HEATER_PERIOD_S, sleep)
 
-    # bias settled against its level in the last heater period
+    # find when the bias enters its band around the last heater period
     bias_settled = max(
         last_outside(time, table[name], waveform.average(time, table[name], end - HEATER_PERIOD_S, end),
                      BIAS_BAND_V, wake, end)
         for name in BIAS)
 
-    # integrator settled before int_rst falls
+    # check that the integrator settles before int_rst falls
     def at_release(value):
         return waveform.average(time, value, release - CHOP_PERIOD_S, release)
 
@@ -120,7 +122,7 @@ def figures(table, vdd):
             raise ValueError(f"{name} had not settled when int_rst fell")
         integrator_settled = max(integrator_settled, settled)
 
-    # common modes against vocm and CMFB outputs inside their range, from the release on
+    # hold the common modes to vocm and the CMFB outputs off the rails after the release
     output_error = worst_from(time, common_out, vocm, release - CHOP_PERIOD_S, end)
     vg_error = worst_from(time, common_vg, vocm, release - CHOP_PERIOD_S, end)
     for error, name in ((output_error, "output"), (vg_error, "virtual-ground")):
@@ -131,7 +133,7 @@ def figures(table, vdd):
         if not CMFB_HEADROOM_V <= level <= vdd - CMFB_HEADROOM_V:
             raise ValueError(f"{name} sits at {level:.3f} V when int_rst falls, within {CMFB_HEADROOM_V} V of a rail")
 
-    # CMFB outputs at release against where their loops hold them in the last heater period
+    # compare each CMFB output at the release with its last heater period
     shifts = [abs(at_release(table[name]) - waveform.average(time, table[name], end - HEATER_PERIOD_S, end))
               for name in CMFB]
 

@@ -34,17 +34,17 @@ def made_up_run(reset=17.4e-6, bias_settle=(0.5e-6, 0.5e-6), slow_bias="v(vcm)",
     running = ~asleep & (((time > releases[0]) & (time < SLEEP)) | (time > releases[1]))
     table = {"time": time, "v(pd)": np.where(asleep, VDD, 0.0), "v(int_rst)": np.where(running, 0.0, VDD)}
 
-    # strobes in slot 4, 31 slots after each release at slot 5
+    # strobe in slot 4, 31 slots after each release at slot 5
     since = np.where(time > releases[1], time - releases[1], time - releases[0])
     in_strobe = running & (np.mod(since - 31 * SLOT, PERIOD) < SLOT) & (since > 31 * SLOT)
     table["v(cmp_clk)"] = np.where(in_strobe & strobes, VDD, 0.0)
 
-    # bias levels from 0 V, each wake with its own settling time for the slow one
+    # ramp the bias levels up from 0 V, the slow one with its own time in each wake
     for name, final in (("v(vcm)", 0.337), ("v(xdut.vocm)", VOCM), ("v(xdut.ib_gm)", 0.349), ("v(xdut.ib_int)", 0.365)):
         settle = np.where(time >= wake, bias_settle[1], bias_settle[0]) if name == slow_bias else 0.3e-6
         table[name] = np.where(asleep, 0.0, ramp(time, woken_at, 0.0, final, settle))
 
-    # integrator levels from their power-down values, shorted by int_rst until the release
+    # bring the integrator levels down from their power-down values, shorted until the release
     slot_edges = ~asleep & (np.mod(time, SLOT) < 10e-9)
     kick = np.where(slot_edges, kick_mv * 1e-3, 0.0)
     integration = np.where(running, 0.05 * np.sin(2 * np.pi * since / PERIOD), 0.0)
@@ -56,13 +56,13 @@ def made_up_run(reset=17.4e-6, bias_settle=(0.5e-6, 0.5e-6), slow_bias="v(vcm)",
     table["v(xdut.vgp)"] = np.where(asleep, 1.1, common_vg + kick)
     table["v(xdut.vgn)"] = np.where(asleep, 1.1, common_vg + kick)
 
-    # CMFB outputs from the rails, with an optional move once the conversion runs
+    # move the CMFB outputs off the rails, and again once the conversion runs
     late = running & (time > releases[1] + 1e-6)
     for name, final, rail, after in zip(("cmfb_gm", "cmfb_int"), cmfb_final, (VDD, 0.0), cmfb_after_mv):
         settled = ramp(time, woken_at, rail, final, integrator_settle) + np.where(late, after * 1e-3, 0.0)
         table[name] = np.where(asleep, rail, settled)
 
-    # supply currents, with a decaying step after the sleep begins
+    # draw the supply currents, with a decaying step after the sleep begins
     decay = 100e-6 * np.exp(-np.clip(time - SLEEP, 0, None) / 0.5e-6) * (time >= SLEEP)
     table["idd"] = np.where(asleep, supply_ua[0] * 1e-6 + decay, awake_ua * 1e-6)
     table["iddh"] = np.where(asleep, supply_ua[1] * 1e-6, 4.1e-3)
