@@ -2,7 +2,7 @@
 .include ../spice/tdsense.spice
 .include etf.spice
 .include system.spice
-.param t_enable=0.5u
+venable enable 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 .param period={32*clk_period}
 
 * Release int_rst 8 slots after wake-up, and keep counting past the end of the run

@@ -7,7 +7,7 @@
 .model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=100p)
 rdecision bs decision 1
 rheat_drive heat_c heat_drive 1
-.param t_enable=1u
+venable enable 0 pwl(0 0 1u 0 1.0002u {vdd})
 
 * int_rst falls near 19 us, and 68 decisions (4 of lead-in) follow at 8.7 us each
 .save v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) i(vsupply) v(clk) v(chop) v(ph)

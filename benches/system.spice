@@ -1,8 +1,8 @@
 * tdsense system harness
 
-* The macro with its sensor, supplies and the controller in Icarus. A deck that includes this sets
-* t_enable, the time at which enable rises, defines the model controller, and joins the controller's
-* decision input (decision) and the heater buffer's input (heat_drive) to their sources.
+* The macro with its sensor, supplies and the controller in Icarus. A deck that includes this defines
+* the model controller and the enable source, and joins the controller's decision input (decision) and
+* the heater buffer's input (heat_drive) to their sources.
 
 .param clk_period={1/3.68e6}
 
@@ -15,17 +15,13 @@ vlogic vlogic 0 {vdd}
 vground vss 0 0
 vheater_ground vssh 0 0
 
-* PTAT reference current into the macro
-biref vlogic iref i={10u*(temper+273.15)/300}
-
-* Clock, reset and enable
+* Clock and reset
 * The controller acts on rising clock edges only, so the clock rises in 200 ps and falls over the
 * rest of the period. A square clock delivered some rising edges 4 to 9 ns late after about 60 us,
 * and its falling corners cost time points where nothing switches. Reset is released after the
 * first rise, near 372 ns.
 vclk clk 0 pulse({vdd} 0 {100n+200p} {clk_period-201p} 200p 1p {clk_period})
 vreset rst_n 0 pwl(0 0 500n 0 500.2n {vdd})
-venable enable 0 pwl(0 0 {t_enable} 0 {t_enable+0.2n} {vdd})
 
 * Controller in Icarus, through bridges with explicit delays
 .model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
@@ -48,3 +44,8 @@ xetf hout vssh etfp etfn vcm vdd etf
 
 * Macro
 xdut vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs tdsense
+
+* Reference current from a mirror on the counted supply
+* Place it after the macro, so that the macro keeps the mismatch draws that it had.
+.include reference.spice
+xreference vdd_source iref reference
