@@ -60,8 +60,6 @@ module tdsense_ctrl #(
   logic        release_edge;
   logic        counted;
   logic        select_next;
-  logic        int_chop_next;
-  logic        chop_next;
   logic [15:0] decisions_next;
   logic [15:0] ones_next;
   logic [15:0] periods_clamped;
@@ -85,16 +83,6 @@ module tdsense_ctrl #(
 
   // Keep phi0 until the first counted decision, then follow the last bit
   assign select_next = int_rst ? 1'b0 : counted ? bs : select;
-
-  // Swap the integrator's first stage once a period, at the selection slot after the strobe, and
-  // invert the chopper's phase with it. It stays low during int_rst and restarts low with each
-  // conversion, so that every conversion sees the same sequence. Over an even number of periods this
-  // cancels the integrator's offset, and the transconductor's own offset current times any duty-cycle
-  // error of the demodulator.
-  assign int_chop_next = int_rst ? 1'b0
-                       : counted ? ((decisions_next == length) ? 1'b0 : !int_chop)
-                       : int_chop;
-  assign chop_next = slot_next[0] ^ int_chop_next;
 
   // Count the decisions of the running conversion
   assign decisions_next = decisions + 16'd1;
@@ -145,11 +133,15 @@ module tdsense_ctrl #(
 
       // Register every drive from the slot that starts on this edge
       heat    <= in_slots(slot_next, HEAT_FIRST, HEAT_LAST);
-      chop    <= chop_next;
-      ph      <= reference(select_next, slot_next) ^ chop_next;
+      chop    <= slot_next[0];
+      ph      <= reference(select_next, slot_next) ^ slot_next[0];
       cmp_clk <= (slot_next == 5'(STROBE_SLOT));
 
-      int_chop <= int_chop_next;
+      // Swap the integrator's first stage once a period, at the selection slot after the strobe. It
+      // stays low during int_rst and restarts low with each conversion, so that every conversion sees
+      // the same sequence and an even one cancels the integrator's offset.
+      if (int_rst) int_chop <= 1'b0;
+      else if (counted) int_chop <= (decisions_next == length) ? 1'b0 : !int_chop;
 
       // Release the integrator on a slot 5 once it has settled
       if (release_edge) begin
