@@ -386,3 +386,15 @@ Cause: the badly conditioned Newton search of the whole macro with its sensor, w
 
 Fix: no sense source. The bench reports the iref pin voltage instead, which sits at vdd in power-down once the
 macro blocks the pin.
+
+## Front end: residual offset left by the chopped integrator
+
+With the integrator chopped, the charge bench still gave an offset shift of 0.0046 at tt and 0.0099 at ss_hot in
+mismatch sample 5 (at most 0.005). A run of that sample with every integrator device free of mismatch gave the
+same residual step (-0.83 mV a period at tt), so the residual comes from the chopper, transconductor and
+demodulator.
+
+Tried: inverting the chopper's phase with int_chop, so that the transconductor's own offset current times any
+duty-cycle error of the demodulator would cancel over two periods. The residual at ss_hot fell only from 0.0099
+to 0.0072, and the chopper then held its level for two slots at every period boundary, which swung the
+integrator by up to 1.5 counts from one period to the next. The change was taken out.
