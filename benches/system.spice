@@ -6,6 +6,10 @@
 
 .param clk_period={1/3.68e6}
 
+* Give every node 1 TOhm to ground: the whole macro's operating point with the sensor diodes is badly
+* conditioned, and a small change in a block has tipped it into a singular matrix
+.options rshunt=1e12
+
 * Supplies with their package and grid resistance
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
