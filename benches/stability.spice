@@ -56,9 +56,7 @@ xwire_bs bs vss cparasitic c=15f
 rdc_p outp vgp 10g
 rdc_n outn vgn 10g
 
-* start the operating point search from the common-mode levels, which it needs at ss/-40C, and give
-* every node 1 TOhm to ground, without which the search failed there once int_chop had its buffer
-.options rshunt=1e12
+* start the operating point search from the common-mode levels, which it needs at ss/-40C
 .nodeset v(vocm)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 * AC test currents, all zero in the operating point
