@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := logic/tdsense_ctrl.sv logic/tdsense_ctrl_cosim.sv
 
-.PHONY: all netlists logic sim test clean
+.PHONY: all netlists logic sim test headroom clean
 
 all: netlists logic
 
@@ -42,6 +42,10 @@ test: all
 		signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# margins of the signal-path devices at the sign-off and crossed corners, into doc/headroom.md
+headroom: all
+	cd scripts && $(PYTHON) headroom_table.py
 
 clean:
 	rm -rf build
