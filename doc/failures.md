@@ -398,3 +398,15 @@ Tried: inverting the chopper's phase with int_chop, so that the transconductor's
 duty-cycle error of the demodulator would cancel over two periods. The residual at ss_hot fell only from 0.0099
 to 0.0072, and the chopper then held its level for two slots at every period boundary, which swung the
 integrator by up to 1.5 counts from one period to the next. The change was taken out.
+
+Cause: runs of the nominal circuit at ss_hot with one device widened found two sources of about equal size.
+A transconductor pair device 4% wider gave -0.43 mV a period, and one demodulator switch 10% wider gave
+-0.43 mV a period (one input chopper switch 10% wider gave -0.10 mV). The demodulator's switches pump charge
+into the virtual ground at every ph edge, whatever ph means, so no phase of the reference or the chopper
+cancels a mismatch between them.
+
+Fix: int_chop also swaps the demodulator's outputs onto the virtual ground, and the controller inverts ph with
+int_chop, so the signal keeps its sign while the demodulator's own charge alternates. In sample 5 at ss_hot the
+residual fell from -0.86 to -0.22 mV a period (scratch copies of the charge bench, heater off, four periods).
+Inverting the chopper's phase as well took it to +0.07 mV but swung the integrator by 123 mV a period, so only
+the output swap is kept.
