@@ -2,15 +2,16 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := logic/tdsense_ctrl.sv logic/tdsense_ctrl_cosim.sv
 
-.PHONY: all netlists logic sim test clean
+.PHONY: all netlists logic layout sim test clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +29,13 @@ build/ctrl.vvp: $(LOGIC) | build
 # controller for the charge bench: int_rst for 8 slots, and no end of conversion within the run
 build/ctrl_charge.vvp: $(LOGIC) | build
 	iverilog -g2012 -Ptdsense_ctrl_cosim.SETTLE_SLOTS=8 -Ptdsense_ctrl_cosim.PERIODS=1000 -o $@ $(LOGIC)
+
+layout: build/gds/core.gds
+
+# draw the core from its netlists, and its picture for the docs
+build/gds/core.gds: layout/core.py spice/core.spice build/xschem/transconductor.spice build/xschem/demodulator.spice
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$@ -rd png=doc/core_layout.png -r layout/core.py
 
 build build/xschem:
 	mkdir -p $@

@@ -1,0 +1,613 @@
+# tdsense core layout
+
+import math
+import os
+import re
+import sys
+from fnmatch import fnmatchcase
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = globals().get("gds", os.path.join(ROOT, "build", "gds", "core.gds"))
+PNG = globals().get("png", os.path.join(ROOT, "doc", "core_layout.png"))
+NETLISTS = ["spice/core.spice", "build/xschem/transconductor.spice", "build/xschem/demodulator.spice"]
+TOP = "core"
+
+# device groups, the first match wins
+GROUPS = [
+    ("chopper", "mirror", ["xtransconductor/XM1", "xtransconductor/XM4", "xtransconductor/XM3", "xtransconductor/XM2"]),
+    ("pair", "centroid", ["xtransconductor/XM5", "xtransconductor/XM6"]),
+    ("pair copies", "mirror", ["xtransconductor/XM15", "xtransconductor/XM19", "xtransconductor/XM20",
+                               "xtransconductor/XM16"]),
+    ("ncascode", "interdigit", ["xtransconductor/XM7", "xtransconductor/XM8"]),
+    ("pcascode", "interdigit", ["xtransconductor/XM9", "xtransconductor/XM10"]),
+    ("fixed source", "interdigit", ["xtransconductor/XM11", "xtransconductor/XM12"]),
+    ("cmfb source", "interdigit", ["xtransconductor/XM13", "xtransconductor/XM14"]),
+    ("cmfb", "row", ["xtransconductor/XM21", "xtransconductor/XM22", "xtransconductor/XM23", "xtransconductor/XM24",
+                     "xtransconductor/XM25", "xtransconductor/XM26"]),
+    ("demodulator", "mirror", ["xdemodulator/XM1", "xdemodulator/XM4", "xdemodulator/XM3", "xdemodulator/XM2"]),
+    ("chop driver", "row", ["xtransconductor/XMC*"]),
+    ("ph driver", "row", ["xdemodulator/XMP*"]),
+    ("bias", "row", ["xtransconductor/*"]),
+]
+
+# Rows from the bottom edge up. The output nets op and on meet at the border of the NWell, and the poly
+# resistors go to the NMOS rows, which sit on the substrate.
+FLOORPLAN = [
+    ("nmos", ["chopper"]), ("nmos", ["pair"]), ("nmos", ["pair copies"]), ("nmos", ["cmfb", "bias"]),
+    ("nmos", ["chop driver", "ph driver"]), ("nmos", ["demodulator"]), ("nmos", ["ncascode"]),
+    ("pmos", ["pcascode"]), ("pmos", ["chop driver", "ph driver"]), ("pmos", ["cmfb source"]),
+    ("pmos", ["fixed source"]), ("pmos", ["cmfb", "bias"]),
+]
+
+SUPPLY = {"nmos": "vss", "pmos": "vdd", "rppd": "vss"}
+PROBED = ["op", "on", "xtransconductor/cmfb"]
+INPUTS = ["etfp", "etfn"]
+CLOCKED = ["chop driver", "ph driver"]
+FIRST_TRUNKS = ["etfp", "etfn", "xtransconductor/gate_l", "xtransconductor/gate_r", "op", "on"]
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
+
+GRID = 0.005
+MAX_ROW = 48.0
+SLOT = 1.2
+UNIT_GAP = 0.6
+GAP = 0.4
+BAR = 0.36
+PAD = 0.29
+PITCH = 0.6
+LINE_SPACE = 0.31
+MARGIN = 0.6
+NEIGHBOUR_COST = 1.0
+CLOCK_COST = 10.0
+TAP_P = 0.78
+TAP_N = 1.0
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+          "via3": (49, 0), "metal4": (50, 0)}
+PIN = {"metal3": (30, 2), "metal4": (50, 2)}
+TEXT = {"metal3": (30, 25), "metal4": (50, 25)}
+
+
+def fail(message):
+    print(f"core.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def microns(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip().lower())
+    if not match:
+        fail(f"cannot read the size {text!r}")
+    scale = {"": 1e6, "f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}[match.group(2)]
+    return round(float(match.group(1)) * scale, 4)
+
+
+# Netlists
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        print(f"core.py: reading {path}")
+        lines = []
+        with open(os.path.join(ROOT, path)) as handle:
+            for raw in handle:
+                raw = raw.strip()
+                if raw.startswith("+") and lines:
+                    lines[-1] += " " + raw[1:]
+                else:
+                    lines.append(raw)
+        current = None
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                current = subcircuits[words[1]] = {"ports": ports, "elements": []}
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and not keyword.startswith("."):
+                current["elements"].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, name, nets, prefix, devices):
+    for words in subcircuits[name]["elements"]:
+        element = prefix + words[0]
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        model, nodes = nodes[-1], [nets.get(node, prefix + node) for node in nodes[:-1]]
+        if model in subcircuits:
+            ports = subcircuits[model]["ports"]
+            flatten(subcircuits, model, dict(zip(ports, nodes)), element + "/", devices)
+            continue
+        if model not in MODELS:
+            fail(f"cannot place {element}: model {model} is not drawn by this script")
+        if params.get("m", "1") != "1":
+            fail(f"cannot place {element}: m = {params['m']}, draw the copies as instances")
+        kind = MODELS[model]
+        device = {"name": element, "kind": kind, "w": microns(params["w"]), "l": microns(params["l"])}
+        if kind == "rppd":
+            device.update(a=nodes[0], b=nodes[1], bulk=nodes[2], ng=1)
+        else:
+            device.update(d=nodes[0], g=nodes[1], s=nodes[2], bulk=nodes[3], ng=int(params.get("ng", "1")))
+        if device["bulk"] != SUPPLY[kind]:
+            fail(f"cannot place {element}: its body is {device['bulk']}, not {SUPPLY[kind]}")
+        devices.append(device)
+
+
+# Groups and rows
+
+def unit(device, kind, finger, length, fingers, nets, mirrored=False):
+    return {"device": device, "kind": kind, "finger": finger, "l": length, "ng": fingers,
+            "nets": nets, "mirrored": mirrored}
+
+
+def device_units(device, count, mirrored=False):
+    if device["kind"] == "rppd":
+        return [unit(device["name"], "rppd", device["w"], device["l"], 1,
+                     {"a": device["a"], "b": device["b"]})]
+    if device["ng"] % count:
+        fail(f"cannot place {device['name']}: {device['ng']} fingers do not split into {count} units")
+    nets = {terminal: device[terminal] for terminal in "dgs"}
+    return [unit(device["name"], device["kind"], device["w"] / device["ng"], device["l"],
+                 device["ng"] // count, nets, mirrored) for _ in range(count)]
+
+
+def dummy(device):
+    supply = SUPPLY[device["kind"]]
+    return unit(None, device["kind"], device["w"] / device["ng"], device["l"], 1,
+                {"d": supply, "g": supply, "s": supply})
+
+
+def arrange(arrangement, members, name):
+    """Rows of units for one group: a list of (units, may wrap)."""
+    if not members:
+        return []
+    if arrangement == "row":
+        return [([u for device in members for u in device_units(device, 1)], True)]
+    if arrangement == "mirror":
+        half = len(members) / 2
+        return [([u for index, device in enumerate(members)
+                  for u in device_units(device, 1, mirrored=index >= half)], True)]
+    if len(members) != 2:
+        fail(f"group {name} needs two devices, has {[device['name'] for device in members]}")
+    first, second = members
+    if (first["ng"], first["w"], first["l"]) != (second["ng"], second["w"], second["l"]):
+        fail(f"cannot place {second['name']}: its size differs from {first['name']} in group {name}")
+    if arrangement == "interdigit":
+        count = first["ng"] // 2 if first["ng"] % 2 == 0 else first["ng"]
+        a, b = device_units(first, count), device_units(second, count)
+        return [([u for i in range(count) for u in ((a[i], b[i]) if i % 2 == 0 else (b[i], a[i]))], True)]
+    count = 4 if first["ng"] % 4 == 0 else 2 if first["ng"] % 2 == 0 else 0
+    if not count:
+        fail(f"cannot place {first['name']}: {first['ng']} fingers give no common centroid")
+    a, b = device_units(first, count), device_units(second, count)
+    patterns = ["ABBA", "BAAB"] if count == 4 else ["AB", "BA"]
+    rows = []
+    for row, pattern in enumerate(patterns):
+        picked = {"A": iter(a[row * count // 2:]), "B": iter(b[row * count // 2:])}
+        units = [dict(next(picked[letter]), mirrored=2 * i >= len(pattern)) for i, letter in enumerate(pattern)]
+        rows.append(([dummy(first)] + units + [dummy(first)], False))
+    return rows
+
+
+def floorplan(devices):
+    members = {name: [] for name, _, _ in GROUPS}
+    for device in devices:
+        for name, _, patterns in GROUPS:
+            if any(fnmatchcase(device["name"], pattern) for pattern in patterns):
+                members[name].append(device)
+                break
+        else:
+            fail(f"cannot place {device['name']}: no group takes it")
+    for name, arrangement, patterns in GROUPS:
+        if arrangement != "row":
+            order = {pattern: index for index, pattern in enumerate(patterns)}
+            found = {device["name"] for device in members[name]}
+            for pattern in patterns:
+                if pattern not in found:
+                    fail(f"group {name} lacks {pattern}")
+            members[name].sort(key=lambda device: order[device["name"]])
+        else:
+            members[name].sort(key=lambda device: [int(t) if t.isdigit() else t
+                                                   for t in re.split(r"(\d+)", device["name"])])
+    rows = []
+    for region, entry in FLOORPLAN:
+        kinds = ("nmos", "rppd") if region == "nmos" else ("pmos",)
+        long_row = []
+        for name in entry:
+            arrangement = next(a for n, a, _ in GROUPS if n == name)
+            chosen = [device for device in members[name] if device["kind"] in kinds]
+            for units, wraps in arrange(arrangement, chosen, name):
+                if wraps:
+                    long_row += units
+                else:
+                    rows.append((region, units))
+        if long_row:
+            rows += [(region, chunk) for chunk in wrap(long_row)]
+    for _, units in rows:
+        for u in units:
+            u["group"] = next(name for name, members_of in members.items()
+                              if u["device"] is None or u["device"] in {d["name"] for d in members_of})
+    placed = {u["device"] for _, units in rows for u in units}
+    for device in devices:
+        if device["name"] not in placed:
+            fail(f"cannot place {device['name']}: no row takes group members of kind {device['kind']}")
+    return rows
+
+
+def wrap(units):
+    widths = [unit_cell(u)["width"] for u in units]
+    total = sum(widths) + UNIT_GAP * (len(units) - 1)
+    target = total / math.ceil(total / MAX_ROW)
+    rows, width = [], 0.0
+    for spec, size in zip(units, widths):
+        width += UNIT_GAP + size
+        if not rows or width > MAX_ROW or width - size / 2 > target:
+            rows.append([])
+            width = size
+        rows[-1].append(spec)
+    return rows
+
+
+# Unit cells
+
+CELLS = {}
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(name)).insert(pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
+                                             snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def shapes(cell, name):
+    return [s.dbbox() for s in cell.shapes(layer(name)).each() if not s.is_text()]
+
+
+def distinct(boxes):
+    seen = {}
+    for b in boxes:
+        seen.setdefault(round(b.left, 3), b)
+    return [seen[key] for key in sorted(seen)]
+
+
+def unit_cell(spec):
+    key = (spec["kind"], spec["finger"], spec["l"], spec["ng"])
+    if key not in CELLS:
+        CELLS[key] = (resistor_cell if spec["kind"] == "rppd" else mos_cell)(*key)
+    return CELLS[key]
+
+
+def mos_cell(kind, finger, length, fingers):
+    device = layout.create_cell(kind, "SG13_dev", {"w": f"{finger * fingers:.4f}u", "l": f"{length:.4f}u",
+                                                   "ng": fingers})
+    active = pya.DBox()
+    for b in shapes(device, "activ"):
+        active += b
+    width = snap(max(active.width(), SLOT) + GRID)
+    dx = snap((width - active.width()) / 2 - active.left)
+    cell = layout.create_cell(f"core_{kind}_{finger:g}_{length:g}_{fingers}")
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(dx, 0)))
+    drain_bar = active.top + GAP
+    source_bar = active.bottom - GAP - BAR
+    gate_bar = source_bar - GAP - BAR
+
+    # strap drains up and sources down
+    for index, column in enumerate(distinct(shapes(device, "metal1"))):
+        if index % 2:
+            box(cell, "metal1", column.left + dx, column.top, column.right + dx, drain_bar + BAR / 2)
+        else:
+            box(cell, "metal1", column.left + dx, column.bottom, column.right + dx, source_bar + BAR / 2)
+    box(cell, "metal1", 0, drain_bar, width, drain_bar + BAR)
+    box(cell, "metal1", 0, source_bar, width, source_bar + BAR)
+
+    # join the gates on a poly bar below the source strap
+    gates = distinct(shapes(device, "poly"))
+    for gate in gates:
+        box(cell, "poly", gate.left + dx, gate.bottom, gate.right + dx, gate_bar + BAR / 2)
+        middle = snap((gate.left + gate.right) / 2 + dx)
+        box(cell, "cont", middle - 0.08, gate_bar + BAR / 2 - 0.08, middle + 0.08, gate_bar + BAR / 2 + 0.08)
+    box(cell, "poly", gates[0].left + dx - 0.1, gate_bar, gates[-1].right + dx + 0.1, gate_bar + BAR)
+    box(cell, "metal1", 0, gate_bar, width, gate_bar + BAR)
+    return {"cell": cell, "width": width, "bottom": gate_bar, "top": drain_bar + BAR, "active": active.top,
+            "pins": {"s": (0.3, source_bar + BAR / 2, "down"), "g": (width - 0.3, gate_bar + BAR / 2, "down"),
+                     "d": (snap(width / 2), drain_bar + BAR / 2, "up")}}
+
+
+def resistor_cell(kind, width, length, _):
+    count = math.ceil(length / (MAX_ROW - 2.0))
+    piece = math.floor(length / count / GRID) * GRID
+    lengths = [piece] * (count - 1) + [round(length - piece * (count - 1), 4)]
+    pitch = snap(width + 0.9)
+    cell = layout.create_cell(f"core_rppd_{width:g}_{length:g}")
+    pads = []
+
+    # lay the segments across the row, each turned to run along x
+    for index, segment in enumerate(lengths):
+        device = layout.create_cell("rppd", "SG13_dev", {"w": f"{width:.4f}u", "l": f"{segment:.4f}u", "b": 0})
+        turn = pya.DTrans(pya.DTrans.R270, pya.DVector(0.65, index * pitch + width))
+        cell.insert(pya.DCellInstArray(device.cell_index(), turn))
+        ends = sorted(shapes(device, "metal1"), key=lambda b: b.bottom)
+        pads.append([turn * b for b in (ends[0], ends[-1])])
+
+    # chain the segments at alternate ends
+    for index in range(count - 1):
+        end = index % 2 == 0
+        lower, upper = pads[index][end], pads[index + 1][end]
+        box(cell, "metal1", lower.left, lower.bottom, upper.right, upper.top)
+    first, last = pads[0][0], pads[-1][count % 2]
+    frame = cell.dbbox()
+    return {"cell": cell, "width": snap(frame.right + 0.2), "bottom": frame.bottom, "top": frame.top,
+            "active": frame.top,
+            "pins": {"a": (snap(first.center().x), snap(first.center().y), "down"),
+                     "b": (snap(last.center().x), snap(last.center().y), "up" if count > 1 else "down")}}
+
+
+# Routing
+
+def via(cell, cut, lower, upper, x, y):
+    box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for name in (lower, upper):
+        box(cell, name, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+
+def stack(cell, x, y):
+    via(cell, "via1", "metal1", "metal2", x, y)
+    via(cell, "via2", "metal2", "metal3", x, y)
+    via(cell, "via3", "metal3", "metal4", x, y)
+
+    # widen the lone pads to the minimum metal area
+    for name in ("metal2", "metal3"):
+        box(cell, name, x - PITCH / 2, y - PAD / 2, x + PITCH / 2, y + PAD / 2)
+
+
+def pack(intervals):
+    """Left-edge packing of (left, right, net) into lines; returns {net: line}."""
+    ends, lines = [], {}
+    for left, right, net in sorted(intervals):
+        for index, end in enumerate(ends):
+            if end + LINE_SPACE <= left:
+                break
+        else:
+            index = len(ends)
+            ends.append(None)
+        ends[index] = right
+        lines[net] = index
+    return lines, len(ends)
+
+
+def tap(cell, kind, x0, x1, y):
+    name, height = ("ptap1", TAP_P) if kind == "p" else ("ntap1", TAP_N)
+    device = layout.create_cell(name, "SG13_dev", {"w": f"{snap(x1 - x0):.3f}u", "l": f"{height:.2f}u"})
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(snap(x0), snap(y))))
+    return snap(y + height / 2)
+
+
+def build(ports, devices):
+    rows = floorplan(devices)
+    print(f"core.py: {len(devices)} devices in {len(rows)} rows")
+    top = layout.create_cell(TOP)
+    half = max(sum(unit_cell(u)["width"] for u in units) + UNIT_GAP * (len(units) - 1) for _, units in rows) / 2
+    x0, x1 = snap(-half - 3.0), snap(half + 3.0)
+    trunk_supply = {"vss": [snap(x0 - TAP_P / 2), snap(x1 + TAP_P / 2)], "vdd": [x0 + 2.0, x1 - 2.0]}
+    strip_span = {"p": (x0, x1), "n": (x0 + 1.5, x1 - 1.5)}
+
+    # place units in rows centred on the axis
+    pins = []
+    placed = []
+    for index, (region, units) in enumerate(rows):
+        cells = [unit_cell(u) for u in units]
+        x = snap(-(sum(c["width"] for c in cells) + UNIT_GAP * (len(cells) - 1)) / 2)
+        for spec, geometry in zip(units, cells):
+            placed.append((index, x, spec, geometry))
+            for terminal, (px, py, side) in geometry["pins"].items():
+                px = geometry["width"] - px if spec["mirrored"] else px
+                pins.append({"net": spec["nets"][terminal], "x": snap(x + px), "y": py, "row": index, "side": side})
+            x = snap(x + geometry["width"] + UNIT_GAP)
+
+    # give nets in several channels, and every port, a vertical trunk
+    channels = {}
+    for pin in pins:
+        channels.setdefault((pin["row"], pin["side"]), {}).setdefault(pin["net"], []).append(pin["x"])
+    spread = {}
+    for (row, side), nets in channels.items():
+        for net in nets:
+            spread.setdefault(net, set()).add((row, side))
+    clocked = {net for _, units in rows for u in units if u["group"] in CLOCKED
+               for net in u["nets"].values()} - set(trunk_supply)
+    needed = [net for net in spread if net not in trunk_supply and (len(spread[net]) > 1 or net in ports)]
+    needed.sort(key=lambda net: (net in clocked, FIRST_TRUNKS.index(net) if net in FIRST_TRUNKS else 99, net))
+    reach = int((x1 - 2.8) / PITCH)
+    free = [snap(k * PITCH) for k in range(-reach, reach + 1)]
+    neighbours = {}
+    trunks = dict(trunk_supply)
+    for net in needed:
+        if not free:
+            fail(f"no room for the trunk of {net}")
+        xs = [pin["x"] for pin in pins if pin["net"] == net]
+        wanted = sum(xs) / len(xs)
+        span = {row for row, _ in spread[net]}
+        span = set(range(min(span), max(span) + 1))
+
+        # Pay for each row shared with a neighbouring trunk, much more when one of them is clocked.
+        def cost(slot):
+            price = abs(slot - wanted)
+            for side in (snap(slot - PITCH), snap(slot + PITCH)):
+                if side in neighbours:
+                    other, other_span = neighbours[side]
+                    rate = NEIGHBOUR_COST if (other in clocked) == (net in clocked) else CLOCK_COST
+                    price += rate * len(span & other_span)
+            return price, slot
+
+        x = min(free, key=cost)
+        free.remove(x)
+        neighbours[x] = (net, span)
+        trunks[net] = [x]
+
+    # pack each channel's nets into lines
+    lines = {}
+    for key, nets in channels.items():
+        intervals = []
+        for net, xs in nets.items():
+            xs = xs + (trunk_supply[net] if net in trunk_supply else trunks.get(net, []))
+            middle, reach = (min(xs) + max(xs)) / 2, max(max(xs) - min(xs) + PAD, PITCH) / 2
+            intervals.append((snap(middle - reach), snap(middle + reach), net))
+        lines[key] = (*pack(intervals), intervals)
+
+    # stack channels, rows and tap strips from the bottom edge up
+    y = 0.0
+    strips, wells = [], []
+    origin, track_y = {}, {}
+
+    def separate(below, above):
+        nonlocal y
+        if below == above:
+            kind = "p" if below == "nmos" else "n"
+            strips.append((kind, tap(top, kind, *strip_span[kind], y)))
+            y += TAP_P if kind == "p" else TAP_N
+            return
+        if below == "pmos":
+            strips.append(("n", tap(top, "n", *strip_span["n"], y)))
+            y += TAP_N + 0.5
+            wells[-1].append(snap(y))
+            y += 1.2
+        strips.append(("p", tap(top, "p", *strip_span["p"], y)))
+        y += TAP_P
+        if above == "pmos":
+            y += 1.2
+            wells.append([snap(y)])
+            y += 0.5
+            strips.append(("n", tap(top, "n", *strip_span["n"], y)))
+            y += TAP_N
+
+    regions = [None] + [region for region, _ in rows] + [None]
+    for index, (region, units) in enumerate(rows):
+        separate(regions[index], region)
+        cells = [unit_cell(u) for u in units]
+        assignment, count, _ = lines.get((index, "down"), ({}, 0, []))
+        y += MARGIN + count * PITCH
+        for net, line in assignment.items():
+            track_y[(index, "down", net)] = snap(y - PITCH / 2 - line * PITCH)
+        y += MARGIN
+        origin[index] = snap(y - min(c["bottom"] for c in cells))
+        y = origin[index] + max(c["top"] for c in cells) + MARGIN
+        assignment, count, _ = lines.get((index, "up"), ({}, 0, []))
+        for net, line in assignment.items():
+            track_y[(index, "up", net)] = snap(y + PITCH / 2 + line * PITCH)
+        y += count * PITCH + MARGIN
+    separate(rows[-1][0], None)
+    height = snap(y)
+
+    # close the guard ring at the sides
+    for left in (x0 - TAP_P, x1):
+        device = layout.create_cell("ptap1", "SG13_dev", {"w": f"{TAP_P:.2f}u", "l": f"{height:.3f}u"})
+        top.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(snap(left), 0)))
+
+    # wells and implants
+    for bottom, top_edge in wells:
+        box(top, "nwell", x0 + 1.0, bottom, x1 - 1.0, top_edge)
+    for index, x, spec, geometry in placed:
+        top.insert(pya.DCellInstArray(geometry["cell"].cell_index(),
+                                      pya.DTrans(pya.DTrans.M90 if spec["mirrored"] else pya.DTrans.R0,
+                                                 pya.DVector(x + geometry["width"] if spec["mirrored"] else x,
+                                                             origin[index]))))
+    for index, (region, units) in enumerate(rows):
+        if region == "pmos":
+            row = [(x, g) for i, x, s, g in placed if i == index]
+            tallest = max(g["active"] for i, x, s, g in placed if i == index)
+            box(top, "psd", row[0][0] - 0.3, origin[index] - 0.3,
+                row[-1][0] + row[-1][1]["width"] + 0.3, origin[index] + tallest + 0.3)
+
+    # jogs from each strap to its net's line
+    for pin in pins:
+        y_pin = origin[pin["row"]] + pin["y"]
+        y_line = track_y[(pin["row"], pin["side"], pin["net"])]
+        via(top, "via1", "metal1", "metal2", pin["x"], y_pin)
+        box(top, "metal2", pin["x"] - PAD / 2, y_pin, pin["x"] + PAD / 2, y_line)
+        via(top, "via2", "metal2", "metal3", pin["x"], y_line)
+
+    # lines in the channels
+    for (row, side), (assignment, count, intervals) in lines.items():
+        for left, right, net in intervals:
+            y_line = track_y[(row, side, net)]
+            box(top, "metal3", left, y_line - PAD / 2, right, y_line + PAD / 2)
+
+    # trunks, taps and labels
+    for net, xs in trunks.items():
+        ys = [value for (row, side, name), value in track_y.items() if name == net]
+        low, high = min(ys), max(ys)
+        if net in trunk_supply:
+            low, high = 0.0, height
+        elif net in INPUTS:
+            low = 0.0
+        elif net in ports:
+            high = height
+        width = 0.6 if net in trunk_supply else PAD
+        for x in xs:
+            box(top, "metal4", x - width / 2, low, x + width / 2, high)
+            for y_line in ys:
+                via(top, "via3", "metal3", "metal4", x, y_line)
+        if net in ports:
+            x = xs[0]
+            end = high - 0.5 if high == height else low + 0.5
+            top.shapes(layout.layer(*PIN["metal4"])).insert(pya.DBox(x - width / 2, end - 0.5, x + width / 2, end + 0.5))
+            top.shapes(layout.layer(*PIN["metal4"])).insert(pya.DText(net, x, end))
+    for kind, y_strip in strips:
+        for x in trunk_supply["vss" if kind == "p" else "vdd"]:
+            stack(top, x, y_strip)
+
+    # name the probed inner nets
+    for net in PROBED:
+        if net in trunks:
+            x, ys = trunks[net][0], [v for (r, s, n), v in track_y.items() if n == net]
+            top.shapes(layout.layer(*TEXT["metal4"])).insert(pya.DText(net.replace("/", "_"), x, min(ys)))
+        else:
+            (row, side, name), y_line = next(item for item in track_y.items() if item[0][2] == net)
+            left = next(i[0] for i in lines[(row, side)][2] if i[2] == net)
+            top.shapes(layout.layer(*TEXT["metal3"])).insert(pya.DText(net.replace("/", "_"), left + PAD / 2, y_line))
+
+    for port in ports:
+        if port not in trunks:
+            fail(f"port {port} reaches no device")
+    print(f"core.py: core is {x1 - x0 + 2 * TAP_P:.1f} um by {height:.1f} um, {len(pins)} jogs, "
+          f"{len(trunks)} trunks")
+    return top
+
+
+def render(path):
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(GDS, True)
+    view.load_layer_props(os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 700, 1400)
+    print(f"core.py: wrote {path}")
+
+
+subcircuits = read_subcircuits(NETLISTS)
+if TOP not in subcircuits:
+    fail(f"no subcircuit {TOP} in {NETLISTS}")
+devices = []
+flatten(subcircuits, TOP, {port: port for port in subcircuits[TOP]["ports"]}, "", devices)
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+build(subcircuits[TOP]["ports"], devices)
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+print(f"core.py: wrote {GDS}")
+render(PNG)
