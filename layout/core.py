@@ -587,7 +587,7 @@ def build(ports, devices):
             for y_line in ys:
                 via(top, "via3", "metal3", "metal4", x, y_line)
         if net in ports:
-            end = low + 0.5 if low == 0.0 else high - 0.5
+            end = low + 0.5 if net in INPUTS else high - 0.5
             top.shapes(layer("metal4 pin")).insert(pya.DBox(xs[0] - width / 2, end - 0.5, xs[0] + width / 2, end + 0.5))
             top.shapes(layer("metal4 pin")).insert(pya.DText(net, xs[0], end))
 
@@ -610,7 +610,8 @@ def build(ports, devices):
     for port in ports:
         if port not in trunks:
             fail(f"port {port} reaches no device")
-    print(f"core.py: core is {x1 - x0 + 2 * PTAP_HEIGHT:.1f} um by {height:.1f} um, {len(pins)} jogs, "
+    frame = top.dbbox()
+    print(f"core.py: core is {frame.width():.1f} um by {frame.height():.1f} um, {len(pins)} jogs, "
           f"{len(trunks)} trunks")
 
 
