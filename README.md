@@ -30,8 +30,9 @@ modulator. The transconductor is chopped at 1.84 MHz, and the de-chopping is fol
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing is drawn yet. Each names the run
-that made it: `signoff sim signoff/tdsense.toml BENCH --corner CORNER` for one bench at one corner, and
+The figures below were taken on the schematic with estimated wire loads, before the core was drawn. The benches
+now simulate the extracted core, and the figures measured on it so far are under Core layout. Each figure names
+the run that made it: `signoff sim signoff/tdsense.toml BENCH --corner CORNER` for one bench at one corner, and
 `--samples 5` for the mismatch samples. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
@@ -60,6 +61,77 @@ no bench yet.
 
 Rows that are not met, and every part that is not built yet, stand in `signoff/pending`, with their reasons.
 
+## Core layout
+
+The core (input chopper, transconductor and demodulator) is drawn by `layout/core.py`, a KLayout script that
+reads every device, its size and its nets from `spice/core.spice` and the two leaf netlists in `build/xschem/`.
+Run `make layout` to write `build/gds/core.gds` and `doc/core_layout.png`. When you change a schematic, you need
+not edit the script. A device that no group of the script takes, or a model that it does not draw, stops the
+script with the device's name.
+
+![Core layout](doc/core_layout.png)
+
+The devices stand in rows, each centred on the core's vertical axis. From the bottom edge up, the NMOS rows hold
+the input chopper, the input pair, the pair's copies (XM15, XM16, XM19, XM20), the bias and CMFB devices with the
+poly resistor, the NMOS halves of the chop and ph drivers, the demodulator switches and the NMOS cascodes. One
+NWell above them holds the PMOS cascodes, the drivers' PMOS halves, the CMFB sources, the fixed sources and the
+remaining PMOS devices, so op and on meet at the border of the well.
+
+- The input pair XM5 and XM6 is split into four units that form a common centroid in two rows (AB over BA, or
+  ABBA over BAAB when the finger count divides by four). Each row ends in a dummy on each side, with its gate,
+  source and drain on vss.
+- The fixed sources XM11 and XM12, the CMFB sources XM13 and XM14 and both cascode pairs are interdigitated in
+  units of two fingers (ABBAABBA).
+- The chopper switches, the pair's copies and the demodulator switches are mirrored about the axis.
+- Each unit straps its drains on Metal1 above the diffusion, its sources below it and its gates on a poly strap
+  below the sources. A Metal2 jog takes each strap to its net's Metal3 line in the channel above or below the
+  row, and a net that spans several channels, or is a port, also gets a Metal4 trunk.
+- Every channel between NMOS rows holds a ptap strip and every channel between PMOS rows an ntap strip, and a
+  ptap ring closes the core. Each strip is tied to its own supply's trunks, so no tap is wired to another net
+  and no device is more than one row from a tap.
+- The poly resistor is drawn as straight segments along its row, joined on Metal1. Each segment adds its contact
+  resistance (70 Ohm at each end for 0.5 um of width), so the script uses the fewest segments that fit a row.
+
+Every port is a Metal4 pin shape with its text on the pin layer (50/2) at the end of its trunk:
+
+| Port | Where |
+|---|---|
+| etfp, etfn | bottom edge |
+| vdd, vss | trunks over the whole height on both sides, pins at the top edge |
+| pd, ib, vocm, chop, ph, vgp, vgn | top edge |
+
+signoff names the inner nets of the extracted core as the schematic does, with an underscore for each level
+(xtransconductor/cmfb becomes xtransconductor_cmfb), and rewrites the benches' probes to match. The nets that the
+benches probe (op, on and xtransconductor_cmfb) also carry text labels on their metal's text layer, so that they
+keep their names when LVS does not match, as under a planted layout fault.
+
+### Results of the drawn core
+
+signoff/core.toml holds the drawn core to its own phase-lag row, with the bench `benches/core_lag.spice`: the
+macro's lag bench with the other blocks from their leaf netlists. In signoff/tdsense.toml the core has its
+layout key, so every bench there simulates the extracted core.
+
+| Check or figure | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|
+| DRC errors (kit deck) | 0 | | | | `signoff run signoff/core.toml` |
+| LVS | match | | | | `signoff run signoff/core.toml` |
+| Area | 12,680 um2 (55.5 by 228.5 um) | | | | `signoff run signoff/core.toml` |
+| Extra phase lag at 115 kHz, at most 40 mdeg | 28.73 | 28.49 | 28.78 | 29.50 | `signoff run signoff/core.toml` |
+| Planted fault (an unstrapped diffusion column) | caught by LVS | | | | `signoff run signoff/core.toml --only faults` |
+| Input-referred noise at 115 kHz (estimate from .noise), at most 10 nV/rtHz | 7.24 | | 8.79 | | `signoff sim signoff/tdsense.toml noise --corner CORNER` |
+| Integrator phase margin, -40 to 125 C, at least 55 deg | 88.4 to 95.0 | | | 83.1 to 89.7 | `signoff sim signoff/tdsense.toml stability --corner CORNER` |
+| Transconductor CMFB phase margin, -40 to 125 C, at least 45 deg | 119.4 to 122.8 | | | 113.5 to 114.9 | `signoff sim signoff/tdsense.toml stability --corner CORNER` |
+
+The stability bench's post script does not yet read the transconductor's cmfb node under its extracted name
+(see the failures), so each stability run above ends in an error. Its margins were taken by running
+`scripts/stability_post.py` on copies of that run's raw files, with the node renamed to the schematic's name.
+With `--schematic` (the core's schematic, now without wire loads) the same bench gives 89.2 to 95.9 deg for the
+integrator and 116.0 to 119.3 deg for the transconductor's CMFB at tt.
+
+From `signoff extract signoff/core.toml`, the wiring adds 5.2 and 5.3 fF on etfp and etfn, 20.0 and 19.7 fF on
+the pair's gates (gate_l and gate_r), and 26.3 and 27.8 fF on op and on. The rows of the macro that are not
+listed here have not been run with the extracted core.
+
 ## Tools
 
 You need these tools on the PATH:
@@ -70,6 +142,7 @@ You need these tools on the PATH:
 | ngspice 45 | Every bench, with the IHP SG13G2 models under `$PDK_ROOT` |
 | xschem | Netlists of the leaf schematics |
 | Icarus Verilog 13 | The controller, alone and inside ngspice through d_cosim |
+| KLayout 0.30 | Draws the core with the kit's PCells (library SG13_dev) |
 | Python 3 with numpy, scipy, pytest and matplotlib | Scripts, post-processing and tests |
 
 `.ci/run` installs the Python packages and checks that the other tools are present.
@@ -77,7 +150,8 @@ You need these tools on the PATH:
 ## Use
 
 ```
-make          # netlist the leaf schematics and build the controller for d_cosim
+make          # netlist the leaf schematics, build the controller for d_cosim and draw the core
+make layout   # draw the core: build/gds/core.gds and doc/core_layout.png
 make sim      # one conversion at the typical corner: bitstream mean, analytic value and their distance
 make test     # pytest, then signoff run on each configuration in signoff/, then the pending list
 ```
@@ -92,12 +166,13 @@ cores, `.ci/run` took 34 minutes, against the 25 of the plan.
 |---|---|
 | `xschem/` | Leaf cells: heater_driver, transconductor (with its input chopper), demodulator, integrator, comparator, bias |
 | `spice/` | `core.spice` (chopper, transconductor, demodulator) and `tdsense.spice` (the macro) |
+| `layout/` | `core.py`, the script that draws the core |
 | `logic/` | The controller `tdsense_ctrl` and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, the sensor model `etf.spice` and the system harness `system.spice` |
 | `scripts/` | The analytic bitstream mean and the benches' post-processing |
-| `tests/` | pytest suites; `tests/cases/` holds the inputs that the project wrote |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | The design review table and the design failures met so far |
+| `tests/` | pytest suites; `tests/cases/` holds the inputs that the project wrote, `tests/faults/` the planted faults |
+| `signoff/` | The configurations (`tdsense.toml` for the macro, `core.toml` for the drawn core), the locked limits and the pending list |
+| `doc/` | The design review table, the design failures met so far and the picture of the core |
 
 ## Sensor model
 

@@ -336,3 +336,43 @@ transconductance that falls at the harmonics hides half of the noise.
 Fix: noise_post.py refers both the chopped current and the rest of the readout through the folded
 transconductance. The estimate moved from 7.226 to 7.244 nV/rtHz at tt (7.82 at ss_cold, 8.79 at ss_hot, 7.76
 at ff_hot), from `signoff sim signoff/tdsense.toml noise --corner CORNER`.
+
+## Drawn core: lone via pads below the minimum metal area
+
+The first drawn core had 32 Metal2 and 35 Metal3 errors of minimum area (M2.d and M3.d, 0.144 um2) in the kit's
+DRC deck.
+
+Cause: a via stack from a tap strip to its supply trunk, and a line whose net had one jog under its own trunk,
+left a lone 0.29 um pad of 0.084 um2.
+
+Fix: the via stacks on the tap strips carry 0.6 um pads on Metal2 and Metal3, and every line is at least 0.6 um
+long.
+
+## Drawn core: wiring on the pair's gates and on the outputs
+
+In the first placement the pair copies (XM15, XM16, XM19, XM20) stood in the bias row, far above the pair. The
+gate nets gate_l and gate_r then carried 31 and 33 fF of wiring (13 fF to vss and 10 fF between them), and the
+extra phase lag rose from 27.2 to 32.2 mdeg at tt. The trunks of vgp and vgn ran down over the pair to the
+bottom edge (6.5 fF from vgn to gate_r), and a trunk of the chop driver ran beside the trunk of on for about
+100 um (9 fF, and an edge of 1.2 V at every chop transition).
+
+Cause: the trunks were placed only by the mean position of their jogs, and every port ran to the nearer edge.
+
+Fix: the pair copies have a mirrored row of their own just above the pair, the inputs leave at the bottom edge
+and every other port at the top, and each trunk pays for the rows it shares with a neighbouring trunk, ten times
+more when one of the two is clocked. From `signoff extract signoff/core.toml`: 5.2 and 5.3 fF of wiring on etfp
+and etfn, 20.0 and 19.7 fF on gate_l and gate_r, 26.3 and 27.8 fF on op and on, and no clocked net beside op or
+on. The lag is 28.7 mdeg at tt.
+
+## Extracted core: the stability bench looks for the schematic's name of cmfb
+
+With the core's layout key in signoff/tdsense.toml, every stability run failed in its post script:
+stability_transconductor_cm.raw lacked v(xcore.xtransconductor.cmfb).
+
+Cause: the extracted core is flat. signoff names its inner nets with underscores (xtransconductor_cmfb) and
+rewrites the deck's probes to match, so the deck injects and writes at the right node, but the raw file names it
+v(xcore.xtransconductor_cmfb).
+
+Fix: none yet. scripts/stability_post.py must read the node under its flat name as well. The noise bench probes
+only op and on, which keep their names. The wake bench copies cmfb into a vector of its own (cmfb_gm) before it
+writes it, so its post script does not see the name, but it has not been run with the extracted core.
