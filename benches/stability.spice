@@ -133,14 +133,22 @@ alter @iint_cm1[acmag] = 0
 alter @igm_op[acmag] = 1
 alter @igm_on[acmag] = 1
 ac dec 40 100 1g
-write stability_transconductor_cm.raw v(xcore.op) v(xcore.on) v(xcore.xtransconductor.cmfb)
+* copy the core's nodes under fixed names, which an extracted core's flat names would change
+let core_op = v(xcore.op)
+let core_on = v(xcore.on)
+let transconductor_cmfb = v(xcore.xtransconductor.cmfb)
+write stability_transconductor_cm.raw core_op core_on transconductor_cmfb
 alter @igm_op[acmag] = 0
 alter @igm_on[acmag] = 0
 
 * drive the transconductor common-mode control node
 alter @igm_cmfb[acmag] = 1
 ac dec 40 100 1g
-write stability_transconductor_cm_control.raw v(xcore.op) v(xcore.on) v(xcore.xtransconductor.cmfb)
+* copy the core's nodes under fixed names, which an extracted core's flat names would change
+let core_op = v(xcore.op)
+let core_on = v(xcore.on)
+let transconductor_cmfb = v(xcore.xtransconductor.cmfb)
+write stability_transconductor_cm_control.raw core_op core_on transconductor_cmfb
 alter @igm_cmfb[acmag] = 0
 .endc
 .end

@@ -18,7 +18,7 @@ COMMON_MODE_LOOPS = [
     ("integrator_first_stage_cm", "stability_first_stage_cm", "stability_first_stage_cm_control",
      ("v(xint.ap)", "v(xint.an)"), "v(xint.cm1)"),
     ("transconductor_cm", "stability_transconductor_cm", "stability_transconductor_cm_control",
-     ("v(xcore.op)", "v(xcore.on)"), "v(xcore.xtransconductor.cmfb)"),
+     ("v(core_op)", "v(core_on)"), "v(transconductor_cmfb)"),
 ]
 DIFFERENTIAL_NODES = ["v(outp)", "v(outn)", "v(vgp)", "v(vgn)"]
 

@@ -187,7 +187,7 @@ def test_loop_without_a_crossing_fails(tmp_path):
     print("a loop gain that stays above 0 dB fails the run")
     folder = write_case(tmp_path / "case")
     loop_gain = 10 * np.exp(-1j * np.radians(90)) * np.ones(len(SWEEP))
-    drive_y, drive_x = common_mode_responses(loop_gain, ("v(xcore.op)", "v(xcore.on)"), "v(xcore.xtransconductor.cmfb)")
+    drive_y, drive_x = common_mode_responses(loop_gain, ("v(core_op)", "v(core_on)"), "v(transconductor_cmfb)")
     write_run(folder / "stability_transconductor_cm.raw", SWEEP, drive_y)
     code, figures, output = run(folder)
     assert code != 0 and not figures
