@@ -14,138 +14,66 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=etfn}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=chop}
 C {opin.sym} -400 320 0 0 {name=p9 lab=op}
 C {opin.sym} -400 360 0 0 {name=p10 lab=on}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=chop_inv}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=chop}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {delay chain, unit inverters} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=chop_inv}
-C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=chop}
-C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {logic, short for speed} 260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MC3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 1 {name=l9 sig_type=std_logic lab=chop_late}
-C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=chop_inv}
-C {lab_pin.sym} 660 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {same as MC1} 580 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MC4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=chop_late}
-C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=chop_inv}
-C {lab_pin.sym} 980 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {same as MC2} 900 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MC5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 1 {name=l17 sig_type=std_logic lab=chop_late_inv}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=chop_late}
-C {lab_pin.sym} 1300 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {same as MC1} 1220 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MC6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=chop_late_inv}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=chop_late}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {same as MC2} 1540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MC7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l25 sig_type=std_logic lab=chop_series_low}
-C {lab_pin.sym} -20 240 0 0 {name=l26 sig_type=std_logic lab=chop}
-C {lab_pin.sym} 20 210 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 240 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {NOR of the signal and its late copy: turns on only after both are low} -60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=MC8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 270 0 1 {name=l29 sig_type=std_logic lab=chop_nor_low}
-C {lab_pin.sym} 300 240 0 0 {name=l30 sig_type=std_logic lab=chop_late}
-C {lab_pin.sym} 340 210 0 1 {name=l31 sig_type=std_logic lab=chop_series_low}
-C {lab_pin.sym} 340 240 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {series pull-up twice as wide} 260 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MC9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 210 0 1 {name=l33 sig_type=std_logic lab=chop_nor_low}
-C {lab_pin.sym} 620 240 0 0 {name=l34 sig_type=std_logic lab=chop}
-C {lab_pin.sym} 660 270 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 240 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {same as MC2} 580 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MC10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 210 0 1 {name=l37 sig_type=std_logic lab=chop_nor_low}
-C {lab_pin.sym} 940 240 0 0 {name=l38 sig_type=std_logic lab=chop_late}
-C {lab_pin.sym} 980 270 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 240 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {same as MC2} 900 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 240 0 0 {name=MC11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 1 {name=l41 sig_type=std_logic lab=chop_series_high}
-C {lab_pin.sym} 1260 240 0 0 {name=l42 sig_type=std_logic lab=chop_inv}
-C {lab_pin.sym} 1300 210 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 240 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {NOR of the complements: turns on only after both are high} 1220 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 240 0 0 {name=MC12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l45 sig_type=std_logic lab=chop_nor_high}
-C {lab_pin.sym} 1580 240 0 0 {name=l46 sig_type=std_logic lab=chop_late_inv}
-C {lab_pin.sym} 1620 210 0 1 {name=l47 sig_type=std_logic lab=chop_series_high}
-C {lab_pin.sym} 1620 240 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {same as MC7} 1540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MC13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l49 sig_type=std_logic lab=chop_nor_high}
-C {lab_pin.sym} -20 480 0 0 {name=l50 sig_type=std_logic lab=chop_inv}
-C {lab_pin.sym} 20 510 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 480 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {same as MC2} -60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 480 0 0 {name=MC14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 450 0 1 {name=l53 sig_type=std_logic lab=chop_nor_high}
-C {lab_pin.sym} 300 480 0 0 {name=l54 sig_type=std_logic lab=chop_late_inv}
-C {lab_pin.sym} 340 510 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 480 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {same as MC2} 260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 480 0 0 {name=MC15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 510 0 1 {name=l57 sig_type=std_logic lab=chop_buf_low}
-C {lab_pin.sym} 620 480 0 0 {name=l58 sig_type=std_logic lab=chop_nor_low}
-C {lab_pin.sym} 660 450 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 480 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {buffer} 580 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=MC16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 450 0 1 {name=l61 sig_type=std_logic lab=chop_buf_low}
-C {lab_pin.sym} 940 480 0 0 {name=l62 sig_type=std_logic lab=chop_nor_low}
-C {lab_pin.sym} 980 510 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 480 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {same as MC2} 900 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 480 0 0 {name=MC17 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 510 0 1 {name=l65 sig_type=std_logic lab=straight}
-C {lab_pin.sym} 1260 480 0 0 {name=l66 sig_type=std_logic lab=chop_buf_low}
-C {lab_pin.sym} 1300 450 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 480 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {drives two 12 um switch gates} 1220 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=MC18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 1 {name=l69 sig_type=std_logic lab=straight}
-C {lab_pin.sym} 1580 480 0 0 {name=l70 sig_type=std_logic lab=chop_buf_low}
-C {lab_pin.sym} 1620 510 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 480 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {logic, short for speed} 1540 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MC19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l73 sig_type=std_logic lab=chop_buf_high}
-C {lab_pin.sym} -20 720 0 0 {name=l74 sig_type=std_logic lab=chop_nor_high}
-C {lab_pin.sym} 20 690 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 720 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {buffer} -60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=MC20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 690 0 1 {name=l77 sig_type=std_logic lab=chop_buf_high}
-C {lab_pin.sym} 300 720 0 0 {name=l78 sig_type=std_logic lab=chop_nor_high}
-C {lab_pin.sym} 340 750 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 720 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {same as MC2} 260 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 720 0 0 {name=MC21 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 750 0 1 {name=l81 sig_type=std_logic lab=crossed}
-C {lab_pin.sym} 620 720 0 0 {name=l82 sig_type=std_logic lab=chop_buf_high}
-C {lab_pin.sym} 660 690 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 720 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {drives two 12 um switch gates} 580 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=MC22 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 690 0 1 {name=l85 sig_type=std_logic lab=crossed}
-C {lab_pin.sym} 940 720 0 0 {name=l86 sig_type=std_logic lab=chop_buf_high}
-C {lab_pin.sym} 980 750 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 720 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {same as MC18} 900 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l255 sig_type=std_logic lab=chop_inv}
+C {lab_pin.sym} -20 0 0 0 {name=l256 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 20 -30 0 1 {name=l257 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l258 sig_type=std_logic lab=vdd}
+T {inverter, 2:1, drives a 6u and a 1.5u gate} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l259 sig_type=std_logic lab=chop_inv}
+C {lab_pin.sym} 300 0 0 0 {name=l260 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 340 30 0 1 {name=l261 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 0 0 1 {name=l262 sig_type=std_logic lab=vss}
+T {same as MC1} 260 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MC3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 30 0 1 {name=l263 sig_type=std_logic lab=straight_series}
+C {lab_pin.sym} 620 0 0 0 {name=l264 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 660 -30 0 1 {name=l265 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 0 0 1 {name=l266 sig_type=std_logic lab=vdd}
+T {NOR of chop and crossed: series pull-up, 3u net, charges 60 fF of switch gates} 580 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MC4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 30 0 1 {name=l267 sig_type=std_logic lab=straight}
+C {lab_pin.sym} 940 0 0 0 {name=l268 sig_type=std_logic lab=crossed}
+C {lab_pin.sym} 980 -30 0 1 {name=l269 sig_type=std_logic lab=straight_series}
+C {lab_pin.sym} 980 0 0 1 {name=l270 sig_type=std_logic lab=vdd}
+T {late input next to the output} 900 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MC5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=l271 sig_type=std_logic lab=straight}
+C {lab_pin.sym} 1260 0 0 0 {name=l272 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1300 30 0 1 {name=l273 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 0 0 1 {name=l274 sig_type=std_logic lab=vss}
+T {opens the straight switches first when chop rises} 1220 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MC6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l275 sig_type=std_logic lab=straight}
+C {lab_pin.sym} 1580 0 0 0 {name=l276 sig_type=std_logic lab=crossed}
+C {lab_pin.sym} 1620 30 0 1 {name=l277 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=l278 sig_type=std_logic lab=vss}
+T {same as MC5} 1540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MC7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l279 sig_type=std_logic lab=crossed_series}
+C {lab_pin.sym} -20 240 0 0 {name=l280 sig_type=std_logic lab=chop_inv}
+C {lab_pin.sym} 20 210 0 1 {name=l281 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 240 0 1 {name=l282 sig_type=std_logic lab=vdd}
+T {NOR of chop_inv and straight, same as MC3} -60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=MC8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 270 0 1 {name=l283 sig_type=std_logic lab=crossed}
+C {lab_pin.sym} 300 240 0 0 {name=l284 sig_type=std_logic lab=straight}
+C {lab_pin.sym} 340 210 0 1 {name=l285 sig_type=std_logic lab=crossed_series}
+C {lab_pin.sym} 340 240 0 1 {name=l286 sig_type=std_logic lab=vdd}
+T {same as MC4} 260 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MC9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 210 0 1 {name=l287 sig_type=std_logic lab=crossed}
+C {lab_pin.sym} 620 240 0 0 {name=l288 sig_type=std_logic lab=chop_inv}
+C {lab_pin.sym} 660 270 0 1 {name=l289 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 240 0 1 {name=l290 sig_type=std_logic lab=vss}
+T {same as MC5} 580 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MC10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 210 0 1 {name=l291 sig_type=std_logic lab=crossed}
+C {lab_pin.sym} 940 240 0 0 {name=l292 sig_type=std_logic lab=straight}
+C {lab_pin.sym} 980 270 0 1 {name=l293 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 240 0 1 {name=l294 sig_type=std_logic lab=vss}
+T {same as MC5} 900 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 720 0 0 {name=M1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 690 0 1 {name=l89 sig_type=std_logic lab=etfp}
 C {lab_pin.sym} 1260 720 0 0 {name=l90 sig_type=std_logic lab=straight}
