@@ -79,7 +79,7 @@ C {lab_pin.sym} 1300 690 0 1 {name=l89 sig_type=std_logic lab=etfp}
 C {lab_pin.sym} 1260 720 0 0 {name=l90 sig_type=std_logic lab=straight}
 C {lab_pin.sym} 1300 750 0 1 {name=l91 sig_type=std_logic lab=gate_l}
 C {lab_pin.sym} 1300 720 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {chopper switch: 100 Ohm at tt, 300 Ohm at ss -40 C, 2.6 nV budget, 45 fF per input} 1220 780 0 0 0.2 0.2 {}
+T {chopper switch: 107 Ohm at tt, 548 Ohm at ss -40 C, 45 fF per input} 1220 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=M2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 690 0 1 {name=l93 sig_type=std_logic lab=etfn}
 C {lab_pin.sym} 1580 720 0 0 {name=l94 sig_type=std_logic lab=straight}
@@ -110,13 +110,13 @@ C {lab_pin.sym} 940 960 0 0 {name=l110 sig_type=std_logic lab=gate_r}
 C {lab_pin.sym} 980 990 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 960 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {same as M5} 900 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 960 0 0 {name=M7 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 960 0 0 {name=M7 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 930 0 1 {name=l113 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1260 960 0 0 {name=l114 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1300 990 0 1 {name=l115 sig_type=std_logic lab=drain_l}
 C {lab_pin.sym} 1300 960 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {NMOS cascode: gm near the pair's, small drain} 1220 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 960 0 0 {name=M8 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode: 0.5u for output resistance (5.0 uS a side at tt with the PMOS side), same 8u fingers} 1220 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 960 0 0 {name=M8 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 1 {name=l117 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1580 960 0 0 {name=l118 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1620 990 0 1 {name=l119 sig_type=std_logic lab=drain_r}
@@ -170,12 +170,12 @@ C {lab_pin.sym} 300 1440 0 0 {name=l150 sig_type=std_logic lab=gate_r}
 C {lab_pin.sym} 340 1470 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 1440 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {same as M15} 260 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1440 0 0 {name=M17 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1440 0 0 {name=M17 l=0.5u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1410 0 1 {name=l153 sig_type=std_logic lab=fixed_bias}
 C {lab_pin.sym} 620 1440 0 0 {name=l154 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 660 1470 0 1 {name=l155 sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 660 1440 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {cascode copy, same density} 580 1500 0 0 0.2 0.2 {}
+T {cascode copy, same density and length as M7} 580 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=M18 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1470 0 1 {name=l157 sig_type=std_logic lab=fixed_bias}
 C {lab_pin.sym} 940 1440 0 0 {name=l158 sig_type=std_logic lab=fixed_bias}
@@ -248,34 +248,34 @@ C {lab_pin.sym} 620 1920 0 0 {name=l202 sig_type=std_logic lab=ncas_feed}
 C {lab_pin.sym} 660 1890 0 1 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1920 0 1 {name=l204 sig_type=std_logic lab=vdd}
 T {master for the ncas feed} 580 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1920 0 0 {name=M30 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1920 0 0 {name=M30 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1950 0 1 {name=l205 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 940 1920 0 0 {name=l206 sig_type=std_logic lab=ncas_feed}
 C {lab_pin.sym} 980 1890 0 1 {name=l207 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1920 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {5 uA} 900 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1920 0 0 {name=M31 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 uA} 900 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1920 0 0 {name=M31 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1890 0 1 {name=l209 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1260 1920 0 0 {name=l210 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1300 1950 0 1 {name=l211 sig_type=std_logic lab=drain_level}
 C {lab_pin.sym} 1300 1920 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {cascode copy at the cascode density} 1220 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1920 0 0 {name=R1 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {cascode copy at the density and length of M7} 1220 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1920 0 0 {name=R1 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1890 0 1 {name=l213 sig_type=std_logic lab=drain_level}
 C {lab_pin.sym} 1600 1950 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {0.2 V PTAT: pair drain level} 1540 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {divider bottom: pair drain level 0.20 to 0.29 V at 1.08 V} 1540 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=M32 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=l215 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} -20 2160 0 0 {name=l216 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 2190 0 1 {name=l217 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2160 0 1 {name=l218 sig_type=std_logic lab=vss}
-T {2 uA} -60 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2160 0 0 {name=M33 l=0.7u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 uA} -60 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2160 0 0 {name=M33 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2190 0 1 {name=l219 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 300 2160 0 0 {name=l220 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 340 2130 0 1 {name=l221 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2130 0 1 {name=l221 sig_type=std_logic lab=source_level}
 C {lab_pin.sym} 340 2160 0 1 {name=l222 sig_type=std_logic lab=vdd}
-T {short device tracks the PMOS cascode: fixed source at 0.16 to 0.33 V} 260 2220 0 0 0.2 0.2 {}
+T {PMOS cascode copy at the density of M9: the fixed sources sit at source_level} 260 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 2160 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 2190 0 1 {name=l223 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 620 2160 0 0 {name=l224 sig_type=std_logic lab=pd}
@@ -325,3 +325,17 @@ C {lab_pin.sym} 980 2370 0 1 {name=l253 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2400 0 1 {name=l254 sig_type=std_logic lab=vdd}
 T {same as MC1} 900 2460 0 0 0.2 0.2 {}
 T {Chopped transconductor} -400 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 2690 0 0 {name=R2 w=0.5e-6 l=561e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2660 0 1 {name=l295 sig_type=std_logic lab=source_level}
+C {lab_pin.sym} 0 2720 0 1 {name=l296 sig_type=std_logic lab=drain_level}
+T {divider middle: both cascode levels are shares of vdd, so the resistor corner cancels} -60 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2980 0 0 {name=R3 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2950 0 1 {name=l297 sig_type=std_logic lab=divider_top}
+C {lab_pin.sym} 0 3010 0 1 {name=l298 sig_type=std_logic lab=source_level}
+T {divider top: PMOS source level 0.23 to 0.28 V below vdd at 1.08 V} -60 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3270 0 0 {name=M42 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3240 0 1 {name=l299 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 3270 0 0 {name=l300 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 3300 0 1 {name=l301 sig_type=std_logic lab=divider_top}
+C {lab_pin.sym} 20 3270 0 1 {name=l302 sig_type=std_logic lab=vdd}
+T {cuts the divider in power-down} -60 3330 0 0 0.2 0.2 {}
