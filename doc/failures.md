@@ -30,8 +30,10 @@ With a tail, vcm was about 0.66 V at ss, -40 C and 1.08 V, and a 10/0.13 um NMOS
 
 Cause: too little gate overdrive above a high input common mode.
 
-Fix: the tail-less pair brings vcm down to 0.42 V at ss, -40 C. A 12/0.13 um NMOS switch then has 100 Ohm at tt
-and about 300 Ohm at ss, -40 C.
+Fix: the tail-less pair brings vcm down to 0.42 V at ss, -40 C. A 12/0.13 um NMOS switch then has 107 Ohm at tt
+and 548 Ohm at ss, -40 C and 1.08 V (operating point of the core, wcs and bcs alike). At that corner the two
+switches in the differential path add about 3.8 nV/rtHz, above their 2.6 nV/rtHz share, and the noise row still
+holds at 7.67 nV/rtHz.
 
 ## Pair current off by DIBL
 
@@ -59,10 +61,13 @@ Fix: the trim source carries about a third of the current. The error is now with
 A cross-coupled NOR pair in the chopper and demodulator drivers made the DC solution at ss, -40 C end in NaN,
 with every stepping method.
 
-Cause: the latch has two stable states, and the Newton search started between them.
+Cause: first taken to be the latch. With chop and its complement on its inputs, the pair has one stable state
+for each level of chop, and the same NaN later turned out to come from the sensor's diodes (next entry).
 
-Fix: a feed-forward break-before-make driver (a NOR of the signal and a copy two inverters later, and of their
-complements). Its gaps are positive at every corner (24 and 112 ps at tt in the demodulator).
+Fix: first a feed-forward driver (a NOR of the signal and a copy two inverters later, and of their complements,
+with two buffers after each NOR), with gaps of 9 to 194 ps. The drivers are cross-coupled NOR pairs again (see
+"Conversion bench: switch and heater drivers"), and their operating point converges at ss, -40 C in every deck
+that sets rshunt or a .nodeset for the sensor.
 
 ## Operating point at ss, -40 C with the sensor
 
@@ -83,15 +88,23 @@ Cause: a DC path too weak to hold the integrator against the DC term of a heater
 
 Fix: 20 kOhm across each integrating capacitor in the lag bench.
 
-## PMOS cascode bias across process
+## Transconductor cascode biases followed temperature
 
 A long PMOS diode for the transconductor's PMOS cascode bias did not follow the short cascode between ss and ff.
-A short 0.2/0.7 um diode does better, but the fixed PMOS source keeps only 48 mV beyond saturation at ss, -40 C
-and 1.08 V, and the PMOS cascode 12 mV at ff, 125 C and 1.08 V.
+A short 0.2/0.7 um diode did better, but the fixed PMOS sources kept only 48 mV beyond saturation at ss, -40 C
+and 1.08 V, and the PMOS cascodes 12 mV at ff, 125 C, 1.08 V with bcs passives. The NMOS cascodes kept 28 mV at
+ff, 125 C, 1.08 V with wcs passives.
 
-Cause: about 40 mV of window on the PMOS side at ff, 125 C and 1.08 V.
+Cause: the pair drain level was 5 uA (PTAT) through rppd, and the PMOS source level followed a diode in strong
+inversion whose source-gate voltage rises with temperature. Both levels grew from about 0.16 V at -40 C to about
+0.33 V at 125 C and moved 10% with the resistor corner, while the room at the top of each stack shrinks with
+temperature at 1.08 V. At ff, 125 C and 1.08 V only 35 to 50 mV of window is left on the PMOS side.
 
-Fix: none yet. Both points are open in the headroom table; the second is not one of the sign-off corners.
+Fix: one rppd divider of vdd, switched off in power-down, sets both levels, and a copy of each cascode at its own
+density hangs from its tap. The resistor corner cancels in the ratio, and only the small load currents of the
+taps follow temperature. Every signal-path device keeps at least 53 mV beyond saturation at the four locked
+corners and the nine of benches/crossed.toml. Widening the fixed sources by half gave 18 mV more at 125 C but
+raised the noise at ss_hot from 8.77 to 9.02 nV/rtHz, so they keep their width.
 
 ## Integrator: a plain two-stage amplifier reached 60 dB, not 80 dB
 
@@ -177,7 +190,8 @@ Cause: the sense inverter on the PMOS gate switched while the gate was only 0.15
 PMOS at ff, 125 C still carries milliamperes.
 
 Fix: a sense inverter with a higher threshold (PMOS 4u, NMOS 0.3u/1u). The PMOS current now peaks at 4.62 mA
-with 0.31 pC of overlap.
+with 0.31 pC of overlap. The driver has since lost this logic together with its output NMOS (see
+"Heater driver: 36 devices for two edges a period").
 
 ## Heater driver: power-down leakage of the output PMOS
 
@@ -186,6 +200,23 @@ at ff, 125 C and 1.32 V, three times the driver's 3.5 uA share.
 
 Fix: the product of on-resistance and off-current is lowest near L = 0.3 um, so the device is 1480u/0.3u. It
 leaks 2.8 uA, and the whole driver 3.18 uA.
+
+## Heater driver: 36 devices for two edges a period
+
+The heater driver switches twice per heater period, but each of its 36 devices was evaluated at every time point
+of the conversion: a NOR gate and inverters on vdd, the level shifter, a NAND and NOR break-before-make stage
+with two sense inverters, and two tapers.
+
+Cause: the break-before-make logic protected a 20 um output NMOS that only holds hout low. The heater itself
+pulls hout to vssh once the output PMOS is off.
+
+Fix: a 0.5u/1u keeper NMOS on the PMOS gate takes the place of the output NMOS and of the break-before-make logic.
+It conducts only tens of microamperes while both output devices are partly on, against milliamperes of heater
+current. The level shifter takes heat on the gate of one NMOS and on the source of the other, and pd on a source
+and a gate, so no gating remains on vdd. The driver has 11 devices. Heater power is 96.6 to 98.1% over the four
+locked corners and the nine of benches/crossed.toml (`signoff sim benches/crossed.toml heater --corner NAME`), and
+the power-down current at ff_hot is 4.46 uA, or 4.57 uA with vddh 0.15 V above vdd (`signoff sim
+signoff/tdsense.toml wake --corner ff_hot`, and the same with `--at vddh=1.47`).
 
 ## Comparator: wrong 1 mV decisions with loose transient settings
 
@@ -240,3 +271,22 @@ time ("XSPICE time is behind vtime"), and ngspice stopped the run early without 
 
 Fix: a square clock with 200 ps edges, whose corners are breakpoints. The post script now fails when two
 strobes are not one heater period apart, and when the run holds fewer than 68 decisions.
+
+## Conversion bench: switch and heater drivers
+
+One conversion at tt took 1202 CPU seconds with the first-cut drivers (`/usr/bin/time -v signoff sim
+signoff/tdsense.toml conversion --corner tt --samples 0`, with one other simulation running beside it). Each
+break-before-make driver of the chopper and the demodulator had 22 devices in six stages, and the heater driver 36.
+
+Cause: every device is evaluated at every time point, and the drivers were 80 of about 250 devices.
+
+Fix: each switch driver is an inverter and a cross-coupled NOR pair that drives the switch gates directly (10
+devices, three stages). Its gaps at vdd/2 are 55 to 154 ps at the four locked corners and the nine of
+benches/crossed.toml (`signoff sim benches/gaps.toml gaps --corner NAME`), against 9 to 194 ps before. With the
+heater driver of 11 devices, the same conversion takes 1002 CPU seconds under the same conditions and makes the
+same decisions, still twice the 5 CPU minutes of the plan.
+
+The time points hardly changed (105,662 against 108,642, or 47 per clock cycle). A copy of the conversion deck
+without the macro and the sensor (60 us) takes 38 points per clock cycle, 35 without the kit buffers. Most of them
+fall in the first 100 ps of the clock's rising ramp and in the climb of the time step back to 250 ns after the
+controller's outputs have switched, so the rest of the cost lies in the bench's clock and bridges.
