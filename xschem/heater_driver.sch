@@ -63,13 +63,13 @@ C {lab_pin.sym} 720 30 0 1 {name=l29 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 680 0 0 0 {name=l30 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 720 -30 0 1 {name=l31 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 720 0 0 1 {name=l32 sig_type=std_logic lab=vddh}
-T {turns the output off in 1 ns} 640 60 0 0 0.2 0.2 {}
+T {pg rises in 1.5 ns at ss 125C} 640 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M9 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l33 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 680 200 0 0 {name=l34 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 720 230 0 1 {name=l35 sig_type=std_logic lab=vssh}
 C {lab_pin.sym} 720 200 0 1 {name=l36 sig_type=std_logic lab=vssh}
-T {pg falls in 1.8 ns at ss 125C; kept narrow because it leaks in power-down} 640 260 0 0 0.2 0.2 {}
+T {pg falls in 1.9 ns at ss 125C; kept narrow because it leaks in power-down} 640 260 0 0 0.2 0.2 {}
 T {Output stage} 1360 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=M10 l=0.3u w=1480u ng=148 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -370 0 1 {name=l37 sig_type=std_logic lab=hout}
