@@ -215,7 +215,7 @@ It conducts only tens of microamperes while both output devices are partly on, a
 current. The level shifter takes heat on the gate of one NMOS and on the source of the other, and pd on a source
 and a gate, so no gating remains on vdd. The driver has 11 devices. Heater power is 96.6 to 98.1% over the four
 locked corners and the nine of benches/crossed.toml (`signoff sim benches/crossed.toml heater --corner NAME`), and
-the power-down current at ff_hot is 4.46 uA, or 4.57 uA with vddh 0.15 V above vdd (`signoff sim
+the power-down current at ff_hot is 4.32 uA, or 4.46 uA with vddh 0.15 V above vdd (`signoff sim
 signoff/tdsense.toml wake --corner ff_hot`, and the same with `--at vddh=1.47`).
 
 ## Comparator: wrong 1 mV decisions with loose transient settings
