@@ -33,7 +33,7 @@ xph ph ph_in vdd vss sg13g2_buf_2
 
 * readout blocks as in the macro, with a noiseless, unheated sensor
 xbias vdd vss iref pd vcm vocm ib_gm ib_int bias
-xcore vdd vss pd ib_gm vocm etfp etfn chop ph vgp vgn core
+xcore vdd vss pd ib_gm vocm etfp etfn chop ph int_chop vgp vgn core
 xint vdd vss pd ib_int vocm int_rst int_chop vgp vgn outp outn integrator
 xcmp vdd vss cmp_clk outn outp bs comparator
 xsensor vssh vssh etfp etfn vcm vdd etf noisy=0

@@ -22,9 +22,10 @@ vheater_ground vssh 0 0
 * Clock and reset
 * The controller acts on rising clock edges only, so the clock rises in 200 ps and falls over the
 * rest of the period. A square clock delivered some rising edges 4 to 9 ns late after about 60 us,
-* and its falling corners cost time points where nothing switches. Reset is released after the
-* first rise, near 372 ns.
-vclk clk 0 pulse({vdd} 0 {100n+200p} {clk_period-201p} 200p 1p {clk_period})
+* and its falling corners cost time points where nothing switches. The low plateau is 200 ps, because
+* two breakpoints 1 ps apart restart every cycle at a 0.1 ps step. Reset is released after the first
+* rise, near 372 ns.
+vclk clk 0 pulse({vdd} 0 {100n+200p} {clk_period-400p} 200p 200p {clk_period})
 vreset rst_n 0 pwl(0 0 500n 0 500.2n {vdd})
 
 * Controller in Icarus, through bridges with explicit delays

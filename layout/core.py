@@ -27,6 +27,9 @@ GROUPS = [
     ("cmfb", "row", ["xtransconductor/XM21", "xtransconductor/XM22", "xtransconductor/XM23", "xtransconductor/XM24",
                      "xtransconductor/XM25", "xtransconductor/XM26"]),
     ("demodulator", "mirror", ["xdemodulator/XM1", "xdemodulator/XM4", "xdemodulator/XM3", "xdemodulator/XM2"]),
+    ("output swap", "mirror", ["xdemodulator/XM5", "xdemodulator/XM8", "xdemodulator/XM7", "xdemodulator/XM6"]),
+    ("output swap pmos", "mirror", ["xdemodulator/XM9", "xdemodulator/XM12", "xdemodulator/XM11",
+                                    "xdemodulator/XM10"]),
     ("chop driver", "row", ["xtransconductor/XMC*"]),
     ("ph driver", "row", ["xdemodulator/XMP*"]),
     ("bias", "row", ["xtransconductor/*"]),
@@ -37,8 +40,8 @@ CLOCKED = ["chop driver", "ph driver"]
 # resistors go to the NMOS rows, which sit on the substrate.
 FLOORPLAN = [
     ("nmos", ["chopper"]), ("nmos", ["pair"]), ("nmos", ["pair copies"]), ("nmos", ["cmfb", "bias"]),
-    ("nmos", ["chop driver", "ph driver"]), ("nmos", ["demodulator"]), ("nmos", ["nmos cascodes"]),
-    ("pmos", ["pmos cascodes"]), ("pmos", ["chop driver", "ph driver"]), ("pmos", ["cmfb sources"]),
+    ("nmos", ["chop driver", "ph driver"]), ("nmos", ["demodulator", "output swap"]), ("nmos", ["nmos cascodes"]),
+    ("pmos", ["pmos cascodes"]), ("pmos", ["chop driver", "ph driver", "output swap pmos"]), ("pmos", ["cmfb sources"]),
     ("pmos", ["fixed sources"]), ("pmos", ["cmfb", "bias"]),
 ]
 

@@ -60,6 +60,7 @@ module tdsense_ctrl #(
   logic        release_edge;
   logic        counted;
   logic        select_next;
+  logic        int_chop_next;
   logic [15:0] decisions_next;
   logic [15:0] ones_next;
   logic [15:0] periods_clamped;
@@ -83,6 +84,13 @@ module tdsense_ctrl #(
 
   // Keep phi0 until the first counted decision, then follow the last bit
   assign select_next = int_rst ? 1'b0 : counted ? bs : select;
+
+  // Swap the integrator's first stage and the demodulator's outputs once a period, at the selection
+  // slot after the strobe. int_chop stays low during int_rst and restarts low with each conversion, so
+  // that every conversion sees the same sequence, and ph is inverted with it to keep the signal's sign.
+  assign int_chop_next = int_rst ? 1'b0
+                       : counted ? ((decisions_next == length) ? 1'b0 : !int_chop)
+                       : int_chop;
 
   // Count the decisions of the running conversion
   assign decisions_next = decisions + 16'd1;
@@ -134,14 +142,10 @@ module tdsense_ctrl #(
       // Register every drive from the slot that starts on this edge
       heat    <= in_slots(slot_next, HEAT_FIRST, HEAT_LAST);
       chop    <= slot_next[0];
-      ph      <= reference(select_next, slot_next) ^ slot_next[0];
+      ph      <= reference(select_next, slot_next) ^ slot_next[0] ^ int_chop_next;
       cmp_clk <= (slot_next == 5'(STROBE_SLOT));
 
-      // Swap the integrator's first stage once a period, at the selection slot after the strobe. It
-      // stays low during int_rst and restarts low with each conversion, so that every conversion sees
-      // the same sequence and an even one cancels the integrator's offset.
-      if (int_rst) int_chop <= 1'b0;
-      else if (counted) int_chop <= (decisions_next == length) ? 1'b0 : !int_chop;
+      int_chop <= int_chop_next;
 
       // Release the integrator on a slot 5 once it has settled
       if (release_edge) begin

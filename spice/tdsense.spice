@@ -6,7 +6,7 @@
 xbias vdd vss iref pd vcm vocm ib_gm ib_int bias
 
 * Chopper, transconductor and demodulator
-xcore vdd vss pd ib_gm vocm etfp etfn chop ph vgp vgn core
+xcore vdd vss pd ib_gm vocm etfp etfn chop ph int_chop vgp vgn core
 
 * Integrator
 xintegrator vdd vss pd ib_int vocm int_rst int_chop vgp vgn outp outn integrator

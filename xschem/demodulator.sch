@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=ph}
+C {ipin.sym} -400 320 0 0 {name=p8 lab=int_chop}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=op}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=on}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vgp}
@@ -74,25 +75,85 @@ T {same as MP5} 900 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 720 0 0 {name=M1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 690 0 1 {name=l89 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1260 720 0 0 {name=l90 sig_type=std_logic lab=direct}
-C {lab_pin.sym} 1300 750 0 1 {name=l91 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1300 750 0 1 {name=l91 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1300 720 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {switch: 3 kOhm at ss -40 C is enough in series with a current source, small drain} 1220 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 690 0 1 {name=l93 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1580 720 0 0 {name=l94 sig_type=std_logic lab=direct}
-C {lab_pin.sym} 1620 750 0 1 {name=l95 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1620 750 0 1 {name=l95 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1620 720 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {same as M1} 1540 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l97 sig_type=std_logic lab=op}
 C {lab_pin.sym} -20 960 0 0 {name=l98 sig_type=std_logic lab=crossed}
-C {lab_pin.sym} 20 990 0 1 {name=l99 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 20 990 0 1 {name=l99 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 960 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {same as M1} -60 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 960 0 0 {name=M4 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 930 0 1 {name=l101 sig_type=std_logic lab=on}
 C {lab_pin.sym} 300 960 0 0 {name=l102 sig_type=std_logic lab=crossed}
-C {lab_pin.sym} 340 990 0 1 {name=l103 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 340 990 0 1 {name=l103 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 340 960 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {same as M1} 260 1020 0 0 0.2 0.2 {}
 T {Break-before-make demodulator} -400 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M5 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 1 {name=l145 sig_type=std_logic lab=dp}
+C {lab_pin.sym} -20 1250 0 0 {name=l146 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 1280 0 1 {name=l147 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 20 1250 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {output swap onto the virtual ground, toggled once a period with int_chop so that the charge the switches above pump alternates in sign; a transmission gate, 30 kOhm at ss/-40C in series with a current source} -60 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=M6 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l149 sig_type=std_logic lab=dn}
+C {lab_pin.sym} -20 1540 0 0 {name=l150 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 1570 0 1 {name=l151 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 20 1540 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {output swap, straight} -60 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1830 0 0 {name=M7 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1800 0 1 {name=l153 sig_type=std_logic lab=dp}
+C {lab_pin.sym} -20 1830 0 0 {name=l154 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 1860 0 1 {name=l155 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 20 1830 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {output swap, crossed} -60 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2120 0 0 {name=M8 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2090 0 1 {name=l157 sig_type=std_logic lab=dn}
+C {lab_pin.sym} -20 2120 0 0 {name=l158 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 2150 0 1 {name=l159 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 20 2120 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {output swap, crossed} -60 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2410 0 0 {name=M9 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2380 0 1 {name=l161 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -20 2410 0 0 {name=l162 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 2440 0 1 {name=l163 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 20 2410 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {output swap, PMOS half of M5} -60 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=M10 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l165 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -20 2700 0 0 {name=l166 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 2730 0 1 {name=l167 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 20 2700 0 1 {name=l168 sig_type=std_logic lab=vdd}
+T {output swap, PMOS half of M6} -60 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2990 0 0 {name=M11 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2960 0 1 {name=l169 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -20 2990 0 0 {name=l170 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 3020 0 1 {name=l171 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 20 2990 0 1 {name=l172 sig_type=std_logic lab=vdd}
+T {output swap, PMOS half of M7} -60 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3280 0 0 {name=M12 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3250 0 1 {name=l173 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -20 3280 0 0 {name=l174 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 3310 0 1 {name=l175 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 20 3280 0 1 {name=l176 sig_type=std_logic lab=vdd}
+T {output swap, PMOS half of M8} -60 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3570 0 0 {name=MP11 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3540 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 3570 0 0 {name=l178 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 3600 0 1 {name=l179 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} 20 3570 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {int_chop inverter} -60 3630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3860 0 0 {name=MP12 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3830 0 1 {name=l181 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} -20 3860 0 0 {name=l182 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 3890 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3860 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {int_chop inverter} -60 3920 0 0 0.2 0.2 {}

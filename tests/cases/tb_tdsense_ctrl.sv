@@ -189,7 +189,7 @@ module tb_tdsense_ctrl;
         expect_bit("pd", pd, 1'b0);
         expect_bit("heat", heat, HEAT_MASK[slot]);
         expect_bit("chop", chop, CHOP_MASK[slot]);
-        expect_bit("ph", ph, reference ^ CHOP_MASK[slot]);
+        expect_bit("ph", ph, reference ^ CHOP_MASK[slot] ^ int_chop_ref);
         expect_bit("cmp_clk", cmp_clk, STROBE_MASK[slot]);
         expect_bit("int_rst", int_rst, slot_index < SETTLE_SLOTS);
       end
