@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := logic/tdsense_ctrl.sv logic/tdsense_ctrl_cosim.sv
 
-.PHONY: all netlists logic layout sim test headroom clean
+.PHONY: all netlists logic layout sim test headroom crossed clean
 
 all: netlists logic layout
 
@@ -54,6 +54,10 @@ test: all
 # margins of the signal-path devices at the sign-off and crossed corners, into doc/headroom.md
 headroom: all
 	cd scripts && $(PYTHON) headroom_table.py
+
+# rows of the readout's blocks at the crossed corners, into doc/crossed.md
+crossed: all
+	cd scripts && $(PYTHON) crossed_table.py
 
 clean:
 	rm -rf build

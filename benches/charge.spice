@@ -28,8 +28,9 @@ abridge_heat [heat_gated_d] [heat_drive] to_analog
 .tran 250n {t_release+6*period+2*clk_period}
 
 .control
-* ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it
-set xtrtol=3
+* ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it. 3 stopped
+* some runs on a time step too small within a microsecond of wake-up.
+set xtrtol=2
 run
 set wr_singlescale
 set wr_vecnames

@@ -18,8 +18,9 @@ venable enable 0 pwl(0 0 1u 0 1.0002u {vdd})
 .tran 250n 614u
 
 .control
-* ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it
-set xtrtol=3
+* ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it. 3 stopped
+* some runs on a time step too small within a microsecond of wake-up.
+set xtrtol=2
 run
 set wr_singlescale
 set wr_vecnames
