@@ -199,7 +199,7 @@ With the present integrator, the .nodeset no longer carried the operating point 
 source stepping and the transient start all failed, and the node voltages ended in NaN.
 
 Fix: the stability bench sets rshunt=1e12, as the noise and lag benches do. It changed no margin at tt, and the
-DC gain by 0.001 dB.
+DC gain by 0.001 dB. The same failure had appeared when a kit buffer was added to hold int_chop low.
 
 ## Heater driver: shoot-through at the falling edge at ff, 125 C
 
@@ -307,15 +307,6 @@ sinks' and fold sources' drain voltage, which tracks their PTAT saturation volta
 (13.6/2 um) and the PMOS cascodes wide (40/2 um) for lower saturation voltages, and a wider output device
 (10.5/1 um) lifts the first-stage outputs by about 60 mV. The margins of every stack device are in the headroom
 table of the datasheet.
-
-## Stability bench: operating point lost at ss, -40 C after a buffer was added
-
-Adding the kit buffer that holds int_chop low made the operating point at ss, -40 C fail in every stepping
-method and fall into a transient operating point that did not finish in ten minutes.
-
-Cause: the same badly conditioned Newton search as in the noise and lag benches.
-
-Fix: rshunt=1e12 in the stability bench as well.
 
 ## Charge bench: heater gated by a behavioural source
 
@@ -500,3 +491,25 @@ The time points hardly changed (105,662 against 108,642, or 47 per clock cycle).
 without the macro and the sensor (60 us) takes 38 points per clock cycle, 35 without the kit buffers. Most of them
 fall in the first 100 ps of the clock's rising ramp and in the climb of the time step back to 250 ns after the
 controller's outputs have switched, so the rest of the cost lies in the bench's clock and bridges.
+
+## Conversion bench: time step too small after wake-up
+
+With xtrtol = 3, conversions stopped on 'timestep too small' at 584 us, then at 2.09 us at tt. Scratch copies
+of the conversion deck run to 20 and 80 us (with the corner libraries swapped by hand) stopped at 1.93 to 2.16 us
+at ss_cold in two of the variants tried, within a microsecond of pd falling. ngspice named a sensor diode in most
+cases and no device in one.
+
+Cause: not isolated. The sensor's dpantenna diodes are not it alone: with linear capacitors in their place the
+run at ss_cold still stopped. Removing rshunt, tightening chgtol or raising vntol moved the failure or left it.
+
+Fix: xtrtol = 2 in the conversion, charge and wake benches. The 80 us copies then ran at all four corners with
+about 7% more time points than at xtrtol = 3.
+
+## Conversion bench: clock plateau of 1 ps
+
+The clock's low plateau was 1 ps wide, so its two corners were breakpoints 1 ps apart. After a breakpoint
+ngspice takes a tenth of the distance to the next one as its step, so every clock cycle restarted at 0.1 ps and
+spent about 20 time points climbing back to the 250 ns maximum.
+
+Fix: a 200 ps plateau. In a copy of the conversion it cut the run from 1002 to 802 CPU seconds (105,662 to
+88,239 time points) with the same decisions and rising edges at the same times.
