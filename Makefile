@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := logic/tdsense_ctrl.sv logic/tdsense_ctrl_cosim.sv
 
-.PHONY: all netlists logic layout sim test headroom crossed clean
+.PHONY: all netlists logic layout sim test headroom crossed accuracy clean
 
 all: netlists logic layout
 
@@ -58,6 +58,10 @@ headroom: all
 # rows of the readout's blocks at the crossed corners, into doc/crossed.md
 crossed: all
 	cd scripts && $(PYTHON) crossed_table.py
+
+# one conversion at the bench's tolerances against one at reltol 1e-4 and xtrtol 1, at tt
+accuracy: all
+	cd scripts && $(PYTHON) accuracy_check.py
 
 clean:
 	rm -rf build

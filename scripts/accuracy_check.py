@@ -1,0 +1,77 @@
+"""Conversion at the bench's tolerances against one at tight tolerances"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import conversion_post
+import waveform
+
+ROOT = Path(__file__).resolve().parents[1]
+WORK = ROOT / "build" / "accuracy"
+VOLT_LIMIT = 1e-3
+COLUMNS = ["v(bs)", "v(cmp_clk)", "v(int_rst)", "v(xdut.outp)", "v(xdut.outn)"]
+
+
+def strobe_values(table, threshold, lead_in=conversion_post.LEAD_IN, periods=conversion_post.PERIODS):
+    """Decisions after the lead-in, and the differential integrator voltage at each strobe's rising edge."""
+    time = table["time"]
+    released = waveform.crossings(time, table["v(int_rst)"], threshold, rising=False)
+    if len(released) != 1:
+        raise ValueError(f"int_rst fell {len(released)} times, not once")
+    rises = waveform.crossings(time, table["v(cmp_clk)"], threshold, rising=True)
+    falls = waveform.crossings(time, table["v(cmp_clk)"], threshold, rising=False)
+    rises, falls = rises[rises > released[0]], falls[falls > released[0]]
+    if len(rises) < lead_in + periods or len(falls) < lead_in + periods:
+        raise ValueError(f"the run holds {min(len(rises), len(falls))} strobes, not {lead_in + periods}")
+    rises, falls = rises[lead_in:lead_in + periods], falls[lead_in:lead_in + periods]
+    bits = waveform.sample(time, table["v(bs)"], falls) > threshold
+    volts = waveform.sample(time, table["v(xdut.outp)"] - table["v(xdut.outn)"], rises)
+    return bits, volts
+
+
+def compare(bench, fine):
+    """Decisions that differ, and the largest difference of the strobe voltages, between two runs."""
+    bits_a, volts_a = bench
+    bits_b, volts_b = fine
+    if len(bits_a) != len(bits_b):
+        raise ValueError("the two runs hold different numbers of decisions")
+    return int(np.sum(bits_a != bits_b)), float(np.max(np.abs(volts_a - volts_b)))
+
+
+def fine_deck(text):
+    """The conversion deck with reltol = 1e-4 and xtrtol = 1, its includes reaching back to benches/."""
+    text, count = re.subn(r"^\.option reltol=1e-3 ", ".option reltol=1e-4 ", text, flags=re.M)
+    text, second = re.subn(r"^set xtrtol=\d+$", "set xtrtol=1", text, flags=re.M)
+    if count != 1 or second != 1:
+        raise ValueError("the conversion deck's reltol or xtrtol line was not found once")
+    return re.sub(r"^\.include (?!/)(\S+)", lambda m: f".include ../../benches/{m.group(1)}", text, flags=re.M)
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    deck = WORK / "conversion_fine.spice"
+    deck.write_text(fine_deck((ROOT / "benches" / "conversion.spice").read_text()))
+    config = WORK / "accuracy.toml"
+    config.write_text('include = "signoff/tdsense.toml"\n\n[[bench]]\nname = "conversion_fine"\n'
+                      f'deck = "{deck.relative_to(ROOT)}"\nminutes = 600\n')
+    runs = {}
+    for bench in ("conversion", "conversion_fine"):
+        out = WORK / bench
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", "tt", "--samples", "0",
+                   "--out", str(out.relative_to(ROOT))]
+        print("running " + " ".join(command), flush=True)
+        subprocess.run(command, cwd=ROOT)
+        table = waveform.read_table(out / "spec" / bench / "tt" / "conversion.txt", COLUMNS)
+        runs[bench] = strobe_values(table, 0.6)
+    differing, volts = compare(runs["conversion"], runs["conversion_fine"])
+    print(f"decisions_differing = {differing}")
+    print(f"strobe_voltage_difference_mv = {volts * 1000:.4g}")
+    return 0 if differing == 0 and volts <= VOLT_LIMIT else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
