@@ -9,9 +9,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := logic/tdsense_ctrl.sv logic/tdsense_ctrl_cosim.sv
 
-.PHONY: all netlists logic layout sim test headroom crossed accuracy clean
+.PHONY: all netlists logic layout extract sim test headroom crossed accuracy clean
 
-all: netlists logic layout
+all: netlists logic layout extract
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,15 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py spice/core.spice build/xschem/transconductor.spice build/xschem/demodulator.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$@ -rd png=doc/core_layout.png -r layout/core.py
+
+extract: build/extracted/core_merged.spice
+
+# Magic's extraction gives one transistor a finger, which doubles the cost of every time point of a
+# conversion; the benches take the same netlist with each set of equal parallel fingers as one
+# transistor of m copies, which the model evaluates once
+build/extracted/core_merged.spice: build/gds/core.gds scripts/merge_fingers.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice $@
 
 build build/xschem:
 	mkdir -p $@
