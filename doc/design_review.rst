@@ -127,7 +127,9 @@ The first transistor cut departs from the plan in the points below. Each was met
      - NMOS had less noise at 1.84 MHz in the review's runs and in a .noise run here (4.0 against 5.4
        nV/rtHz per device at 70 uA), and less input capacitance for the same noise.
    * - The demodulator and the input chopper are break-before-make.
-     - Finding 13. The gaps are 20 to 190 ps, short enough for the cascode outputs' own capacitance.
+     - Finding 13. The gaps at vdd/2 are 55 to 154 ps at the locked and crossed corners (bench gaps, outside
+       sign-off: ``signoff sim benches/gaps.toml gaps --corner NAME``), short enough for the cascode outputs'
+       own capacitance.
    * - int_rst also shorts the integrator's first-stage outputs to each other.
      - With only outp-outn and vgp-vgn shorted the differential loop is open during reset, and the thermopile's
        DC term saturated the first stage and the output CMFB. The third switch joins two nodes of one loop with
@@ -144,3 +146,144 @@ The first transistor cut departs from the plan in the points below. Each was met
    * - The conversion bench runs with reltol=1e-3 and a 250 ns maximum step. The other benches keep reltol=1e-4.
      - With reltol=1e-4 and a 20 ns step one conversion took about 47 CPU minutes. The comparator decides on tens
        of millivolts in a conversion, so the 1 mV accuracy that reltol=1e-4 buys is not needed there.
+
+Review of the amendment
+-----------------------
+
+The amendment after the first circuit chopped the integrator and cut the conversion's cost. The table keeps
+its findings A1 to A5 and the items measured on the first circuit, with the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A 920 kHz chopper holds ph for two slots at each reference edge, so the strobe samples the chopped
+       offset ripple at its peak (0.30 V one way for a 3 sigma offset at bcs).
+     - serious
+     - The chopper stays at 1.84 MHz.
+     - Peak swing printed by the conversion bench (swing_peak_v) in the mismatch samples.
+   * - A2
+     - A 920 kHz chopper raises the noise estimate at ss_hot to 9.63 nV/rtHz.
+     - serious
+     - As A1.
+     - Row noise at every corner, on the extracted core.
+   * - A3
+     - At 10.5 CPU minutes a conversion, thirteen conversions alone exceed the CI budget.
+     - serious
+     - A clock that only rises fast, xtrtol 2, leaner switch and heater drivers, and the extracted core
+       simulated with its equal fingers as multiples.
+     - The CPU time of one conversion and of .ci/run, reported with the landing; conversion_cpu_time in
+       signoff/pending while it stays above 5 minutes.
+   * - A4
+     - A chopped integrator that swaps only at the fold sources leaves the NMOS sinks unchopped.
+     - moderate
+     - int_chop swaps the integrator's inputs, the pair's drains with their PMOS sources (at the PMOS cascodes'
+       sources) and the sinks' drains (at the NMOS cascodes' sources).
+     - Row offset_shift (bench charge), five samples at tt and at ss_hot, and row conversion_mismatch.
+   * - A5
+     - A bench mirror on a counted supply counts its own reference branch.
+     - serious
+     - benches/reference.spice mirrors the PTAT reference onto vdd and counts only its output branch. In
+       power-down the bias block opens a switch in series with iref.
+     - Row powerdown_current (bench wake).
+   * - M1
+     - The conversion_mismatch miss (35 ones in sample 1) came from the integrator's offset through the core's
+       output conductance, 0.025 of a count per mV at tt and 0.046 at ss_hot.
+     - serious
+     - The chopped integrator of A4, and an output conductance of 5.0 uS a side at tt (7.8 at ss_hot, from
+       7.7 and 11.8) with longer NMOS cascodes.
+     - Rows offset_shift and conversion_mismatch.
+   * - M2
+     - With the integrator chopped, the front end still shifted the mean by 0.0046 (tt) and 0.0099 (ss_hot)
+       in mismatch sample 5, half of it from charge that the demodulator's switches pump into the virtual
+       ground at every ph edge.
+     - moderate
+     - int_chop also swaps the demodulator's outputs onto the virtual ground, and the controller inverts ph with
+       it, so that this charge alternates in sign and the signal does not.
+     - Row offset_shift (at most 0.0010 at tt and 0.0024 at ss_hot in the five samples, from
+       ``signoff sim signoff/tdsense.toml charge``).
+   * - M3
+     - The integrator's NMOS cascodes were in triode at ss_hot (-29 mV), and its gain fell below 80 dB there in
+       a measurement made outside the project.
+     - serious
+     - Cascode biases from replicas at the cascodes' own density over PTAT resistor drops, wider and shorter
+       sinks, wider PMOS cascodes, a wider output device.
+     - Own row integrator_dc_gain (bench stability, -40, 25 and 125 C at every corner), and the headroom table
+       (``make headroom``).
+   * - M4
+     - The transconductor's PMOS cascodes kept 12 to 43 mV beyond saturation at ff, sf and fs at 125 C and
+       1.08 V, its NMOS cascode 28 mV at ff with wcs passives, its fixed sources 48 mV at ss_cold.
+     - moderate
+     - Both cascode biases hang from one rppd divider of vdd, so the resistor corner cancels.
+     - Headroom table (``make headroom``): at least 53 mV on the transconductor at the four locked and nine
+       crossed corners.
+   * - M5
+     - The chopper switch measured 548 Ohm at ss_cold against the 300 of its comment.
+     - minor
+     - The comment gives the measured value; the noise row holds there.
+     - Row noise at ss_cold.
+   * - M6
+     - Some clock edges reached the controller 4 to 9 ns late after about 60 us, and the 1% strobe spacing
+       check did not see it.
+     - serious
+     - The clock rises in 200 ps and falls over the rest of the period, and conversion_post.py fails a run in
+       which a chop, ph or cmp_clk edge lies more than 1 ns off the slot grid.
+     - tests/test_conversion_post.py plants late edges; every conversion prints grid_offset_ns.
+   * - M7
+     - In power-down the bias block shunted iref to vss, so the macro drew the reference current, which the
+       bench did not count.
+     - serious
+     - As A5.
+     - Row powerdown_current.
+   * - M8
+     - wake_us counted the analog settling alone, not the 17.4 us of int_rst.
+     - serious
+     - wake_us runs from pd falling to the later of a settled bias and the release of a settled integrator,
+       in a transient that takes the running macro into power-down and back.
+     - Row wake_time (bench wake), tests/test_wake_post.py.
+   * - M9
+     - Measurement tests stayed green under planted slips (wake_post's settling, common-mode and window checks,
+       conversion_post's current window), and the heater, stability and lag decks' arithmetic had no test.
+     - moderate
+     - Each measurement moved into a post script with tests of a known answer, both orders of a worst pick and
+       garbled input.
+     - tests/test_*_post.py.
+   * - M10
+     - The noise referral assumed the signal at f, but the input chopper moves it to k fch +- f.
+     - minor
+     - noise_post.py refers the noise through the folded transconductance.
+     - tests/test_noise_post.py; row noise.
+   * - M11
+     - tests/test_etf.py asserted 45 > 10 and ran nothing.
+     - minor
+     - Replaced by runs of planted sensor copies that the phase-law check must refuse.
+     - tests/test_etf.py.
+   * - M12
+     - Held-out conversions at 0, 50 and 85 C (tt) agreed with the analytic value within 0.004.
+     - none
+     - None needed.
+     - Not rerun on this circuit.
+
+The amendment adds these departures from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Departure
+     - Reason
+   * - int_chop also swaps the demodulator's outputs, and ph is the reference XOR chop XOR int_chop.
+     - Finding M2.
+   * - The simulated extracted core takes each set of equal parallel fingers as one transistor with m copies
+       (scripts/merge_fingers.py on signoff's extraction).
+     - Magic gives one transistor a finger, which doubled the cost of every time point. A transistor of several
+       fingers (ng) would change the model's edge capacitances, and moved the extracted phase lag from 28.8 to
+       23.4 mdeg at tt; the multiples give 28.8 as the unmerged netlist does.
+   * - The system benches run with xtrtol = 2.
+     - With 3 some runs stopped on a time step too small within a microsecond of wake-up.
