@@ -11,16 +11,16 @@ passives (res and cap bcs or wcs) within the specification's ranges, as defined 
 
 | Device | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | ss_hot_bcs | ff_hot_low | ff_hot_low_wcs | sf_hot_low | fs_hot_low | sf_cold_low | fs_cold_low | ff_cold_high |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| transconductor pair | 134 | 94 | 138 | 176 | 69 | 97 | 125 | 172 | 154 | 155 | 107 | 106 | 135 |
-| transconductor ncascode | 210 | 238 | 68 | 165 | 269 | 121 | 85 | **26** | 51 | **41** | 223 | 215 | 319 |
-| transconductor pcascode | 206 | 289 | 74 | 83 | 284 | 63 | **12** | **23** | **40** | **48** | 258 | 267 | 321 |
-| transconductor source | 100 | **48** | 104 | 154 | 51 | 109 | 124 | 118 | 120 | 108 | 62 | 54 | 89 |
-| transconductor cmfb source | 116 | 56 | 126 | 181 | 58 | 131 | 148 | 143 | 143 | 132 | 71 | 64 | 101 |
-| integrator tail | 197 | 94 | 83 | 292 | 98 | 92 | 176 | 166 | 105 | 145 | 116 | 156 | 294 |
-| integrator pair | 513 | 614 | 335 | 363 | 634 | 368 | 262 | 225 | 299 | 258 | 580 | 537 | 635 |
-| integrator fold source | 81 | 58 | 107 | 103 | **33** | 65 | 85 | 132 | 119 | 121 | 68 | 70 | 68 |
+| transconductor pair | 139 | 121 | 114 | 150 | 108 | 93 | 101 | 125 | 122 | 117 | 127 | 122 | 160 |
+| transconductor ncascode | 220 | 221 | 97 | 202 | 235 | 124 | 120 | 90 | 92 | 96 | 216 | 219 | 313 |
+| transconductor pcascode | 171 | 211 | 116 | 113 | 212 | 118 | 65 | 58 | 90 | 82 | 187 | 180 | 214 |
+| transconductor source | 131 | 120 | 57 | 121 | 119 | 53 | 69 | 77 | 66 | 68 | 127 | 134 | 190 |
+| transconductor cmfb source | 148 | 131 | 80 | 148 | 129 | 75 | 94 | 103 | 90 | 93 | 139 | 146 | 204 |
+| integrator tail | 200 | 97 | 89 | 297 | 99 | 94 | 180 | 175 | 112 | 154 | 119 | 160 | 296 |
+| integrator pair | 510 | 610 | 328 | 358 | 633 | 366 | 258 | 216 | 292 | 249 | 577 | 532 | 633 |
+| integrator fold source | 81 | 58 | 108 | 103 | **33** | 65 | 86 | 132 | 119 | 121 | 68 | 71 | 68 |
 | integrator pcascode | 206 | 302 | 141 | 69 | 328 | 184 | 80 | **33** | 58 | 117 | 225 | 280 | 220 |
-| integrator ncascode | 329 | 264 | 67 | 386 | 293 | 117 | 180 | 126 | 126 | 64 | 318 | 261 | 557 |
-| integrator sink | 102 | 79 | 123 | 119 | **50** | 75 | 95 | 148 | 135 | 136 | 89 | 90 | 90 |
-| integrator output | 400 | 397 | 276 | 382 | 397 | 277 | 266 | 265 | 276 | 264 | 393 | 384 | 497 |
-| integrator output sink | 429 | 414 | 296 | 408 | 414 | 296 | 294 | 295 | 294 | 296 | 413 | 413 | 527 |
+| integrator ncascode | 329 | 264 | 66 | 385 | 293 | 117 | 180 | 125 | 125 | 64 | 318 | 261 | 557 |
+| integrator sink | 102 | 79 | 123 | 120 | **50** | 75 | 95 | 148 | 135 | 137 | 89 | 90 | 90 |
+| integrator output | 399 | 396 | 275 | 382 | 396 | 277 | 266 | 264 | 276 | 263 | 392 | 383 | 496 |
+| integrator output sink | 430 | 415 | 296 | 408 | 415 | 296 | 294 | 295 | 295 | 296 | 414 | 414 | 529 |
