@@ -14,7 +14,7 @@ venable enable 0 pwl(0 0 1u 0 1.0002u {vdd} 37u {vdd} 37.0002u 0 55u 0 55.0002u 
 * The first wake releases int_rst near 19 us and converts two heater periods. enable falls at 37 us and
 * rises again at 55 us, and the run ends one heater period after the second release.
 .save v(pd) v(int_rst) v(cmp_clk) v(vcm) v(xdut.vocm) v(xdut.ib_gm) v(xdut.ib_int) v(xdut.outp) v(xdut.outn)
-+ v(xdut.vgp) v(xdut.vgn) v(xdut.xcore.xtransconductor.cmfb) v(xdut.xintegrator.cmfb) i(vsupply) i(vheater_supply)
++ v(xdut.vgp) v(xdut.vgn) v(xdut.xcore.xtransconductor_cmfb) v(xdut.xintegrator.cmfb) i(vsupply) i(vheater_supply)
 + v(iref)
 .option reltol=1e-3 abstol=1e-10 chgtol=1e-13
 .tran 100n 83u
@@ -30,7 +30,9 @@ set wr_singlescale
 set wr_vecnames
 let idd = -i(vsupply)
 let iddh = -i(vheater_supply)
-let cmfb_gm = v(xdut.xcore.xtransconductor.cmfb)
+* The core is simulated extracted, where its inner nets are flat, and signoff renames probes of a core
+* at the top level only, so the transconductor's cmfb goes by its extracted name here.
+let cmfb_gm = v(xdut.xcore.xtransconductor_cmfb)
 let cmfb_int = v(xdut.xintegrator.cmfb)
 wrdata wake.txt v(pd) v(int_rst) v(cmp_clk) v(vcm) v(xdut.vocm) v(xdut.ib_gm) v(xdut.ib_int) v(xdut.outp)
 + v(xdut.outn) v(xdut.vgp) v(xdut.vgn) idd iddh cmfb_gm cmfb_int v(iref)

@@ -14,12 +14,13 @@ COMMAND = (f"signoff sim benches/crossed.toml {' '.join(BENCHES)} -j 2 --out bui
            + ",".join(CORNERS))
 
 
-def limits(paths):
-    """{row: (min, max, unit)} from the [[spec]] entries of the configuration files."""
+def limits(paths, benches=None):
+    """{row: (min, max, unit)} from the [[spec]] entries of the configuration files, of the benches given."""
     found = {}
     for path in paths:
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
-            found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
+            if benches is None or spec["figure"].split(".")[0] in benches:
+                found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
     return found
 
 
@@ -35,14 +36,14 @@ def worst(values, minimum, maximum):
 def table(rows, bounds, corners):
     """Markdown rows: each row's worst value at each corner over its temperatures, misses in bold."""
     lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for name in sorted(rows):
+    for name in sorted(set(rows) | set(bounds)):
         if name not in bounds:
             raise ValueError(f"{name} has no limit in the configuration")
         minimum, maximum, unit = bounds[name]
         limit = f"at least {minimum} {unit}" if minimum is not None else f"at most {maximum} {unit}"
         cells = []
         for corner in corners:
-            values = rows[name].get(corner)
+            values = rows.get(name, {}).get(corner)
             if not values:
                 cells.append("not run")
                 continue
@@ -71,7 +72,7 @@ def main():
     print(f"running {COMMAND}", flush=True)
     subprocess.run(COMMAND.split(), cwd=ROOT)
     rows = read_values(ROOT / "build" / "crossed" / "spec" / "values.csv", CORNERS)
-    bounds = limits([ROOT / "signoff" / "tdsense.limits.toml", ROOT / "signoff" / "tdsense.toml"])
+    bounds = limits([ROOT / "signoff" / "tdsense.limits.toml", ROOT / "signoff" / "tdsense.toml"], BENCHES)
     text = [
         "# Rows at the crossed corners",
         "",

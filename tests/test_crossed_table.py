@@ -50,5 +50,14 @@ def test_row_without_a_limit_fails(tmp_path):
 
 def test_limits_read_from_a_configuration(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "lag"\nfigure = "lag.x"\nmax = 40\nunit = "mdeg"\n')
-    assert crossed_table.limits([path]) == {"lag": (None, 40, "mdeg")}
+    path.write_text('[[spec]]\nname = "lag"\nfigure = "lag.x"\nmax = 40\nunit = "mdeg"\n'
+                    '[[spec]]\nname = "gain"\nfigure = "stability.g"\nmin = 80\nunit = "dB"\n')
+    assert crossed_table.limits([path], ["lag"]) == {"lag": (None, 40, "mdeg")}
+    assert len(crossed_table.limits([path])) == 2
+
+
+def test_row_of_a_bench_that_gave_nothing_reads_not_run(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\nlag,a,30,mdeg,schematic\n")
+    bounds = {"lag": (None, 40, "mdeg"), "wake_time": (None, 20, "us")}
+    lines = crossed_table.table(crossed_table.read_values(path, ["a"]), bounds, ["a"])
+    assert lines[3] == "| wake_time | at most 20 us | not run |"

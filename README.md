@@ -150,15 +150,19 @@ You need these tools on the PATH:
 ## Use
 
 ```
-make          # netlist the leaf schematics, build the controller for d_cosim and draw the core
-make layout   # draw the core: build/gds/core.gds and doc/core_layout.png
-make sim      # one conversion at the typical corner: bitstream mean, analytic value and their distance
-make test     # pytest, then signoff run on each configuration in signoff/, then the pending list
+make            # netlist the leaf schematics, build the controller, draw and extract the core
+make layout     # draw the core: build/gds/core.gds and doc/core_layout.png
+make sim        # one conversion at the typical corner: bitstream mean, analytic value and their distance
+make test       # pytest, then signoff run on each configuration in signoff/, then the pending list
+make headroom   # margins of the signal-path devices at the locked and crossed corners, into doc/headroom.md
+make crossed    # the readout's rows at the crossed corners, into doc/crossed.md
+make accuracy   # one conversion at the bench's tolerances against one at reltol 1e-4 and xtrtol 1
 ```
 
-`make sim` takes about 15 CPU minutes (5 were planned; see the pending list). It prints `bitstream_mean`, `analytic_mean` and `mean_error` among the
-figures of the conversion bench. `make test` runs every bench at every corner. On a clean clone with eight
-cores, `.ci/run` took 34 minutes, against the 25 of the plan.
+`make sim` prints `bitstream_mean`, `analytic_mean` and `mean_error` among the figures of the conversion bench.
+It took 998 CPU seconds at tt on a quiet machine, against the 5 minutes of the plan (see the pending list).
+`make test` runs every bench at every corner. `make headroom`, `make crossed` and `make accuracy` are not part of
+CI; their results are recorded in doc/ and below.
 
 ## Files
 
