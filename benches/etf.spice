@@ -16,8 +16,11 @@ c1 b 0 {len/(diffusivity*rth_per_m)}
 .subckt thermopile_segment a b tap nwell params: seebeck=1m noisy=1
 e1 inner a tap 0 {seebeck/8}
 r1 inner b 887.5 noisy={noisy}
-xd1 a nwell dpantenna w=10u l=10u
-xd2 b nwell dpantenna w=10u l=10u
+* n-well junction at each end: the capacitance of a 10 by 10 um dpantenna at 0.75 V of reverse bias
+* (64.9 fF of area and 2.6 fF of perimeter). The kit's diode itself stopped conversions on a time step
+* too small, and its capacitance moves by only 3% over the thermopile's bias range.
+c1 a nwell 67.4f
+c2 b nwell 67.4f
 .ends thermopile_segment
 
 .subckt etf hin hlo etfp etfn mid nwell params: noisy=1

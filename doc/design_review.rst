@@ -287,3 +287,8 @@ The amendment adds these departures from the plan.
        23.4 mdeg at tt; the multiples give 28.8 as the unmerged netlist does.
    * - The system benches run with xtrtol = 2.
      - With 3 some runs stopped on a time step too small within a microsecond of wake-up.
+   * - The sensor model's n-well junction is a linear capacitor of 67.4 fF at each thermopile segment end, the
+       capacitance of the kit's 10 by 10 um dpantenna at 0.75 V of reverse bias, in place of the diode.
+     - With the kit's diode, two of five mismatch conversions at tt stopped on a time step too small in that
+       diode; with the capacitor both ran to the end. The capacitance moves by 3% over the thermopile's bias
+       range.

@@ -182,8 +182,8 @@ CI; their results are recorded in doc/ and below.
 
 The sensor is a testbench model (`benches/etf.spice`), not part of the macro. A voltage proportional to the
 heater power drives a thermal RC line whose far end is at ambient and whose RC product follows T^1.8, so the
-diffusivity follows T^-1.8. The thermopile is 7.1 kOhm in eight segments with its n-well junction capacitance
-from the kit's dpantenna diodes, and its midpoint is on vcm. `tests/test_etf.py` holds the model's phase at
+diffusivity follows T^-1.8. The thermopile is 7.1 kOhm in eight segments with its n-well junction capacitance,
+67.4 fF at each segment end (a 10 by 10 um dpantenna at 0.75 V of reverse bias), and its midpoint is on vcm. `tests/test_etf.py` holds the model's phase at
 115 kHz and 345 kHz within 0.5 deg of phi = -r sqrt(pi f / D) at -40, 25 and 125 C.
 
 ## Analytic value

@@ -503,7 +503,9 @@ Cause: not isolated. The sensor's dpantenna diodes are not it alone: with linear
 run at ss_cold still stopped. Removing rshunt, tightening chgtol or raising vntol moved the failure or left it.
 
 Fix: xtrtol = 2 in the conversion, charge and wake benches. The 80 us copies then ran at all four corners with
-about 7% more time points than at xtrtol = 3.
+about 7% more time points than at xtrtol = 3. Two of five mismatch samples at tt still stopped, at 471 and 601 us,
+again in a sensor diode. With the diodes replaced by their capacitance at 0.75 V of reverse bias (67.4 fF at each
+segment end), both ran to the end, and the sensor model now carries that capacitor.
 
 ## Conversion bench: clock plateau of 1 ps
 
