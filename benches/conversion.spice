@@ -19,8 +19,9 @@ venable enable 0 pwl(0 0 1u 0 1.0002u {vdd})
 
 .control
 * ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it. 3 stopped
-* some runs on a time step too small within a microsecond of wake-up.
-set xtrtol=2
+* some runs on a time step too small within a microsecond of wake-up, and 2 stopped two of nine
+* conversions at a strobe whose decision changed, late in the run. 1 is ngspice's own setting here.
+set xtrtol=1
 run
 set wr_singlescale
 set wr_vecnames

@@ -176,8 +176,9 @@ its findings A1 to A5 and the items measured on the first circuit, with the fix 
    * - A3
      - At 10.5 CPU minutes a conversion, thirteen conversions alone exceed the CI budget.
      - serious
-     - A clock that only rises fast, xtrtol 2, leaner switch and heater drivers, and the extracted core
-       simulated with its equal fingers as multiples.
+     - A clock that only rises fast, leaner switch and heater drivers, and the extracted core simulated with its
+       equal fingers as multiples. xtrtol 3, then 2, stopped some runs on a time step too small, and the
+       benches are back at 1, ngspice's own setting with XSPICE devices.
      - The CPU time of one conversion and of .ci/run, reported with the landing; conversion_cpu_time in
        signoff/pending while it stays above 5 minutes.
    * - A4
@@ -285,10 +286,8 @@ The amendment adds these departures from the plan.
      - Magic gives one transistor a finger, which doubled the cost of every time point. A transistor of several
        fingers (ng) would change the model's edge capacitances, and moved the extracted phase lag from 28.8 to
        23.4 mdeg at tt; the multiples give 28.8 as the unmerged netlist does.
-   * - The system benches run with xtrtol = 2.
-     - With 3 some runs stopped on a time step too small within a microsecond of wake-up.
    * - The sensor model's n-well junction is a linear capacitor of 67.4 fF at each thermopile segment end, the
        capacitance of the kit's 10 by 10 um dpantenna at 0.75 V of reverse bias, in place of the diode.
      - With the kit's diode, two of five mismatch conversions at tt stopped on a time step too small in that
-       diode; with the capacitor both ran to the end. The capacitance moves by 3% over the thermopile's bias
-       range.
+       diode. The capacitor alone did not cure that (see the design failures, xtrtol 1 did). It stays as the
+       junction's capacitance at the thermopile's bias, which moves by 3% over the bias range.

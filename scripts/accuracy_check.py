@@ -1,5 +1,6 @@
 """Conversion at the bench's tolerances against one at tight tolerances"""
 
+import os
 import re
 import subprocess
 import sys
@@ -58,14 +59,21 @@ def main():
     config = WORK / "accuracy.toml"
     config.write_text('include = "signoff/tdsense.toml"\n\n[[bench]]\nname = "conversion_fine"\n'
                       f'deck = "{deck.relative_to(ROOT)}"\nminutes = 600\n')
-    runs = {}
+    # Both runs at once, each in its own folder; os.wait4 gives each its own CPU time
+    started = {}
     for bench in ("conversion", "conversion_fine"):
         out = WORK / bench
         command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", "tt", "--samples", "0",
                    "--out", str(out.relative_to(ROOT))]
         print("running " + " ".join(command), flush=True)
-        subprocess.run(command, cwd=ROOT)
-        table = waveform.read_table(out / "spec" / bench / "tt" / "conversion.txt", COLUMNS)
+        started[subprocess.Popen(command, cwd=ROOT).pid] = bench
+    while started:
+        pid, _, usage = os.wait4(-1, 0)
+        if pid in started:
+            print(f"{started.pop(pid)}: {usage.ru_utime + usage.ru_stime:.0f} CPU seconds", flush=True)
+    runs = {}
+    for bench in ("conversion", "conversion_fine"):
+        table = waveform.read_table(WORK / bench / "spec" / bench / "tt" / "conversion.txt", COLUMNS)
         runs[bench] = strobe_values(table, 0.6)
     differing, volts = compare(runs["conversion"], runs["conversion_fine"])
     print(f"decisions_differing = {differing}")

@@ -504,8 +504,8 @@ run at ss_cold still stopped. Removing rshunt, tightening chgtol or raising vnto
 
 Fix: xtrtol = 2 in the conversion, charge and wake benches. The 80 us copies then ran at all four corners with
 about 7% more time points than at xtrtol = 3. Two of five mismatch samples at tt still stopped, at 471 and 601 us,
-again in a sensor diode. With the diodes replaced by their capacitance at 0.75 V of reverse bias (67.4 fF at each
-segment end), both ran to the end, and the sensor model now carries that capacitor.
+again in a sensor diode. The sensor model then took the diodes' capacitance at 0.75 V of reverse bias (67.4 fF at
+each segment end) in their place. That did not cure it: see the next entry.
 
 ## Conversion bench: clock plateau of 1 ps
 
@@ -515,3 +515,22 @@ spent about 20 time points climbing back to the 250 ns maximum.
 
 Fix: a 200 ps plateau. In a copy of the conversion it cut the run from 1002 to 802 CPU seconds (105,662 to
 88,239 time points) with the same decisions and rising edges at the same times.
+
+## Conversion bench: time step too small at a strobe
+
+In the CI run of `make test` with xtrtol = 2 and the sensor's capacitors, two of nine conversions stopped on
+'Timestep too small ... cause unrecorded': ss_cold at 531.895 us and mismatch sample 4 at tt at 471.025 us, the
+same time at which that sample had stopped in a sensor diode before. Both stops fall 1 to 1.6 ns after the clock
+edge that raises cmp_clk, while the comparator regenerates towards a changed decision (its output starting to
+rise) and the chop and ph drivers switch. The step was cut to the minimum and failed again there. Copies of the
+two failing decks (scratch runs with the comparator's nodes saved) stopped at the same times; with itl4 = 100 they
+stopped at the same times too, so Newton's iteration count is not it. With every node saved from 471.0 us, the
+last accepted point shows only the ordinary switching of the comparator and the core's drivers.
+
+Cause: not isolated beyond this. The stop needs ngspice's truncation tolerance raised above its own setting for
+decks with XSPICE devices (trtol 1); it did not occur in the same two decks with xtrtol = 1.
+
+Fix: xtrtol = 1 in the conversion, charge and wake benches. The two failing decks ran to the end at xtrtol = 1
+with 20 ones at ss_cold (mean error 0.0045) and 33 ones in sample 4 (0.0072). A conversion at tt takes 15% more
+time points (113,442 against 98,288; the conversion run of `make accuracy` against the CI run before the change).
+
