@@ -13,6 +13,9 @@ Command: `signoff sim benches/crossed.toml heater lag noise stability wake -j 2 
 | integrator_cm_phase_margin | at least 45 deg | 95.22 | 95.22 | 100.2 | 103.9 | 106.5 | 105.5 | 106.5 | 105.5 | 97.71 |
 | integrator_dc_gain | at least 80 dB | 89.87 | 89.87 | 88.87 | 86.24 | 88.01 | 89.78 | 88.01 | 89.78 | 90.94 |
 | integrator_phase_margin | at least 55 deg | 69.38 | 69.38 | 81.31 | 79.82 | 89.07 | 87.01 | 89.07 | 87.01 | 80.81 |
-| noise | at most 10 nV/rtHz | 7.756 | 9.006 | 8.203 | 8.104 | 8.652 | 8.319 | 7.187 | 6.73 | 6.062 |
+| noise | at most 10 nV/rtHz | 7.756 | 9.007 | 8.203 | 8.104 | 8.652 | 8.319 | 7.187 | 6.73 | 6.062 |
 | phase_lag | at most 40 mdeg | 30.65 | 29.46 | 29.81 | 29.85 | 29.43 | 29.68 | 29.21 | 29.2 | 29.04 |
-| transconductor_cm_phase_margin | at least 45 deg | 72.07 | 72.07 | 98.67 | 99.16 | 89.49 | 95.07 | 89.49 | 95.07 | 102 |
+| powerdown_current | at most 10 uA | 0.002114 | 0.7007 | 4.51 | 4.594 | 2.256 | 1.707 | 0.005318 | 0.004445 | 0.02179 |
+| transconductor_cm_phase_margin | at least 45 deg | 72.24 | 72.24 | 98.8 | 99.29 | 89.62 | 95.21 | 89.62 | 95.21 | 102.2 |
+| wake_cmfb_shift | at most 20 mV | 0.253 | 0.1235 | 0.1588 | 0.1548 | 0.1282 | 0.1455 | 0.1321 | 0.1675 | 0.4064 |
+| wake_time | at most 20 us | 17.39 | 17.39 | 17.39 | 17.39 | 17.39 | 17.39 | 17.39 | 17.39 | 17.39 |
