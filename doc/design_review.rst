@@ -145,7 +145,9 @@ The first transistor cut departs from the plan in the points below. Each was met
        period.
    * - The conversion bench runs with reltol=1e-3 and a 250 ns maximum step. The other benches keep reltol=1e-4.
      - With reltol=1e-4 and a 20 ns step one conversion took about 47 CPU minutes. The comparator decides on tens
-       of millivolts in a conversion, so the 1 mV accuracy that reltol=1e-4 buys is not needed there.
+       of millivolts in a conversion, so the 1 mV accuracy that reltol=1e-4 buys is not needed there. `make
+       accuracy` ran the conversion at tt at the bench's tolerances and at reltol=1e-4 (both at xtrtol 1): the 64
+       decisions were the same, and the integrator's voltage at the strobes differed by at most 0.59 mV.
 
 Review of the amendment
 -----------------------
