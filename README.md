@@ -30,36 +30,74 @@ modulator. The transconductor is chopped at 1.84 MHz, and the de-chopping is fol
 
 ## Results
 
-The figures below were taken on the schematic with estimated wire loads, before the core was drawn. The benches
-now simulate the extracted core, and the figures measured on it so far are under Core layout. Each figure names
-the run that made it: `signoff sim signoff/tdsense.toml BENCH --corner CORNER` for one bench at one corner, and
-`--samples 5` for the mismatch samples. The limits are the specification's.
+The figures below come from one CI run of `make test` on commit 07feb66, which ran `signoff run
+signoff/tdsense.toml` (every bench at every corner; the figures are in build/signoff/tdsense/spec/values.csv and
+each run's post.log). In that configuration the core (input chopper, transconductor and demodulator) is simulated
+from its extracted layout, and the bias, integrator, comparator, heater driver and the kit's buffers from their
+schematic netlists; signoff labels the rows 'schematic' for that reason. The limits are the specification's, and
+the rows marked 'own' are the project's. To repeat one figure, run `signoff sim signoff/tdsense.toml BENCH --corner
+CORNER`, with `--samples 5` for the mismatch rows.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Bitstream mean, distance from the analytic value | at most 0.03 | 0.0084 | 0.0045 | 0.0077 | 0.0077 | conversion |
-| Same, five mismatch samples at tt | at most 0.03 | 0.0072 to 0.0384 (missed in one sample) | | | | conversion, `--samples 5` |
-| Readout current, heater excluded | at most 300 uA at tt | 274.4 uA | 174.2 uA | 350.1 uA | 437.7 uA | conversion |
-| Peak differential integrator swing | linear range +-0.55 V | 0.27 V | 0.18 V | 0.18 V | 0.40 V | conversion |
-| Input-referred noise at 115 kHz (estimate from .noise) | at most 10 nV/rtHz | 7.23 | 7.80 | 8.77 | 7.74 | noise |
-| Thermopile's own noise, for comparison | | 10.81 | 9.56 | 12.49 | 12.49 | noise |
-| Extra phase lag at 115 kHz | at most 40 mdeg | 26.9 | 26.8 | 26.8 | 27.5 | lag |
-| Integrator phase margin, -40 to 125 C | at least 55 deg | 84.4 to 89.0 | 88.2 to 94.1 | 88.2 to 94.1 | 77.5 to 81.3 | stability |
-| Integrator CMFB phase margin, -40 to 125 C | at least 45 deg | 100.6 to 103.7 | 105.7 to 106.3 | 105.7 to 106.3 | 95.8 to 97.8 | stability |
-| Transconductor CMFB phase margin, -40 to 125 C | at least 45 deg | 97.0 to 99.6 | 105.8 to 108.1 | 105.8 to 108.1 | 88.9 to 89.8 | stability |
-| Heater power, share of V^2/2R | at least 95% | 97.5 | 97.4 | 96.6 | 97.6 | heater |
-| Wake-up to a settled bias and a reset integrator | at most 20 us | 0.85 | 1.27 | 0.78 | 1.08 | wake |
-| Power-down current, vdd and vddh | at most 10 uA at ff_hot | 0.03 | 0.001 | 0.60 | 4.76 | wake |
-| CMFB outputs, move after int_rst falls (own row) | at most 20 mV | 0.22 | 0.11 | 0.13 | 0.35 | wake |
+| Readout current, heater excluded | at most 300 uA at tt | 290.6 uA | 187.3 uA | 361.0 uA | 454.7 uA | conversion |
+| Peak differential integrator swing (printed, no row) | linear range +-0.55 V | 0.27 V | 0.17 V | 0.16 V | 0.38 V | conversion |
+| Input-referred noise at 115 kHz (estimate from .noise) | at most 10 nV/rtHz | 7.20 | 7.70 | 8.91 | 7.84 | noise |
+| Thermopile's own noise, for comparison (printed, no row) | | 10.81 | 9.56 | 12.49 | 12.49 | noise |
+| Extra phase lag at 115 kHz | at most 40 mdeg | 28.8 | 30.7 | 29.5 | 29.7 | lag |
+| Integrator phase margin, -40, 25 and 125 C | at least 55 deg | 86.4 to 92.2 | 87.3 to 95.9 | 87.3 to 95.9 | 80.8 to 87.2 | stability |
+| Integrator CMFB phase margin, -40, 25 and 125 C | at least 45 deg | 102.9 to 106.8 | 101.9 to 105.0 | 101.9 to 105.0 | 97.7 to 99.9 | stability |
+| Transconductor CMFB phase margin, -40, 25 and 125 C | at least 45 deg | 99.4 to 108.6 | 75.4 to 105.6 | 75.4 to 105.6 | 102.2 to 106.9 | stability |
+| Integrator DC gain, -40, 25 and 125 C (own) | at least 80 dB | 90.8 to 97.9 | 89.7 to 96.4 | 89.7 to 96.4 | 90.9 to 99.1 | stability |
+| Heater power, share of V^2/2R | at least 95% | 97.1 | 97.0 | 96.2 | 97.2 | heater |
+| Wake-up to a settled bias and a released, settled integrator | at most 20 us | 17.39 | 17.39 | 17.39 | 17.39 | wake |
+| Power-down current, vdd and vddh, with the reference's current | at most 10 uA at ff_hot | 0.0352 uA | 0.00212 uA | 0.705 uA | 4.83 uA | wake |
+| CMFB outputs, move after int_rst falls (own) | at most 20 mV | 0.23 mV | 0.27 mV | 0.12 mV | 0.38 mV | wake |
 
-The stability rows sweep -40, 25 and 125 C at each corner's process and supply, so ss_cold and ss_hot give the
-same runs. The wake bench runs the controller in Icarus, which holds heat, chop, ph and cmp_clk low while pd is
-high. Its power-down current is the mean of the vdd and vddh currents over the last 15 us before pd falls. The
-bench's iref source keeps its 10 uA flowing into the iref pin during power-down; that current comes from the
-reference, not from vdd or vddh, and is not counted. The model, logic and flow rows have
-no bench yet.
+The readout-current and power-down rows judge tt and ff_hot alone; the other corners are printed for reference. The
+stability rows sweep -40, 25 and 125 C at each corner's process and supply, so ss_cold and ss_hot give the same
+runs.
 
-Rows that are not met, and every part that is not built yet, stand in `signoff/pending`, with their reasons.
+The wake bench takes the running macro into power-down and back under its controller in Icarus, which holds heat,
+chop, ph, cmp_clk and int_chop low while pd is high. Its power-down current is the mean of the vdd and vddh
+currents once the sleep has settled. The bench's reference is a PMOS mirror whose output branch sits on vdd, so
+what the macro takes from the reference is counted; the bias blocks iref in power-down. The wake-up time runs from
+pd falling to the later of a settled bias and the release of a settled integrator; the controller holds int_rst for
+17.39 us, which sets it at every corner. The noise is an estimate from .noise with the chopper static, folded over
+the chopper's odd harmonics.
+
+Mismatch, five fixed-seed samples at tt (`--samples 5`):
+
+| Row | Limit | Sample 1 | 2 | 3 | 4 | 5 | Bench |
+|---|---|---|---|---|---|---|---|
+| Bitstream mean, distance from the analytic value | at most 0.03 | 0.0072 (33 ones) | 0.0084 (32 ones) | 0.0072 (33 ones) | 0.0072 (33 ones) | 0.0084 (32 ones) | conversion |
+| Readout current (printed; the row judges the nominal run) | at most 300 uA at tt | 305.4 uA | 288.3 uA | 302.8 uA | 296.1 uA | 304.7 uA | conversion |
+| Offset shift, offset step over the step per count, at tt (own) | at most 0.005 | 0.00071 | 0.00103 | 0.00100 | 0.00166 | 0.00038 | charge |
+| Offset shift, offset step over the step per count, at ss_hot (own) | at most 0.005 | 0.00269 | 0.00236 | 0.00139 | 0.00160 | 0.00055 | charge |
+
+In three of the five samples the readout current is 302.8 to 305.4 uA, above the 300 uA that the row sets for the
+nominal run at tt. The row does not judge samples, but mismatch moves the current by up to 5.1% from the nominal
+run, more than the nominal run's margin of 3.2%; signoff/pending lists it.
+
+The planted circuit fault tests/faults/long_heater_switch.patch (the heater driver's output switch drawn 3 um long)
+is caught by the heater_power row in the faults check of the same run (73.4 to 81.9% at the four corners).
+
+### Runs outside CI
+
+- `make crossed` runs the heater, lag, noise, stability and wake benches at nine crossings of process, supply,
+  temperature and passives that the specification's ranges allow (benches/crossed.toml). Every row held at every
+  crossing; doc/crossed.md holds the table and the command.
+- `make headroom` prints each signal-path device's margin beyond saturation at the four sign-off corners and the
+  nine crossings (doc/headroom.md). Every device keeps at least 50 mV at the sign-off corners. At two crossings the
+  integrator's fold sources and PMOS cascodes keep 33 mV and its sinks just under 50 mV; signoff/pending lists it.
+- `make accuracy` runs the conversion at tt at the bench's tolerances and at reltol 1e-4 (both at xtrtol 1), and
+  compares the 64 decisions and the integrator's voltage at each strobe: 0 decisions differ, and the strobe
+  voltages differ by at most 0.59 mV. The bench's run took 1359 CPU seconds and the fine run 2593, both at once
+  with other runs on the machine.
+- The whole of `.ci/run` on commit 07feb66 took 297 CPU minutes (user and system time from /usr/bin/time) and 54.6
+  minutes of wall time on 8 cores, against the 100 CPU minutes of the plan; one conversion takes about 23 CPU
+  minutes against 5. signoff/pending lists both, with the attempts.
 
 ## Core layout
 
@@ -108,29 +146,21 @@ keep their names when LVS does not match, as under a planted layout fault.
 ### Results of the drawn core
 
 signoff/core.toml holds the drawn core to its own phase-lag row, with the bench `benches/core_lag.spice`: the
-macro's lag bench with the other blocks from their leaf netlists. In signoff/tdsense.toml the core has its
-layout key, so every bench there simulates the extracted core.
+macro's lag bench with the other blocks from their leaf netlists. The figures come from the same CI run (commit
+07feb66, `signoff run signoff/core.toml`).
 
-| Check or figure | tt | ss_cold | ss_hot | ff_hot | Run |
-|---|---|---|---|---|---|
-| DRC errors (kit deck) | 0 | | | | `signoff run signoff/core.toml` |
-| LVS | match | | | | `signoff run signoff/core.toml` |
-| Area | 12,680 um2 (55.5 by 228.5 um) | | | | `signoff run signoff/core.toml` |
-| Extra phase lag at 115 kHz, at most 40 mdeg | 28.73 | 28.49 | 28.78 | 29.50 | `signoff run signoff/core.toml` |
-| Planted fault (an unstrapped diffusion column) | caught by LVS | | | | `signoff run signoff/core.toml --only faults` |
-| Input-referred noise at 115 kHz (estimate from .noise), at most 10 nV/rtHz | 7.24 | | 8.79 | | `signoff sim signoff/tdsense.toml noise --corner CORNER` |
-| Integrator phase margin, -40 to 125 C, at least 55 deg | 88.4 to 95.0 | | | 83.1 to 89.7 | `signoff sim signoff/tdsense.toml stability --corner CORNER` |
-| Transconductor CMFB phase margin, -40 to 125 C, at least 45 deg | 119.4 to 122.8 | | | 113.5 to 114.9 | `signoff sim signoff/tdsense.toml stability --corner CORNER` |
+| Check or figure | Result | Run |
+|---|---|---|
+| DRC errors (kit deck) | 0 | `signoff run signoff/core.toml` |
+| LVS | match | `signoff run signoff/core.toml` |
+| Area | 15,128 um2 | `signoff run signoff/core.toml` |
+| Extra phase lag at 115 kHz, at most 40 mdeg | tt 28.8, ss_cold 30.7, ss_hot 29.5, ff_hot 29.6 | `signoff run signoff/core.toml` |
+| Planted fault (an unstrapped diffusion column) | caught by LVS | `signoff run signoff/core.toml` (faults) |
 
-The stability bench's post script does not yet read the transconductor's cmfb node under its extracted name
-(see the failures), so each stability run above ends in an error. Its margins were taken by running
-`scripts/stability_post.py` on copies of that run's raw files, with the node renamed to the schematic's name.
-With `--schematic` (the core's schematic, now without wire loads) the same bench gives 89.2 to 95.9 deg for the
-integrator and 116.0 to 119.3 deg for the transconductor's CMFB at tt.
+Every bench of signoff/tdsense.toml simulates the core from this extraction. `make extract` merges the extraction's
+equal parallel fingers into multiples (scripts/merge_fingers.py); the merged netlist gave the same phase lag at tt
+as the unmerged one (28.78 mdeg) and cut a conversion from 1790 to 998 CPU seconds (see the design failures).
 
-From `signoff extract signoff/core.toml`, the wiring adds 5.2 and 5.3 fF on etfp and etfn, 20.0 and 19.7 fF on
-the pair's gates (gate_l and gate_r), and 26.3 and 27.8 fF on op and on. The rows of the macro that are not
-listed here have not been run with the extracted core.
 
 ## Tools
 
@@ -159,10 +189,11 @@ make crossed    # the readout's rows at the crossed corners, into doc/crossed.md
 make accuracy   # one conversion at the bench's tolerances against one at reltol 1e-4 and xtrtol 1
 ```
 
-`make sim` prints `bitstream_mean`, `analytic_mean` and `mean_error` among the figures of the conversion bench.
-It took 998 CPU seconds at tt on a quiet machine, against the 5 minutes of the plan (see the pending list).
-`make test` runs every bench at every corner. `make headroom`, `make crossed` and `make accuracy` are not part of
-CI; their results are recorded in doc/ and below.
+`make sim` prints `bitstream_mean`, `analytic_mean` and `mean_error` among the figures of the conversion bench. It
+took 1359 CPU seconds at tt (the conversion run of `make accuracy`, with other runs on the machine), against the 5
+minutes of the plan (see the pending list). `make test` runs every bench at every corner. `make headroom`, `make
+crossed` and `make accuracy` are not part of CI; their results are recorded in doc/ and under Runs outside CI
+above.
 
 ## Files
 
@@ -183,7 +214,8 @@ CI; their results are recorded in doc/ and below.
 The sensor is a testbench model (`benches/etf.spice`), not part of the macro. A voltage proportional to the
 heater power drives a thermal RC line whose far end is at ambient and whose RC product follows T^1.8, so the
 diffusivity follows T^-1.8. The thermopile is 7.1 kOhm in eight segments with its n-well junction capacitance,
-67.4 fF at each segment end (a 10 by 10 um dpantenna at 0.75 V of reverse bias), and its midpoint is on vcm. `tests/test_etf.py` holds the model's phase at
+67.4 fF at each segment end (a 10 by 10 um dpantenna at 0.75 V of reverse bias), and its midpoint is on vcm.
+`tests/test_etf.py` holds the model's phase at
 115 kHz and 345 kHz within 0.5 deg of phi = -r sqrt(pi f / D) at -40, 25 and 125 C.
 
 ## Analytic value
