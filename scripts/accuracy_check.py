@@ -18,7 +18,7 @@ COLUMNS = ["v(bs)", "v(cmp_clk)", "v(int_rst)", "v(xdut.outp)", "v(xdut.outn)"]
 
 
 def strobe_values(table, threshold, lead_in=conversion_post.LEAD_IN, periods=conversion_post.PERIODS):
-    """Decisions after the lead-in, and the differential integrator voltage at each strobe's rising edge."""
+    """Decisions after the skipped first strobes, and the differential integrator voltage at each strobe's rise."""
     time = table["time"]
     released = waveform.crossings(time, table["v(int_rst)"], threshold, rising=False)
     if len(released) != 1:
