@@ -67,10 +67,17 @@ def main():
                    "--out", str(out.relative_to(ROOT))]
         print("running " + " ".join(command), flush=True)
         started[subprocess.Popen(command, cwd=ROOT).pid] = bench
+    failed = []
     while started:
-        pid, _, usage = os.wait4(-1, 0)
+        pid, status, usage = os.wait4(-1, 0)
         if pid in started:
-            print(f"{started.pop(pid)}: {usage.ru_utime + usage.ru_stime:.0f} CPU seconds", flush=True)
+            bench = started.pop(pid)
+            print(f"{bench}: {usage.ru_utime + usage.ru_stime:.0f} CPU seconds", flush=True)
+            if os.waitstatus_to_exitcode(status) != 0:
+                failed.append(bench)
+    if failed:
+        print(f"accuracy_check: signoff sim failed for {', '.join(failed)}", file=sys.stderr)
+        return 1
     runs = {}
     for bench in ("conversion", "conversion_fine"):
         table = waveform.read_table(WORK / bench / "spec" / bench / "tt" / "conversion.txt", COLUMNS)
