@@ -72,5 +72,13 @@ crossed: all
 accuracy: all
 	cd scripts && $(PYTHON) accuracy_check.py
 
+# controller benches outside signoff: Icarus around the model, and the OpenROAD flow into build/flow
+.PHONY: logic-bench flow
+logic-bench:
+	$(PYTHON) scripts/logic_bench.py
+
+flow:
+	$(PYTHON) scripts/flow_bench.py
+
 clean:
 	rm -rf build

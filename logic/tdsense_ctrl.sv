@@ -96,7 +96,8 @@ module tdsense_ctrl #(
   assign decisions_next = decisions + 16'd1;
   assign ones_next = ones + {15'd0, bs};
 
-  // Treat periods = 0 as 1, so that every conversion ends
+  // Read periods = 0 as one period, so that every conversion ends. Such a conversion always reports
+  // overrange, with a count of 0 or 1.
   assign periods_clamped = (periods == 16'd0) ? 16'd1 : periods;
 
   // Sequence power-down, wake-up and conversions
@@ -153,7 +154,8 @@ module tdsense_ctrl #(
         length  <= periods_clamped;
       end
 
-      // Report after the last decision of a conversion
+      // Report after the last decision of a conversion. count and overrange then hold until the next
+      // report, through power-down too, and a conversion cut by power-down reports nothing.
       done <= 1'b0;
       if (counted) begin
         if (decisions_next == length) begin
