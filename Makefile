@@ -72,5 +72,12 @@ crossed: all
 accuracy: all
 	cd scripts && $(PYTHON) accuracy_check.py
 
+# datasheet tables and plots from the last make test, with the lag sweep on both core netlists
+.PHONY: datasheet
+datasheet: all
+	signoff sim benches/datasheet.toml lag_sweep --corner tt --out build/datasheet/extracted
+	signoff sim benches/datasheet.toml lag_sweep --corner tt --schematic --out build/datasheet/schematic
+	cd scripts && $(PYTHON) datasheet.py
+
 clean:
 	rm -rf build

@@ -1,0 +1,296 @@
+"""Tables and plots of the datasheet"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import analytic
+import datasheet_read as read
+
+ROOT = Path(__file__).resolve().parents[1]
+DATASHEET = ROOT / "doc" / "datasheet.md"
+SPEC = ROOT / "build" / "signoff" / "tdsense" / "spec"
+LAG_SWEEPS = {"extracted": ROOT / "build" / "datasheet" / "extracted" / "spec" / "lag_sweep" / "tt",
+              "schematic": ROOT / "build" / "datasheet" / "schematic" / "spec" / "lag_sweep" / "tt"}
+LINEARITY = ROOT / "build" / "model" / "linearity.csv"
+LIMITS = ROOT / "signoff" / "tdsense.limits.toml"
+CONFIG = ROOT / "signoff" / "tdsense.toml"
+PENDING = ROOT / "signoff" / "pending"
+HEADROOM = ROOT / "doc" / "headroom.md"
+CROSSED = ROOT / "doc" / "crossed.md"
+LAYOUT = ROOT / "doc" / "core_layout.png"
+HEADROOM_MV = 50
+MARKS = {"schematic": "S", "extracted": "E", "model": "M"}
+LAG_COMMAND = "signoff sim benches/datasheet.toml lag_sweep --corner tt"
+WAKE_FIGURES = [
+    ("wake_us", "Wake-up time, pd falling to a settled bias and a released integrator", "us"),
+    ("reset_us", "int_rst held after pd falls", "us"),
+    ("bias_us", "Bias settled within 2 mV, after pd falls", "us"),
+    ("integrator_us", "Integrator settled, after pd falls", "us"),
+    ("pd_ua", "Power-down current, vdd and vddh", "uA"),
+    ("awake_ua", "Readout current in the period before pd rises", "uA"),
+    ("iref_pd_v", "iref pin voltage in power-down", "V"),
+]
+MISMATCH_ROW = "offset_shift"
+TYPICAL = "tt"
+
+
+def fmt(value):
+    return f"{value:.4g}"
+
+
+def worst(values, minimum, maximum):
+    """The value nearest its bound: the smallest under a min, the largest under a max."""
+    if not values:
+        raise ValueError("no values to pick from")
+    if minimum is not None and maximum is None:
+        return min(values)
+    if maximum is not None and minimum is None:
+        return max(values)
+    raise ValueError("a row needs exactly one of min and max")
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if spec.get("min") is not None:
+        return f"at least {fmt(spec['min'])}{unit}"
+    return f"at most {fmt(spec['max'])}{unit}"
+
+
+def missed(value, spec):
+    return ((spec.get("min") is not None and value < spec["min"])
+            or (spec.get("max") is not None and value > spec["max"]))
+
+
+def results_table(specs, values, corners, pending):
+    """Markdown rows: every row's worst value at every corner, marked by its netlist, misses in bold."""
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Run |", "|---|---|" + "---|" * len(corners) + "---|"]
+    for spec in specs:
+        name = spec["name"]
+        records = [value for value in values if value.row == name]
+        judged = spec.get("corners", [TYPICAL] if spec.get("samples") else list(corners))
+        bench = spec["figure"].split(".")[0]
+        if not records and name not in pending and not spec.get("stretch"):
+            raise ValueError(f"row {name} has no value and is not on the pending list")
+        cells = []
+        for corner in corners:
+            found = [value for value in records if value.corner == corner]
+            if corner not in judged:
+                cells.append("not judged")
+            elif not records:
+                cells.append("pending" if name in pending else "not run")
+            elif not found:
+                raise ValueError(f"row {name} has no value at {corner}")
+            else:
+                value = worst([record.value for record in found], spec.get("min"), spec.get("max"))
+                marks = "".join(sorted({MARKS[record.netlist] for record in found}))
+                text = fmt(value)
+                cells.append(f"**{text}** ({marks})" if missed(value, spec) else f"{text} ({marks})")
+        run = f"{bench} bench, not built yet" if not records else f"{bench} bench, `make test`"
+        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {run} |")
+    return lines
+
+
+def mean_at_lag(lag):
+    """Analytic bitstream mean at a thermal lag in rad."""
+    d0 = analytic.demodulated_charge(math.radians(analytic.PHI0_DEG), lag)
+    d1 = analytic.demodulated_charge(math.radians(analytic.PHI1_DEG), lag)
+    return d0 / (d0 - d1)
+
+
+def slope_per_mdeg(temp_c, step=1e-5):
+    """Change of the analytic mean for 1 mdeg of thermal phase at temp_c."""
+    lag = analytic.lag_rad(temp_c)
+    per_rad = (mean_at_lag(lag + step) - mean_at_lag(lag - step)) / (2 * step)
+    return abs(per_rad) * math.pi / 180 / 1000
+
+
+def mismatch_table(values, corners, row=MISMATCH_ROW):
+    """Markdown rows: each sample's offset shift and the phase error that it makes, at each corner of the row."""
+    records = [value for value in values if value.row == row and value.sample]
+    if not records:
+        raise ValueError(f"no mismatch samples of {row}")
+    samples = sorted({record.sample for record in records})
+    lines = ["| Corner | Figure | " + " | ".join(f"Sample {k}" for k in samples) + " |",
+             "|---|---|" + "---|" * len(samples)]
+    for corner in [corner for corner in corners if any(record.corner == corner for record in records)]:
+        shifts = {record.sample: record.value for record in records if record.corner == corner}
+        if sorted(shifts) != samples:
+            raise ValueError(f"{row} at {corner} lacks some of samples {samples}")
+        slope = slope_per_mdeg(corners[corner])
+        lines.append(f"| {corner} ({fmt(corners[corner])} C) | offset shift | "
+                     + " | ".join(f"{shifts[k]:.5f}" for k in samples) + " |")
+        lines.append(f"| {corner} ({fmt(corners[corner])} C) | phase error, mdeg | "
+                     + " | ".join(f"{shifts[k] / slope:.1f}" for k in samples) + " |")
+    return lines
+
+
+def wake_table(figures, corners):
+    """Markdown rows of the wake bench's figures at each corner; figures is {corner: {name: value}}."""
+    lines = ["| Figure | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name, about, unit in WAKE_FIGURES:
+        lines.append(f"| {about} | {unit} | " + " | ".join(fmt(figures[corner][name]) for corner in corners) + " |")
+    return lines
+
+
+def headroom_table(header, rows, signoff_corners):
+    """Markdown rows: each device's margin at the sign-off corners and its least at the crossings."""
+    if header[0] != "Device" or [name for name in signoff_corners if name not in header]:
+        raise ValueError("the headroom table does not have a Device column and every sign-off corner")
+    crossings = [name for name in header[1:] if name not in signoff_corners]
+    if not crossings:
+        raise ValueError("the headroom table has no crossed corner")
+    lines = ["| Device | " + " | ".join(signoff_corners) + " | Least at a crossing | Crossing |",
+             "|---|" + "---|" * (len(signoff_corners) + 2)]
+    for cells in rows:
+        source = dict(zip(header, cells))
+        margin = {name: read.cell_number(source[name], f"headroom of {cells[0]} at {name}") for name in header[1:]}
+        least = min(crossings, key=lambda name: margin[name])
+
+        # keep the source's bold, because it marks values that round up to 50
+        def shown(name):
+            low = margin[name] < HEADROOM_MV or source[name].startswith("**")
+            return f"**{fmt(margin[name])}**" if low else fmt(margin[name])
+
+        lines.append(f"| {cells[0]} | " + " | ".join(shown(name) for name in signoff_corners)
+                     + f" | {shown(least)} | {least} |")
+    return lines
+
+
+def crossed_table(header, rows):
+    """Markdown rows: each row's worst value over the crossed corners, and where."""
+    if header[:2] != ["Row", "Limit"] or len(header) < 3:
+        raise ValueError("the crossed-corner table does not start with Row and Limit columns")
+    lines = ["| Row | Limit | Worst at a crossing | Crossing |", "|---|---|---|---|"]
+    for cells in rows:
+        limit = cells[1].split()
+        if len(limit) < 3 or limit[:2] not in (["at", "least"], ["at", "most"]):
+            raise ValueError(f"unreadable limit {cells[1]!r} of {cells[0]}")
+        bound = read.number(limit[2], f"limit of {cells[0]}")
+        value = {name: read.cell_number(cell, f"{cells[0]} at {name}") for name, cell in zip(header[2:], cells[2:])}
+        pick = min if limit[1] == "least" else max
+        corner = pick(value, key=lambda name: value[name])
+        miss = value[corner] < bound if limit[1] == "least" else value[corner] > bound
+        text = f"**{fmt(value[corner])}**" if miss else fmt(value[corner])
+        lines.append(f"| {cells[0]} | {cells[1]} | {text} | {corner} |")
+    return lines
+
+
+def replace_block(text, name, lines):
+    """text with the lines between the markers of block name replaced."""
+    begin = f"<!-- generated by scripts/datasheet.py (make datasheet): {name}; do not edit -->"
+    end = f"<!-- end of {name} -->"
+    first, last = text.find(begin), text.find(end)
+    if first < 0 or last < first or text.count(begin) != 1:
+        raise ValueError(f"the datasheet has no single pair of markers for {name}")
+    return text[:first + len(begin)] + "\n" + "\n".join(lines) + "\n" + text[last:]
+
+
+def corner_figures(spec_folder, bench, corners, names):
+    return {corner: read.read_figures(Path(spec_folder) / bench / corner / "post.log", names) for corner in corners}
+
+
+def build(spec_folder, run, doc_folder=DATASHEET.parent):
+    """{block: lines} of every block that its inputs allow, and the problems met."""
+    import datasheet_plots as plots
+
+    corners = read.read_corners(LIMITS)
+    blocks, problems = {}, []
+
+    def attempt(name, make):
+        print(f"datasheet: {name}", flush=True)
+        try:
+            blocks[name] = make()
+        except ValueError as error:
+            print(f"datasheet: {name} not made: {error}", flush=True)
+            problems.append(f"{name}: {error}")
+
+    def results():
+        values = read.read_values(Path(spec_folder) / "values.csv")
+        specs = read.read_specs([LIMITS, CONFIG])
+        return [f"Figures of {run}.", "", *results_table(specs, values, corners, read.read_pending(PENDING))]
+
+    def mismatch():
+        values = read.read_values(Path(spec_folder) / "values.csv")
+        return [f"Figures of {run}.", "", *mismatch_table(values, corners)]
+
+    def wake():
+        figures = corner_figures(spec_folder, "wake", corners, [name for name, _, _ in WAKE_FIGURES])
+        return [f"Printed by the wake bench in {run}.", "", *wake_table(figures, list(corners))]
+
+    def headroom():
+        return ["From the headroom table (`make headroom`), where its command is given.", "",
+                *headroom_table(*read.read_markdown_table(HEADROOM), list(corners))]
+
+    def crossed():
+        return ["From the crossed-corner table (`make crossed`), where its command is given.", "",
+                *crossed_table(*read.read_markdown_table(CROSSED))]
+
+    def plot_mean():
+        figures = corner_figures(spec_folder, "conversion", corners, ["bitstream_mean"])
+        plots.mean_plot(Path(doc_folder) / "datasheet_mean.png", corners, figures, read.read_linearity(LINEARITY))
+        return plots.image("datasheet_mean.png", "Bitstream mean against temperature",
+                           f"transistor points from the conversion bench in {run}, the model's curve from "
+                           "`make model-records`, the analytic curve from scripts/analytic.py")
+
+    def plot_noise():
+        figures = corner_figures(spec_folder, "noise", corners, ["vn_nv", "etf_nv"])
+        plots.noise_plot(Path(doc_folder) / "datasheet_noise.png", list(corners), figures)
+        return plots.image("datasheet_noise.png", "Input-referred noise at 115 kHz",
+                           f"the noise bench in {run}")
+
+    def plot_lag():
+        plots.lag_plot(Path(doc_folder) / "datasheet_lag.png", LAG_SWEEPS)
+        return plots.image("datasheet_lag.png", "Extra phase lag over frequency",
+                           f"`{LAG_COMMAND}` on the extracted core and with `--schematic`, run by `make datasheet`")
+
+    def plot_linearity():
+        plots.linearity_plot(Path(doc_folder) / "datasheet_linearity.png", read.read_linearity(LINEARITY))
+        return plots.image("datasheet_linearity.png", "Phase error of the model against temperature",
+                           "build/model/linearity.csv of `make model-records`")
+
+    def plot_wake():
+        plots.wake_plot(Path(doc_folder) / "datasheet_wake.png", Path(spec_folder) / "wake" / "tt" / "wake.txt")
+        return plots.image("datasheet_wake.png", "Sleep and wake-up at tt",
+                           f"wake.txt of the wake bench at tt in {run}")
+
+    def layout():
+        if not LAYOUT.is_file():
+            raise ValueError(f"{LAYOUT} is missing: run `make layout`")
+        return ["![Core layout](core_layout.png)", "",
+                "*Drawn by layout/core.py (`make layout`), which writes this picture.*"]
+
+    for name, make in [("results", results), ("mismatch", mismatch), ("wake", wake), ("headroom", headroom),
+                       ("crossed", crossed), ("plot_mean", plot_mean), ("plot_noise", plot_noise),
+                       ("plot_lag", plot_lag), ("plot_linearity", plot_linearity), ("plot_wake", plot_wake),
+                       ("layout", layout)]:
+        attempt(name, make)
+    return blocks, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", default=str(SPEC), help="spec folder of a `make test` run (values.csv and BENCH/CORNER)")
+    parser.add_argument("--run", default="the last `make test` in this worktree",
+                        help="words that name the run, for the tables and captions")
+    parser.add_argument("--doc", default=str(DATASHEET), help="the datasheet; the plots are written beside it")
+    args = parser.parse_args(argv)
+    doc = Path(args.doc)
+    print(f"datasheet: reading {args.spec}", flush=True)
+    blocks, problems = build(args.spec, args.run, doc.parent)
+
+    # write whatever was made, so that a missing input costs only its own block
+    text = doc.read_text()
+    for name, lines in blocks.items():
+        text = replace_block(text, name, lines)
+    doc.write_text(text)
+    print(f"datasheet: wrote {len(blocks)} blocks into {doc}")
+    if problems:
+        print("datasheet: FAILED, these were not made:", *problems, sep="\n  ", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
