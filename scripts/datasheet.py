@@ -34,6 +34,7 @@ WAKE_FIGURES = [
 ]
 MISMATCH_ROW = "offset_shift"
 TYPICAL = "tt"
+ANALYTIC_TEMPERATURES = [-40, -20, 0, 25, 50, 85, 105, 125]
 
 
 def fmt(value):
@@ -104,6 +105,15 @@ def slope_per_mdeg(temp_c, step=1e-5):
     lag = analytic.lag_rad(temp_c)
     per_rad = (mean_at_lag(lag + step) - mean_at_lag(lag - step)) / (2 * step)
     return abs(per_rad) * math.pi / 180 / 1000
+
+
+def analytic_table(temperatures=ANALYTIC_TEMPERATURES, step=0.5):
+    """Markdown rows of the analytic mean and its slope per kelvin at a few temperatures."""
+    lines = ["| Temperature (C) | Analytic mean | Slope (1/K) |", "|---|---|---|"]
+    for temp in temperatures:
+        slope = (analytic.bitstream_mean(temp + step) - analytic.bitstream_mean(temp - step)) / (2 * step)
+        lines.append(f"| {fmt(temp)} | {analytic.bitstream_mean(temp):.4f} | {slope:.5f} |")
+    return lines
 
 
 def mismatch_table(values, corners, row=MISMATCH_ROW):
@@ -261,7 +271,10 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent):
         return ["![Core layout](core_layout.png)", "",
                 "*Drawn by layout/core.py (`make layout`), which writes this picture.*"]
 
-    for name, make in [("results", results), ("mismatch", mismatch), ("wake", wake), ("headroom", headroom),
+    def analytic_law():
+        return ["From scripts/analytic.py, for the sensor model.", "", *analytic_table()]
+
+    for name, make in [("analytic", analytic_law), ("results", results), ("mismatch", mismatch), ("wake", wake), ("headroom", headroom),
                        ("crossed", crossed), ("plot_mean", plot_mean), ("plot_noise", plot_noise),
                        ("plot_lag", plot_lag), ("plot_linearity", plot_linearity), ("plot_wake", plot_wake),
                        ("layout", layout)]:

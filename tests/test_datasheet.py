@@ -183,6 +183,14 @@ def test_limits_of_the_project_read():
 
 # offset shift as a phase error
 
+def test_analytic_table_known_answer():
+    print("the law gives 0.5084 at 25 C, and its slope matches the rise from -40 to 125 C in size")
+    lines = datasheet.analytic_table([-40, 25, 125])
+    assert lines[2].startswith("| -40 | 0.3170 |") and lines[3].startswith("| 25 | 0.5084 |")
+    slope = float(lines[3].split(" | ")[2].rstrip(" |"))
+    assert 0.5 * (0.8048 - 0.3170) / 165 < slope < 2 * (0.8048 - 0.3170) / 165
+
+
 def test_slope_agrees_with_the_analytic_mean_over_temperature():
     print("the mean's slope per mdeg times the phase's slope per kelvin is the mean's slope per kelvin")
     for temp in (-40.0, 25.0, 125.0):
