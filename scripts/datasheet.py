@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import analytic
+import datasheet_plots as plots
 import datasheet_read as read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -201,10 +202,9 @@ def corner_figures(spec_folder, bench, corners, names):
     return {corner: read.read_figures(Path(spec_folder) / bench / corner / "post.log", names) for corner in corners}
 
 
-def build(spec_folder, run, doc_folder=DATASHEET.parent):
+def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
     """{block: lines} of every block that its inputs allow, and the problems met."""
-    import datasheet_plots as plots
-
+    folder_run = folder_run or run
     corners = read.read_corners(LIMITS)
     blocks, problems = {}, []
 
@@ -215,6 +215,9 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent):
         except ValueError as error:
             print(f"datasheet: {name} not made: {error}", flush=True)
             problems.append(f"{name}: {error}")
+
+    def analytic_law():
+        return ["From scripts/analytic.py, for the sensor model.", "", *analytic_table()]
 
     def results():
         values = read.read_values(Path(spec_folder) / "values.csv")
@@ -227,7 +230,7 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent):
 
     def wake():
         figures = corner_figures(spec_folder, "wake", corners, [name for name, _, _ in WAKE_FIGURES])
-        return [f"Printed by the wake bench in {run}.", "", *wake_table(figures, list(corners))]
+        return [f"Printed by the wake bench in {folder_run}.", "", *wake_table(figures, list(corners))]
 
     def headroom():
         return ["From the headroom table (`make headroom`), where its command is given.", "",
@@ -241,14 +244,14 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent):
         figures = corner_figures(spec_folder, "conversion", corners, ["bitstream_mean"])
         plots.mean_plot(Path(doc_folder) / "datasheet_mean.png", corners, figures, read.read_linearity(LINEARITY))
         return plots.image("datasheet_mean.png", "Bitstream mean against temperature",
-                           f"transistor points from the conversion bench in {run}, the model's curve from "
+                           f"transistor points from the conversion bench in {folder_run}, the model's curve from "
                            "`make model-records`, the analytic curve from scripts/analytic.py")
 
     def plot_noise():
         figures = corner_figures(spec_folder, "noise", corners, ["vn_nv", "etf_nv"])
         plots.noise_plot(Path(doc_folder) / "datasheet_noise.png", list(corners), figures)
         return plots.image("datasheet_noise.png", "Input-referred noise at 115 kHz",
-                           f"the noise bench in {run}")
+                           f"the noise bench in {folder_run}")
 
     def plot_lag():
         plots.lag_plot(Path(doc_folder) / "datasheet_lag.png", LAG_SWEEPS)
@@ -263,7 +266,7 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent):
     def plot_wake():
         plots.wake_plot(Path(doc_folder) / "datasheet_wake.png", Path(spec_folder) / "wake" / "tt" / "wake.txt")
         return plots.image("datasheet_wake.png", "Sleep and wake-up at tt",
-                           f"wake.txt of the wake bench at tt in {run}")
+                           f"wake.txt of the wake bench at tt in {folder_run}")
 
     def layout():
         if not LAYOUT.is_file():
@@ -271,13 +274,11 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent):
         return ["![Core layout](core_layout.png)", "",
                 "*Drawn by layout/core.py (`make layout`), which writes this picture.*"]
 
-    def analytic_law():
-        return ["From scripts/analytic.py, for the sensor model.", "", *analytic_table()]
-
-    for name, make in [("analytic", analytic_law), ("results", results), ("mismatch", mismatch), ("wake", wake), ("headroom", headroom),
-                       ("crossed", crossed), ("plot_mean", plot_mean), ("plot_noise", plot_noise),
-                       ("plot_lag", plot_lag), ("plot_linearity", plot_linearity), ("plot_wake", plot_wake),
-                       ("layout", layout)]:
+    # make each block on its own, so that one missing input stops no other
+    for name, make in [("analytic", analytic_law), ("results", results), ("mismatch", mismatch), ("wake", wake),
+                       ("headroom", headroom), ("crossed", crossed), ("plot_mean", plot_mean),
+                       ("plot_noise", plot_noise), ("plot_lag", plot_lag), ("plot_linearity", plot_linearity),
+                       ("plot_wake", plot_wake), ("layout", layout)]:
         attempt(name, make)
     return blocks, problems
 
@@ -286,14 +287,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default=str(SPEC), help="spec folder of a `make test` run (values.csv and BENCH/CORNER)")
     parser.add_argument("--run", default="the last `make test` in this worktree",
-                        help="words that name the run, for the tables and captions")
+                        help="words that name the run of values.csv, for the tables and captions")
+    parser.add_argument("--folder-run", help="words that name the run of the run folders, if not that of values.csv")
     parser.add_argument("--doc", default=str(DATASHEET), help="the datasheet; the plots are written beside it")
     args = parser.parse_args(argv)
     doc = Path(args.doc)
     print(f"datasheet: reading {args.spec}", flush=True)
-    blocks, problems = build(args.spec, args.run, doc.parent)
+    blocks, problems = build(args.spec, args.run, doc.parent, args.folder_run)
 
-    # write whatever was made, so that a missing input costs only its own block
+    # write the blocks that were made
     text = doc.read_text()
     for name, lines in blocks.items():
         text = replace_block(text, name, lines)

@@ -57,7 +57,7 @@ def noise_plot(path, corners, figures):
              label="readout, estimate from .noise")
     axes.bar(place + 0.2, [figures[corner]["etf_nv"] for corner in corners], 0.4, color="tab:gray",
              label="thermopile's own")
-    axes.axhline(NOISE_LIMIT_NV, color="tab:red", linestyle=":", label=f"limit {NOISE_LIMIT_NV} nV/rtHz")
+    axes.axhline(NOISE_LIMIT_NV, color="tab:red", linestyle=":", label=f"readout limit, {NOISE_LIMIT_NV} nV/rtHz")
     axes.set_xticks(place, corners)
     axes.set_ylabel("Noise at 115 kHz (nV/rtHz)")
     axes.legend(fontsize=8, loc="lower right")

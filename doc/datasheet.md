@@ -1,0 +1,337 @@
+# tdsense datasheet
+
+tdsense is a hard macro for IHP SG13G2 that reads out a thermal-diffusivity temperature sensor. It drives the
+sensor's heater with a 115 kHz square wave and measures the phase of the heat wave that reaches the thermopile.
+A first-order phase-domain delta-sigma modulator compares that phase with one of two reference phases in every
+heater period and gives one bit a period. The mean of the bits follows the thermal diffusivity of silicon, and
+so the die temperature, without a trim.
+
+The macro holds the analog blocks: a PTAT bias, the input chopper, a chopped transconductor, the demodulator, an
+integrator, a comparator and the heater driver. You provide the clock, the reference current and the control
+signals. The controller tdsense_ctrl (logic/tdsense_ctrl.sv) generates every control signal from one clock and
+counts the bits of a conversion, and you will normally place it next to the macro.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | Readout supply and ground |
+| vddh, vssh | supply | Heater supply and ground. The heater's second terminal is connected to vssh. |
+| iref | input | Reference current into the macro, 10 uA at 300 K, proportional to absolute temperature. The macro blocks it in power-down. |
+| pd | input | Power-down, active high |
+| heat | input | Heater drive, high for the first half of each heater period |
+| chop | input | Chopper clock, 1.84 MHz |
+| ph | input | Demodulator phase, the selected reference XOR chop XOR int_chop |
+| cmp_clk | input | Comparator strobe, one slot in each heater period |
+| int_rst | input | Integrator reset, active high |
+| int_chop | input | Integrator chopping, toggled once in each heater period |
+| etfp, etfn | analog input | Thermopile terminals |
+| vcm | analog output | Bias level for the thermopile's midpoint |
+| hout | analog output | Heater terminal |
+| bs | output | Comparator decision, one bit a heater period |
+
+The control inputs are logic levels of the vdd domain. Every control input must be low while pd is high, and
+the controller does this.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| vdd | 1.08 to 1.32 V |
+| vddh | 1.08 to 1.32 V, within 0.15 V of vdd |
+| Temperature | -40 to 125 C |
+| iref | 10 uA at 300 K, PTAT |
+| Controller clock (clk) | 3.68 MHz, 32 slots of a heater period |
+| Heater | 288 Ohm, between hout and vssh |
+
+The macro is signed off at four corners (tt, ss_cold, ss_hot and ff_hot, as defined in the specification's
+corner list) and was also run at nine crossings of process, supply, temperature and passives, which are
+summarized under Results.
+
+The sensor itself is not part of the macro. Every result below was simulated with the project's sensor model, a
+thermal line whose diffusivity follows T^-1.8 between a heater and a thermopile of 7.1 kOhm that are 12 um apart.
+Your own sensor sets the phase at each temperature, so you must take the mean-to-temperature law from its
+geometry and material (see Reading the temperature).
+
+## Timing
+
+A heater period is 32 slots of clk (271.7 ns each, 8.70 us a period). Every control signal changes on a rising
+edge of clk at the start of a slot.
+
+| Signal | High in slots | Notes |
+|---|---|---|
+| heat | 0 to 15 | |
+| Reference phi0 | 10 to 25 | Selected when the last bit was 0 |
+| Reference phi1 | 14 to 29 | Selected when the last bit was 1 |
+| chop | every odd slot | |
+| ph | | The selected reference XOR chop XOR int_chop |
+| cmp_clk | 4 | The strobe |
+| New reference selection | from 5 | Follows the decision of the strobe before it |
+| int_chop | | Toggles at the start of slot 5 once a period. Low in power-down and while int_rst is high. |
+
+phi0 and phi1 rise 112.5 and 157.5 deg after heat (slots 10 and 14). Because the new selection takes
+effect in slot 5, a decision always acts on the next reference interval.
+
+### Conversion sequence
+
+1. Power-down. pd is high, and heat, chop, ph, cmp_clk and int_chop are low.
+2. Wake-up. pd falls, and int_rst stays high for 64 slots (17.39 us) while the bias and the integrator settle.
+   int_rst falls at the start of a slot 5.
+3. Conversion. In every heater period the comparator decides in slot 4, and the decision selects the reference
+   phase of the next period. A conversion of N periods reports the number of ones among its N decisions.
+4. Sleep. When pd rises again, the controller holds every drive low at once and discards a conversion that is
+   running.
+
+## Using the controller
+
+tdsense_ctrl runs the sequence above. Its ports are:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 3.68 MHz |
+| rst_n | input | Asynchronous reset, active low. Leaves the macro in power-down. |
+| enable | input | Wakes the macro and runs conversions while high. Synchronized to clk by two flip-flops. |
+| periods[15:0] | input | Heater periods per conversion. 0 is taken as 1. |
+| bs | input | From the macro |
+| heat, chop, ph, cmp_clk, int_rst, int_chop, pd | output | To the macro's pins of the same names |
+| count[15:0] | output | Number of ones in the last conversion |
+| done | output | High for one clk cycle when count is updated |
+| overrange | output | Set with count when every decision of the conversion was 0 or every one was 1 |
+
+To run conversions:
+
+1. Set periods to the conversion length N and raise enable. The controller lowers pd on the third rising clk edge
+   and releases int_rst 64 slots after that.
+2. Wait for done. count then holds the ones of the last N periods, and overrange tells you whether the phase
+   lay outside the range of the two references.
+3. Read count at each done. Conversions follow each other without a gap and without a new reset, so every
+   heater period is counted once. periods is read when int_rst falls and at the end of each conversion.
+4. Lower enable to put the macro into power-down.
+
+The decision of the first period after int_rst falls is counted. A conversion of N periods takes N times
+8.70 us, and the first one ends N periods after int_rst falls. Note that int_chop restarts low with each
+conversion, so every conversion sees the same chopping sequence.
+
+### Reading the temperature
+
+The bitstream mean is mu = count / N. For the sensor model, it rises with temperature as
+
+mu = D0 / (D0 - D1), with Dk the sum over odd n of exp(-sqrt(n) a) / n^2 cos(n phik - sqrt(n) a),
+
+where a = r sqrt(pi f / D) is the heat wave's phase lag at the heater frequency f, r is the heater to thermopile
+distance and D the thermal diffusivity, proportional to T^-1.8. The reference phases phi0 and phi1 are 112.5
+and 157.5 deg. scripts/analytic.py evaluates this law (`analytic.bitstream_mean(temp_c)`) for the sensor model,
+whose r and D at 300 K are the script's DISTANCE_M and DIFFUSIVITY_300K. To convert a count into a temperature,
+you invert the law, for example by bisection between -40 and 125 C, because the mean rises monotonically over
+that range. With your own sensor, you must use its distance and diffusivity. One count moves the mean by 1/N.
+
+<!-- generated by scripts/datasheet.py (make datasheet): analytic; do not edit -->
+From scripts/analytic.py, for the sensor model.
+
+| Temperature (C) | Analytic mean | Slope (1/K) |
+|---|---|---|
+| -40 | 0.3170 | 0.00298 |
+| -20 | 0.3763 | 0.00295 |
+| 0 | 0.4352 | 0.00294 |
+| 25 | 0.5084 | 0.00293 |
+| 50 | 0.5817 | 0.00293 |
+| 85 | 0.6849 | 0.00297 |
+| 105 | 0.7445 | 0.00300 |
+| 125 | 0.8048 | 0.00304 |
+<!-- end of analytic -->
+
+## Results
+
+### Rows of the specification
+
+The table holds every row of the specification and the project's own rows (integrator_dc_gain, offset_shift and
+wake_cmfb_shift) at every sign-off corner. Rows that sweep temperature (-40, 25 and 125 C at each corner's process
+and supply) give their worst value, and rows with mismatch samples give their worst sample. A cell is marked S,
+E or M by the netlist that signoff names for it (schematic, extracted or model), and misses are in bold. In the
+signed-off configuration the core (chopper, transconductor and demodulator) is simulated from its extracted
+layout and the other blocks from their schematics, and signoff labels those rows S for that reason. Rows that
+a corner does not judge read 'not judged', and rows whose bench is not built yet read 'pending' (see the pending
+list). The stability rows take each corner's process and supply, so ss_cold and ss_hot give the same runs.
+
+<!-- generated by scripts/datasheet.py (make datasheet): results; do not edit -->
+Figures of the CI run of `make test` on commit 07feb66.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| conversion_typical | at most 0.03 | 0.008446 (S) | not judged | not judged | not judged | conversion bench, `make test` |
+| conversion | at most 0.03 | 0.008446 (S) | 0.004543 (S) | 0.007653 (S) | 0.007653 (S) | conversion bench, `make test` |
+| conversion_mismatch | at most 0.03 | 0.008446 (S) | not judged | not judged | not judged | conversion bench, `make test` |
+| readout_current | at most 300 uA | 290.6 (S) | not judged | not judged | not judged | conversion bench, `make test` |
+| noise | at most 10 nV/rtHz | 7.203 (S) | 7.701 (S) | 8.909 (S) | 7.843 (S) | noise bench, `make test` |
+| phase_lag | at most 40 mdeg | 28.78 (S) | 30.66 (S) | 29.5 (S) | 29.68 (S) | lag bench, `make test` |
+| integrator_phase_margin | at least 55 deg | 86.41 (S) | 87.28 (S) | 87.28 (S) | 80.81 (S) | stability bench, `make test` |
+| integrator_cm_phase_margin | at least 45 deg | 102.9 (S) | 101.9 (S) | 101.9 (S) | 97.71 (S) | stability bench, `make test` |
+| transconductor_cm_phase_margin | at least 45 deg | 99.4 (S) | 75.4 (S) | 75.4 (S) | 102.2 (S) | stability bench, `make test` |
+| heater_power | at least 95 % | 97.14 (S) | 97.02 (S) | 96.22 (S) | 97.19 (S) | heater bench, `make test` |
+| wake_time | at most 20 us | 17.39 (S) | 17.39 (S) | 17.39 (S) | 17.39 (S) | wake bench, `make test` |
+| powerdown_current | at most 10 uA | not judged | not judged | not judged | 4.831 (S) | wake bench, `make test` |
+| model_agreement | at most 0.02 | pending | pending | pending | pending | model bench, not built yet |
+| model_resolution | at most 3 mdeg | not run | not run | not run | not run | model bench, not built yet |
+| logic_bench | at most 0 | pending | not judged | not judged | not judged | logic bench, not built yet |
+| logic_reset | at most 0 | pending | not judged | not judged | not judged | logic bench, not built yet |
+| flow_setup_slack | at least 0 ns | pending | not judged | not judged | not judged | flow bench, not built yet |
+| flow_hold_slack | at least 0 ns | pending | not judged | not judged | not judged | flow bench, not built yet |
+| flow_routing | at most 0 | pending | not judged | not judged | not judged | flow bench, not built yet |
+| wake_cmfb_shift | at most 20 mV | 0.2263 (S) | 0.2655 (S) | 0.119 (S) | 0.3783 (S) | wake bench, `make test` |
+| offset_shift | at most 0.005 | 0.001659 (S) | not judged | 0.002692 (S) | not judged | charge bench, `make test` |
+| integrator_dc_gain | at least 80 dB | 90.8 (S) | 89.71 (S) | 89.71 (S) | 90.94 (S) | stability bench, `make test` |
+<!-- end of results -->
+
+### Offset under mismatch
+
+The integrator's and front end's offsets shift the bitstream mean. The charge bench measures that shift
+directly with the heater off, in five fixed-seed mismatch samples at tt and at ss_hot. The phase error is the
+shift divided by the slope of the analytic mean at the corner's temperature, so it is the error of the thermal
+phase that an untrimmed part would read.
+
+<!-- generated by scripts/datasheet.py (make datasheet): mismatch; do not edit -->
+Figures of the CI run of `make test` on commit 07feb66.
+
+| Corner | Figure | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| tt (25 C) | offset shift | 0.00071 | 0.00103 | 0.00100 | 0.00166 | 0.00038 |
+| tt (25 C) | phase error, mdeg | 32.0 | 46.7 | 45.2 | 74.9 | 17.3 |
+| ss_hot (125 C) | offset shift | 0.00269 | 0.00236 | 0.00139 | 0.00160 | 0.00055 |
+| ss_hot (125 C) | phase error, mdeg | 113.8 | 99.8 | 59.0 | 67.5 | 23.4 |
+<!-- end of mismatch -->
+
+### Power-down and wake-up
+
+The wake bench runs the macro with its controller in Icarus, puts it into power-down and wakes it again. The
+power-down current is the mean of the vdd and vddh currents once the sleep has settled, and it includes what the
+macro takes from the reference. The wake-up time runs from pd falling to the later of a settled bias and the
+release of a settled integrator, so the 64 slots of int_rst set it.
+
+<!-- generated by scripts/datasheet.py (make datasheet): wake; do not edit -->
+Printed by the wake bench in `signoff sim signoff/tdsense.toml noise wake --corner CORNER` on commit a205739, one corner at a time.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Wake-up time, pd falling to a settled bias and a released integrator | us | 17.39 | 17.39 | 17.39 | 17.39 |
+| int_rst held after pd falls | us | 17.39 | 17.39 | 17.39 | 17.39 |
+| Bias settled within 2 mV, after pd falls | us | 0.428 | 0.4629 | 0.4329 | 0.423 |
+| Integrator settled, after pd falls | us | 1.028 | 1.993 | 0.9929 | 1.153 |
+| Power-down current, vdd and vddh | uA | 0.03519 | 0.002119 | 0.7048 | 4.831 |
+| Readout current in the period before pd rises | uA | 290.6 | 187.3 | 361 | 454.7 |
+| iref pin voltage in power-down | V | 1.2 | 1.08 | 1.08 | 1.32 |
+<!-- end of wake -->
+
+<!-- generated by scripts/datasheet.py (make datasheet): plot_wake; do not edit -->
+![Sleep and wake-up at tt](datasheet_wake.png)
+
+*Sleep and wake-up at tt. Generated by scripts/datasheet.py from wake.txt of the wake bench at tt in `signoff sim signoff/tdsense.toml noise wake --corner CORNER` on commit a205739, one corner at a time.*
+<!-- end of plot_wake -->
+
+#### Heater supply above vdd
+
+vddh may lie up to 0.15 V above vdd, and the heater driver's input stage, which takes vdd-level inputs, must
+then stay off. One wake run at ff_hot with vdd at 1.17 V and vddh at 1.32 V (`signoff sim signoff/tdsense.toml
+wake --corner ff_hot --at vdd=1.17 --at vddh=1.32`, on commit a205739) gave a power-down current of 4.71 uA and a
+wake-up time of 17.39 us, against 4.83 uA and 17.39 us with both supplies at 1.32 V. This run is not part of
+`make test` or `make datasheet`.
+
+### Bitstream mean and linearity
+
+The transistor conversions run 64 heater periods after a lead-in at each corner's temperature. The model's
+curve and its phase error come from the real-number model of the macro.
+
+<!-- generated by scripts/datasheet.py (make datasheet): plot_mean; do not edit -->
+Not generated yet: run `make test` and `make model-records`, then `make datasheet`.
+<!-- end of plot_mean -->
+
+<!-- generated by scripts/datasheet.py (make datasheet): plot_linearity; do not edit -->
+Not generated yet: run `make model-records`, then `make datasheet`.
+<!-- end of plot_linearity -->
+
+### Noise
+
+The noise is an estimate from .noise with the chopper static, folded over the chopper's odd harmonics and
+referred to the input through the folded transconductance. The thermopile's own noise is shown for comparison.
+
+<!-- generated by scripts/datasheet.py (make datasheet): plot_noise; do not edit -->
+![Input-referred noise at 115 kHz](datasheet_noise.png)
+
+*Input-referred noise at 115 kHz. Generated by scripts/datasheet.py from the noise bench in `signoff sim signoff/tdsense.toml noise wake --corner CORNER` on commit a205739, one corner at a time.*
+<!-- end of plot_noise -->
+
+### Phase lag over frequency
+
+The readout's input capacitance loads the thermopile and delays the signal. The lag bench compares the loaded
+thermopile with an unloaded copy driven by the same heater. The plot sweeps the same bench over frequency at tt,
+once with the extracted core and once with the schematic core.
+
+<!-- generated by scripts/datasheet.py (make datasheet): plot_lag; do not edit -->
+![Extra phase lag over frequency](datasheet_lag.png)
+
+*Extra phase lag over frequency. Generated by scripts/datasheet.py from `signoff sim benches/datasheet.toml lag_sweep --corner tt` on the extracted core and with `--schematic`, run by `make datasheet`.*
+<!-- end of plot_lag -->
+
+### Headroom
+
+Each cell is vds minus vdsat of one device of a matched pair, in mV, from an operating point of the readout
+blocks with the chopper, demodulator and integrator parked. Cells under 50 mV are in bold.
+
+<!-- generated by scripts/datasheet.py (make datasheet): headroom; do not edit -->
+From the headroom table (`make headroom`), where its command is given.
+
+| Device | tt | ss_cold | ss_hot | ff_hot | Least at a crossing | Crossing |
+|---|---|---|---|---|---|---|
+| transconductor pair | 139 | 121 | 114 | 150 | 93 | ss_hot_bcs |
+| transconductor ncascode | 220 | 221 | 97 | 202 | 90 | ff_hot_low_wcs |
+| transconductor pcascode | 171 | 211 | 116 | 113 | 58 | ff_hot_low_wcs |
+| transconductor source | 131 | 120 | 57 | 121 | 53 | ss_hot_bcs |
+| transconductor cmfb source | 148 | 131 | 80 | 148 | 75 | ss_hot_bcs |
+| integrator tail | 200 | 97 | 89 | 297 | 94 | ss_hot_bcs |
+| integrator pair | 510 | 610 | 328 | 358 | 216 | ff_hot_low_wcs |
+| integrator fold source | 81 | 58 | 108 | 103 | **33** | ss_cold_bcs |
+| integrator pcascode | 206 | 302 | 141 | 69 | **33** | ff_hot_low_wcs |
+| integrator ncascode | 329 | 264 | 66 | 385 | 64 | fs_hot_low |
+| integrator sink | 102 | 79 | 123 | 120 | **50** | ss_cold_bcs |
+| integrator output | 399 | 396 | 275 | 382 | 263 | fs_hot_low |
+| integrator output sink | 430 | 415 | 296 | 408 | 294 | ff_hot_low |
+<!-- end of headroom -->
+
+### Crossed corners
+
+The readout's rows were also run at nine crossings of process, supply, temperature and passives within the
+specification's ranges (benches/crossed.toml). They are not sign-off corners. The table gives each row's worst
+value over the nine crossings.
+
+<!-- generated by scripts/datasheet.py (make datasheet): crossed; do not edit -->
+From the crossed-corner table (`make crossed`), where its command is given.
+
+| Row | Limit | Worst at a crossing | Crossing |
+|---|---|---|---|
+| heater_power | at least 95 % | 96.22 | ss_hot_bcs |
+| integrator_cm_phase_margin | at least 45 deg | 95.22 | ss_cold_bcs |
+| integrator_dc_gain | at least 80 dB | 86.24 | ff_hot_low_wcs |
+| integrator_phase_margin | at least 55 deg | 69.38 | ss_cold_bcs |
+| noise | at most 10 nV/rtHz | 9.007 | ss_hot_bcs |
+| phase_lag | at most 40 mdeg | 30.65 | ss_cold_bcs |
+| powerdown_current | at most 10 uA | 4.594 | ff_hot_low_wcs |
+| transconductor_cm_phase_margin | at least 45 deg | 72.24 | ss_cold_bcs |
+| wake_cmfb_shift | at most 20 mV | 0.4064 | ff_cold_high |
+| wake_time | at most 20 us | 17.39 | ss_cold_bcs |
+<!-- end of crossed -->
+
+## Core layout
+
+<!-- generated by scripts/datasheet.py (make datasheet): layout; do not edit -->
+![Core layout](core_layout.png)
+
+*Drawn by layout/core.py (`make layout`), which writes this picture.*
+<!-- end of layout -->
+
+## Regenerating this datasheet
+
+Run `make test` (or take its build folder from a CI run) and `make model-records`, then `make datasheet`. The
+target runs the lag sweep of benches/datasheet.toml on the extracted and on the schematic core and then
+scripts/datasheet.py, which rewrites the tables and plots between the generated markers from
+build/signoff/tdsense/spec. Pass `--spec FOLDER` to the script to read another run's spec folder, and `--run
+WORDS` to name that run in the tables. The target fails and names every input that is missing. It does not run
+the benches of `make test` itself.
