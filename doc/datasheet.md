@@ -30,8 +30,9 @@ counts the bits of a conversion, and you will normally place it next to the macr
 | hout | analog output | Heater terminal |
 | bs | output | Comparator decision, one bit a heater period |
 
-The control inputs are logic levels of the vdd domain. Every control input must be low while pd is high, and
-the controller does this.
+The control inputs are logic levels of the vdd domain. heat, chop, ph, cmp_clk and int_chop must be low while pd
+is high, because a running chopper or heater driver would draw current in power-down. The controller holds them
+low.
 
 ## Operating conditions
 
@@ -332,6 +333,7 @@ From the crossed-corner table (`make crossed`), where its command is given.
 Run `make test` (or take its build folder from a CI run) and `make model-records`, then `make datasheet`. The
 target runs the lag sweep of benches/datasheet.toml on the extracted and on the schematic core and then
 scripts/datasheet.py, which rewrites the tables and plots between the generated markers from
-build/signoff/tdsense/spec. Pass `--spec FOLDER` to the script to read another run's spec folder, and `--run
-WORDS` to name that run in the tables. The target fails and names every input that is missing. It does not run
-the benches of `make test` itself.
+build/signoff/tdsense/spec. Pass `--spec FOLDER` to the script to read another run's spec folder, `--run WORDS`
+to name the run of its values.csv, and `--folder-run WORDS` to name the run of its run folders where that differs.
+The target fails and names every input that is missing, after it has rewritten the blocks whose inputs are
+present. It does not run the benches of `make test` itself.
