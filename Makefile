@@ -32,10 +32,13 @@ build/ctrl_charge.vvp: $(LOGIC) | build
 
 layout: build/gds/core.gds
 
-# draw the core from its netlists, and its picture for the docs
+# draw the core from its netlists, and its picture for the docs. The kit's PCells write and delete a
+# file of a fixed name in TMPDIR, so each run gets a folder of its own.
 build/gds/core.gds: layout/core.py spice/core.spice build/xschem/transconductor.spice build/xschem/demodulator.spice
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$@ -rd png=doc/core_layout.png -r layout/core.py
+	temporary=$$(mktemp -d) && TMPDIR=$$temporary KLAYOUT_PATH=$(KLAYOUT_PATH) \
+		klayout -zz -rd gds=$@ -rd png=doc/core_layout.png -r layout/core.py; \
+		status=$$?; rm -rf $$temporary; exit $$status
 
 extract: build/extracted/core_merged.spice
 
@@ -79,6 +82,13 @@ logic-bench:
 
 flow:
 	$(PYTHON) scripts/flow_bench.py
+
+# datasheet tables and plots from the last make test, with the lag sweep on both core netlists
+.PHONY: datasheet
+datasheet: all
+	signoff sim benches/datasheet.toml lag_sweep --corner tt --out build/datasheet/extracted
+	signoff sim benches/datasheet.toml lag_sweep --corner tt --schematic --out build/datasheet/schematic
+	cd scripts && $(PYTHON) datasheet.py
 
 clean:
 	rm -rf build
