@@ -40,13 +40,13 @@ built yet is named as such and stands in ``signoff/pending``.
      - serious
      - With an NMOS pair the PMOS current sources and cascodes sit above a virtual ground at vdd/2, and the window
        is taken from that stack at ss_hot and from the integrator's input pair at ss_cold.
-     - Headroom table of the datasheet (not built yet), and rows noise and conversion at ss_hot.
+     - Headroom table of the datasheet (``make headroom``), and rows noise and conversion at ss_hot.
    * - 5
      - No fixed vcm keeps the front end saturated: the pair's gate-source voltage moves about 0.24 V between
        ss_cold and ff at 125 C.
      - serious
      - vcm comes from a replica of the input device at the same current density in block bias.
-     - Headroom table (not built yet), and row conversion at ss_cold and ff_hot.
+     - Headroom table of the datasheet (``make headroom``), and row conversion at ss_cold and ff_hot.
    * - 6
      - Switches across the integrating capacitors join the virtual ground to the integrator output, so one CMFB
        loop rails and the first periods start from a false state.
@@ -103,8 +103,9 @@ built yet is named as such and stands in ``signoff/pending``.
      - The controller holds heat, chop, ph and cmp_clk low while pd is high, and the wake bench runs the
        controller itself, so the clocks it sees are the controller's.
      - Row powerdown_current (bench wake, with the controller in Icarus: 4.8 uA at ff_hot), and
-       tests/test_controller.py, which checks the four signals low in every slot while pd is high. The logic
-       bench of the sign-off configuration is not built yet.
+       tests/test_controller.py, which checks the four signals low in every slot while pd is high. Row
+       logic_bench (bench logic) checks heat, chop, ph, cmp_clk and int_chop low while pd is high, with the
+       controller around the real-number model.
 
 Departures from the plan
 ------------------------
