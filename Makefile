@@ -74,3 +74,8 @@ accuracy: all
 
 clean:
 	rm -rf build
+
+# linearity and long bitstream spectrum of the real-number model, into doc/model_records.md and build/model/
+.PHONY: model-records
+model-records:
+	$(PYTHON) scripts/model_records.py

@@ -1,0 +1,215 @@
+"""Parameters of the model from block runs, its fit and the phase read-back"""
+
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import analytic
+import model_params
+from model_params import ParameterError
+from test_charge_post import VDD, made_up_run
+from timing import CHOPPER_HZ, HEATER_HZ
+
+# outputs of benches/model_ac.spice at tt
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def flat_table(function, points=512):
+    return {k * HEATER_HZ: function(k * HEATER_HZ) for k in range(1, points + 1)}
+
+
+def test_folding_keeps_a_flat_transconductance():
+    print("a flat 700 uS folds to 700 uS")
+    table = flat_table(lambda f: 700e-6 + 0j)
+    assert model_params.folded(table, HEATER_HZ) == pytest.approx(700e-6)
+
+
+def test_folding_keeps_the_sign_of_a_delay():
+    print("a 10 ns delay keeps its lag at 115 kHz and 345 kHz after folding")
+    delay = 10e-9
+    table = flat_table(lambda f: 700e-6 * cmath.exp(-2j * math.pi * f * delay))
+    for n in (1, 3):
+        value = model_params.folded(table, n * HEATER_HZ)
+        assert -cmath.phase(value) == pytest.approx(2 * math.pi * n * HEATER_HZ * delay, rel=1e-6)
+        assert abs(value) < 700e-6
+
+
+def test_folding_needs_every_sideband():
+    print("a table cut at 20 MHz cannot be folded to the 31st harmonic")
+    table = {f: g for f, g in flat_table(lambda f: 1e-4 + 0j).items() if f < 20e6}
+    with pytest.raises(ParameterError):
+        model_params.folded(table, HEATER_HZ)
+
+
+def test_gm_terms_of_the_tt_run():
+    print("the tt AC run gives a folded gm near 685 uS with a lag near 90 mdeg")
+    terms = model_params.gm_terms(model_params.core_current(CASES / "model_ac_gm.raw"))
+    static, folded = terms[1]
+    assert abs(static) == pytest.approx(693.3e-6, rel=0.01)
+    assert abs(folded) == pytest.approx(684.7e-6, rel=0.01)
+    assert -math.degrees(cmath.phase(folded)) == pytest.approx(0.0897, abs=0.005)
+    assert -cmath.phase(terms[7][1]) > -cmath.phase(terms[3][1]) > 0
+
+
+def test_integrator_of_the_tt_run():
+    print("20 pF a side, 95 dB, 4.9 uS at the virtual ground, 0.84 V of swing")
+    assert model_params.capacitance(CASES / "model_ac_capacitance.raw") == pytest.approx(20.07e-12, rel=0.01)
+    assert 20 * math.log10(model_params.integrator_gain(CASES / "model_ac_gain.raw")) == pytest.approx(95.25, abs=0.1)
+    assert model_params.load_conductance(CASES / "model_ac_load.raw") == pytest.approx(4.90e-6, rel=0.01)
+    assert model_params.read_swing(CASES / "model_ac_swing.raw") == pytest.approx(0.84, abs=0.02)
+
+
+def test_wrong_or_missing_runs_fail(tmp_path):
+    print("a missing file, a garbled file and the wrong analysis fail")
+    with pytest.raises(ValueError):
+        model_params.capacitance(tmp_path / "none.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text((CASES / "model_ac_capacitance.raw").read_text().replace("1.038636904702549e+03", "garbled"))
+    with pytest.raises(ValueError):
+        model_params.capacitance(garbled)
+    with pytest.raises(ValueError):
+        model_params.capacitance(CASES / "model_ac_gain.raw")
+
+
+@pytest.mark.parametrize("low, high", [(0.6, 0.9), (0.9, 0.6)])
+def test_swing_takes_the_smaller_side(low, high):
+    print(f"a transfer that saturates at {low} V below and {high} V above")
+    current = np.linspace(-1e-9, 1e-9, 2001)
+    scale = 50e-12
+    differential = np.where(current < 0, low * np.tanh(current / scale / low), high * np.tanh(current / scale / high))
+    expected = min(low, high) * math.sqrt(0.5)
+    assert model_params.swing_limit(current, differential) == pytest.approx(expected, rel=0.02)
+
+
+def test_swing_that_never_saturates_fails():
+    print("a straight line has no swing limit")
+    current = np.linspace(-1e-10, 1e-10, 201)
+    with pytest.raises(ParameterError):
+        model_params.swing_limit(current, current * 1e10)
+
+
+def comparator_run(offset, strobes=40, step=0.1e-3):
+    """Strobes on a rising ramp, q one once inp - inn passes offset."""
+    slot = 1 / 3.68e6
+    time = np.linspace(0, 2 * strobes * slot, 2 * strobes * 40 + 1)
+    clk = np.where((np.floor(time / slot + 1e-9).astype(int) % 2) == 1, 1.2, 0.0)
+    vin = -strobes / 2 * step + time / (2 * slot) * step
+    at_strobe = -strobes / 2 * step + (np.floor((time - slot) / (2 * slot) + 1e-9)) * step + step / 2
+    q = np.where((time > slot) & (at_strobe > offset), 1.2, 0.0)
+    return {"time": time, "v(clk)": clk, "v(inp)": 0.6 + vin / 2, "v(inn)": 0.6 - vin / 2, "v(q)": q}
+
+
+@pytest.mark.parametrize("offset", [-0.7e-3, 0.4e-3])
+def test_comparator_offset(offset):
+    print(f"a comparator with {offset * 1e3:+.1f} mV of offset")
+    assert model_params.comparator_offset(comparator_run(offset), 0.6) == pytest.approx(offset, abs=0.1e-3)
+
+
+def test_comparator_that_never_decides_fails():
+    print("a comparator that stays at zero gives no offset")
+    run = comparator_run(0.0)
+    run["v(q)"] = np.zeros_like(run["time"])
+    with pytest.raises(ParameterError):
+        model_params.comparator_offset(run, 0.6)
+
+
+def test_charge_steps_with_offset_states():
+    print("steps of -40 and +60 mV with a 2 mV offset and a 1 mV chopped swing")
+    step0, step1, low, high = model_params.charge_steps(made_up_run(-0.040, 0.060, 0.002, 0.001), VDD / 2)
+    assert step0 == pytest.approx(-0.040, abs=5e-4)
+    assert step1 == pytest.approx(0.060, abs=5e-4)
+    assert (low + high) / 2 == pytest.approx(0.002, abs=1e-4)
+    assert abs(high - low) == pytest.approx(0.002, abs=2e-4)
+
+
+def test_model_steps_follow_the_law():
+    print("with flat gm and no extra lag the model's mean is the analytic mean")
+    values = dict(model_params.DEFAULTS)
+    for temp in (-40, 25, 125):
+        step0, step1 = model_params.model_steps(values, temp, 1.2)
+        assert step0 < 0 < step1
+        assert step0 / (step0 - step1) == pytest.approx(analytic.bitstream_mean(temp), abs=1e-9)
+
+
+def test_fit_recovers_sensitivity_and_lag():
+    print("the fit finds 0.3 V/W and 60 mdeg from the steps they give")
+    truth = dict(model_params.DEFAULTS, sensitivity_v_per_w=0.3, extra_lag_deg=0.060, gm1_lag_deg=0.09)
+    step0, step1 = model_params.model_steps(truth, 25, 1.2)
+    start = dict(truth, sensitivity_v_per_w=0.405, extra_lag_deg=0.0)
+    sensitivity, lag = model_params.fit_sensor(start, step0, step1, 25, 1.2)
+    assert sensitivity == pytest.approx(0.3, rel=1e-6)
+    assert lag == pytest.approx(0.060, abs=1e-6)
+
+
+def test_fit_refuses_steps_of_one_sign():
+    print("two steps of the same sign cannot balance")
+    with pytest.raises(ParameterError):
+        model_params.fit_sensor(dict(model_params.DEFAULTS), -0.04, -0.01, 25, 1.2)
+
+
+def test_fit_refuses_steps_of_the_wrong_sign():
+    print("steps that balance with the wrong sign cannot be fitted with a positive sensitivity")
+    step0, step1 = model_params.model_steps(dict(model_params.DEFAULTS), 25, 1.2)
+    with pytest.raises(ParameterError):
+        model_params.fit_sensor(dict(model_params.DEFAULTS), -step0, -step1, 25, 1.2)
+
+
+def test_plan_fundamental():
+    print("0.405 V/W gives 1.2 mVpp at 25 C and 2.5 mW")
+    assert model_params.fundamental_vpp(model_params.DEFAULTS) == pytest.approx(1.2e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("temp", [-40, 25, 125])
+def test_read_lag_inverts_the_law(temp):
+    print(f"the mean at {temp} C reads back the lag at {temp} C")
+    assert model_params.read_lag(analytic.bitstream_mean(temp)) == pytest.approx(analytic.lag_rad(temp), abs=1e-9)
+
+
+def test_read_lag_refuses_a_full_bitstream():
+    with pytest.raises(ParameterError):
+        model_params.read_lag(1.0)
+
+
+def test_phase_resolution_of_known_spread():
+    print("lags 2 mdeg either side of 25 C give 2 mdeg rms")
+    lag = analytic.lag_rad(25)
+    delta = math.radians(0.002)
+    phi0, phi1 = math.radians(analytic.PHI0_DEG), math.radians(analytic.PHI1_DEG)
+
+    def mean(a):
+        d0 = analytic.demodulated_charge(phi0, a)
+        d1 = analytic.demodulated_charge(phi1, a)
+        return d0 / (d0 - d1)
+
+    assert model_params.phase_resolution_mdeg([mean(lag - delta), mean(lag + delta)]) == pytest.approx(2.0, rel=1e-4)
+    with pytest.raises(ParameterError):
+        model_params.phase_resolution_mdeg([mean(lag)])
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.515625), (0.515625, 0.5)])
+def test_agreement_either_order(first, second):
+    print(f"agreement of {first} and {second}")
+    assert model_params.agreement(first, second) == pytest.approx(0.015625)
+
+
+def test_agreement_refuses_a_mean_out_of_range():
+    with pytest.raises(ParameterError):
+        model_params.agreement(0.5, 1.5)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("a written file reads back, and unknown names or bad lines fail")
+    path = tmp_path / "model.params"
+    model_params.write_params(path, {"c_int_f": 2.0e-11, "vn_nv": 7.2}, "test")
+    assert model_params.read_params(path) == {"c_int_f": 2.0e-11, "vn_nv": 7.2}
+    with pytest.raises(ParameterError):
+        model_params.write_params(path, {"nokit": 1.0}, "test")
+    with pytest.raises(ParameterError):
+        model_params.write_params(path, {"c_int_f": float("nan")}, "test")
+    for text in ("c_int_f\n", "c_int_f 1 2\n", "c_int_f one\n", "nokit 1\n"):
+        path.write_text(text)
+        with pytest.raises(ParameterError):
+            model_params.read_params(path)
