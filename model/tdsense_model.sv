@@ -2,38 +2,6 @@
 
 `timescale 1ns / 1ps
 
-// Parameters are read at time 0 from +model_params=FILE, one `name value` a line with # comments, in SI
-// units unless the name says otherwise. The defaults are the tt values. Noise is seeded by +noise_seed=N.
-//
-// | name                  | default   | meaning                                                         |
-// |-----------------------|-----------|-----------------------------------------------------------------|
-// | distance_m            | 12e-6     | heater to thermopile                                            |
-// | diffusivity_m2s       | 0.88e-4   | diffusivity of silicon at 300 K                                 |
-// | diffusivity_exponent  | -1.8      | D follows T^exponent                                            |
-// | harmonics             | 99        | last odd harmonic of the heater wave                            |
-// | heater_ohm            | 288       | heater resistance                                               |
-// | heater_share          | 0.971     | heater power as a share of vddh^2/R while heat is high          |
-// | sensitivity_v_per_w   | 0.405     | thermopile volts per watt at the heater, on the wave (fitted)   |
-// | line_dc_share         | 0.96      | share of the mean heater power that reaches the thermopile      |
-// | extra_lag_deg         | 0         | lag of the signal path at 115 kHz beyond the gm terms (fitted)  |
-// | gm1_s .. gm7_s        | 1.2e-4    | folded transconductance at heater harmonics 1, 3, 5 and 7       |
-// | gm1_lag_deg .. 7      | 0         | its phase lag at those harmonics; later ones take the 7th's     |
-// | gm_offset_v           | 0         | transconductor input offset, after the input chopper            |
-// | iref_nominal_a        | 9.94e-6   | iref at which the gm terms hold; gm follows iref in proportion  |
-// | c_int_f               | 20e-12    | integrating capacitor of each side                              |
-// | int_gain_db           | 90        | integrator DC gain                                              |
-// | vg_conductance_s      | 1e-7      | conductance that loads the virtual ground                       |
-// | int_swing_v           | 0.55      | differential output limit, each sign                            |
-// | int_offset_a          | 0         | integrator error current, sign follows int_chop                 |
-// | int_error_a           | 0         | integrator error current that int_chop does not swap            |
-// | cmp_offset_v          | 0         | comparator offset at its own inputs (outn - outp)               |
-// | vn_nv                 | 7.2       | readout input noise at 115 kHz, nV/rtHz (estimate from .noise)  |
-// | thermopile_ohm        | 7100      | thermopile resistance, for its thermal noise                    |
-// | noise_readout         | 1         | 1 adds the readout noise                                        |
-// | noise_thermopile      | 1         | 1 adds the thermopile's thermal noise                           |
-// | vcm_v                 | 0.45      | thermopile common mode from the bias                            |
-// | table_steps           | 16        | steps a slot in the signal table                                |
-
 module tdsense_model (
     input  real  vdd,          // V
     input  real  vddh,         // V
@@ -44,6 +12,40 @@ module tdsense_model (
     output real  outp, outn,   // integrator outputs, V
     output real  hout, vcm     // heater terminal and thermopile common mode, V
 );
+
+  // Parameters, read at time 0 from +model_params=FILE: one `name value` a line, # starts a comment,
+  // SI units unless the name says otherwise, and an unknown name or a malformed line is fatal. Noise is
+  // seeded by +noise_seed=N (1 by default). The defaults are the tt values that the model bench took
+  // from the block runs (signoff sim signoff/tdsense.toml model --corner tt, on commit 1ac994b).
+  //
+  // | name                  | tt value   | meaning                                                          |
+  // |-----------------------|------------|------------------------------------------------------------------|
+  // | distance_m            | 12e-6      | heater to thermopile                                             |
+  // | diffusivity_m2s       | 0.88e-4    | diffusivity of silicon at 300 K                                  |
+  // | diffusivity_exponent  | -1.8       | D follows T^exponent                                             |
+  // | harmonics             | 99         | last odd harmonic of the heater wave                             |
+  // | heater_ohm            | 288        | heater resistance                                                |
+  // | heater_share          | 0.971      | heater power as a share of vddh^2/R while heat is high           |
+  // | sensitivity_v_per_w   | 0.3998     | thermopile volts per watt at the heater (fitted)                 |
+  // | line_dc_share         | 0.96       | share of the mean heater power that reaches the thermopile      |
+  // | extra_lag_deg         | 0.1637     | lag at 115 kHz beyond the gm terms, a delay (fitted)             |
+  // | thermopile_ohm        | 7100       | thermopile resistance, for its thermal noise                     |
+  // | gm1_s .. gm7_s        | 684.7e-6   | folded transconductance at heater harmonics 1, 3, 5 and 7        |
+  // | gm1_lag_deg .. 7      | 0.090 ..   | its phase lag there; later harmonics take the 7th's terms        |
+  // | gm_offset_v           | 0          | transconductor input offset, after the input chopper             |
+  // | iref_nominal_a        | 9.938e-6   | iref of the gm terms; gm follows iref in proportion              |
+  // | c_int_f               | 20.07e-12  | integrating capacitor of each side                               |
+  // | int_gain_db           | 95.25      | integrator DC gain                                               |
+  // | vg_conductance_s      | 4.903e-6   | conductance of the core at each virtual ground                   |
+  // | int_swing_v           | 0.8408     | differential output limit of either sign                         |
+  // | int_offset_a          | -7.683e-9  | integrator error current whose sign follows int_chop             |
+  // | int_error_a           | 92.96e-12  | integrator error current that int_chop does not swap             |
+  // | cmp_offset_v          | 0          | comparator offset at its own inputs (outn - outp)                |
+  // | vn_nv                 | 7.203      | readout input noise at 115 kHz, nV/rtHz (estimate from .noise)   |
+  // | noise_readout         | 1          | 1 adds the readout noise                                         |
+  // | noise_thermopile      | 1          | 1 adds the thermopile's thermal noise                            |
+  // | vcm_v                 | 0.3372     | thermopile common mode from the bias                             |
+  // | table_steps           | 16         | steps a slot in the signal table                                 |
 
   localparam real PI = 3.14159265358979;
   localparam real BOLTZMANN = 1.380649e-23;
@@ -59,31 +61,31 @@ module tdsense_model (
   real harmonics = 99;
   real heater_ohm = 288;
   real heater_share = 0.971;
-  real sensitivity_v_per_w = 0.405;
+  real sensitivity_v_per_w = 0.399797633;
   real line_dc_share = 0.96;
-  real extra_lag_deg = 0;
+  real extra_lag_deg = 0.163654269;
   real thermopile_ohm = 7100;
 
   // Transconductor
-  real gm_s[GM_TERMS] = '{1.2e-4, 1.2e-4, 1.2e-4, 1.2e-4};
-  real gm_lag_deg[GM_TERMS] = '{0.0, 0.0, 0.0, 0.0};
+  real gm_s[GM_TERMS] = '{684.71584e-6, 684.721739e-6, 684.733629e-6, 684.751671e-6};
+  real gm_lag_deg[GM_TERMS] = '{0.0897493557, 0.269265251, 0.44883518, 0.62850284};
   real gm_offset_v = 0;
-  real iref_nominal_a = 9.94e-6;
+  real iref_nominal_a = 9.93833333e-6;
 
   // Integrator and comparator
-  real c_int_f = 20e-12;
-  real int_gain_db = 90;
-  real vg_conductance_s = 1e-7;
-  real int_swing_v = 0.55;
-  real int_offset_a = 0;
-  real int_error_a = 0;
+  real c_int_f = 20.0659693e-12;
+  real int_gain_db = 95.2513997;
+  real vg_conductance_s = 4.90305542e-6;
+  real int_swing_v = 0.84078123;
+  real int_offset_a = -7.68307471e-9;
+  real int_error_a = 92.9572913e-12;
   real cmp_offset_v = 0;
 
   // Noise and bias
-  real vn_nv = 7.2;
+  real vn_nv = 7.20262644;
   real noise_readout = 1;
   real noise_thermopile = 1;
-  real vcm_v = 0.45;
+  real vcm_v = 0.337233569;
   real table_steps = 16;
   integer noise_seed = 1;
 

@@ -72,3 +72,11 @@ def test_parse_model_log():
     for text in ("periods = 64\n", "FATAL: x\nperiods = 64\nones = 3\n", "periods = 64\nones = 65\n"):
         with pytest.raises(model_bench.RunError):
             model_bench.parse_model_log(text)
+
+
+def test_figure_refuses_nan(capsys):
+    print("a figure that is not a number fails the bench")
+    model_bench.figure("agreement", 0.015625)
+    assert "agreement = 0.015625" in capsys.readouterr().out
+    with pytest.raises(ValueError):
+        model_bench.figure("agreement", float("nan"))
