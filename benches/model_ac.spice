@@ -87,7 +87,7 @@ write model_ac_capacitance.raw v(outp) v(outn)
 alter @itest[acmag] = 0
 
 * integrator output against a DC differential current
-dc itest -100p 100p 1p
+dc itest -1n 1n 2p
 write model_ac_swing.raw v(outp) v(outn)
 .endc
 .end

@@ -81,6 +81,11 @@ def block_parameters(setting, folder, cpu):
                                                         "v(xdut.outp)", "v(xdut.outn)"])
     step0, step1, offset_low, offset_high = model_params.charge_steps(table, threshold)
 
+    # The bench sensor's own start-up in the charge run's two periods
+    deck = model_decks.write_deck("model_sensor.spice", ROOT / "benches/model_sensor.spice", folder, header, netlist)
+    model_decks.run_ngspice(deck, cpu=cpu)
+    startup = model_params.sensor_startup(waveform.read_table(folder / "model_sensor.txt", ["thermopile"]))
+
     values = dict(model_params.DEFAULTS)
     for n, (_, folded) in terms.items():
         values[f"gm{n}_s"] = abs(folded)
@@ -102,8 +107,11 @@ def block_parameters(setting, folder, cpu):
     values["int_error_a"] = scale * (offset_high + offset_low) / 2
     values["int_offset_a"] = scale * (offset_high - offset_low) / 2 * 32 / 30
 
-    # Fit the sensor's sensitivity and an extra lag to the charge run's two steps
-    sensitivity, extra_lag = model_params.fit_sensor(values, step0, step1, setting["temp"], setting["vddh"])
+    # Fit the sensor's sensitivity and an extra lag to the charge run's two steps. The steps are first
+    # divided by the sensor's start-up ratios, because the charge run takes them while the thermopile's
+    # DC term still rises, and that moved its mean by 0.018 at 125 C.
+    steady0, steady1 = step0 / startup[0], step1 / startup[1]
+    sensitivity, extra_lag = model_params.fit_sensor(values, steady0, steady1, setting["temp"], setting["vddh"])
     values["sensitivity_v_per_w"] = sensitivity
     values["extra_lag_deg"] = extra_lag
 
@@ -125,12 +133,15 @@ def block_parameters(setting, folder, cpu):
     figure("charge_step0_mv", step0 * 1e3)
     figure("charge_step1_mv", step1 * 1e3)
     figure("charge_mu", step0 / (step0 - step1))
+    figure("sensor_startup0", startup[0])
+    figure("sensor_startup1", startup[1])
+    figure("charge_mu_steady", steady0 / (steady0 - steady1))
     figure("fitted_sensitivity_v_per_w", sensitivity)
     figure("fitted_fundamental_mvpp", model_params.fundamental_vpp(values) * 1e3)
     figure("fitted_extra_lag_mdeg", extra_lag * 1000)
     figure("fitted_lag_mdeg", (values["gm1_lag_deg"] + extra_lag) * 1000)
     print(f"fitted_sensitivity_v_per_w and fitted_extra_lag_mdeg are fitted so that the model's steps equal the "
-          f"charge run's; the sensor's own 0.405 V/W gives {model_params.PLAN_FUNDAMENTAL_VPP * 1e3:g} mVpp at 25 C "
+          f"charge run's, taken to the steady state by the sensor's start-up ratios; the sensor's own 0.405 V/W gives {model_params.PLAN_FUNDAMENTAL_VPP * 1e3:g} mVpp at 25 C "
           f"and 2.5 mW, and fitted_lag_mdeg (gm term and extra lag) stands beside the AC's "
           f"{values['gm1_lag_deg'] * 1000:.1f} mdeg folded and {static_lag * 1000:.1f} mdeg static at 115 kHz",
           flush=True)

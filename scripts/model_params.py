@@ -224,6 +224,38 @@ def charge_steps(table, threshold):
     return reference(charge_post.PHI0_PERIODS), reference(charge_post.PHI1_PERIODS), offset[False], offset[True]
 
 
+def demodulated(time, value, period, reference, period_s=HEATER_PERIOD_S):
+    """Thermopile charge of one period, from slot 4 of heater period `period` on, demodulated by reference 0 or 1."""
+    first, last = (PHI0_SLOTS, PHI1_SLOTS)[reference]
+    start = period * period_s + 4 * period_s / SLOTS
+    if not (time[0] <= start and start + period_s <= time[-1]):
+        raise ParameterError(f"the sensor run does not cover period {period}")
+    inside = (time > start) & (time < start + period_s)
+    grid = np.concatenate(([start], time[inside], [start + period_s]))
+    values = np.interp(grid, time, value)
+    integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) * np.diff(grid) / 2)))
+
+    # +1 inside the reference's slots and -1 outside, integrated to the exact slot edges
+    edges = period * period_s + np.array([first, last + 1]) * period_s / SLOTS
+    window = np.diff(np.interp(edges, grid, integral))[0]
+    return float(2 * window - integral[-1])
+
+
+def sensor_startup(table, periods=60):
+    """Ratios of the sensor's charge in the charge run's periods to its steady charge, for phi0 and phi1.
+
+    The charge run holds phi0 in the first heater period after the heater starts and phi1 in the
+    second; the steady charges come from periods periods - 2 and periods - 1."""
+    time, value = table["time"], table["thermopile"]
+    ratios = []
+    for reference, period in ((0, 0), (1, 1)):
+        steady = demodulated(time, value, periods - 2 + reference, reference)
+        if steady == 0:
+            raise ParameterError("the sensor gives no steady charge")
+        ratios.append(demodulated(time, value, period, reference) / steady)
+    return tuple(ratios)
+
+
 def window_charge(values, reference, temp_c, vddh, period_s=HEATER_PERIOD_S):
     """Signal charge in C that the model demodulates over one heater period with reference 0 or 1.
 
