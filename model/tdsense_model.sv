@@ -16,7 +16,7 @@ module tdsense_model (
   // Parameters, read at time 0 from +model_params=FILE: one `name value` a line, # starts a comment,
   // SI units unless the name says otherwise, and an unknown name or a malformed line is fatal. Noise is
   // seeded by +noise_seed=N (1 by default). The defaults are the tt values that the model bench took
-  // from the block runs (signoff sim signoff/tdsense.toml model --corner tt, on commit 1ac994b).
+  // from the block runs (signoff sim signoff/tdsense.toml model --corner tt, on commit 53c1e04).
   //
   // | name                  | tt value   | meaning                                                          |
   // |-----------------------|------------|------------------------------------------------------------------|
@@ -26,9 +26,9 @@ module tdsense_model (
   // | harmonics             | 99         | last odd harmonic of the heater wave                             |
   // | heater_ohm            | 288        | heater resistance                                                |
   // | heater_share          | 0.971      | heater power as a share of vddh^2/R while heat is high           |
-  // | sensitivity_v_per_w   | 0.3998     | thermopile volts per watt at the heater (fitted)                 |
+  // | sensitivity_v_per_w   | 0.4092     | thermopile volts per watt at the heater (fitted)                 |
   // | line_dc_share         | 0.96       | share of the mean heater power that reaches the thermopile      |
-  // | extra_lag_deg         | 0.1637     | lag at 115 kHz beyond the gm terms, a delay (fitted)             |
+  // | extra_lag_deg         | -0.0020    | lag at 115 kHz beyond the gm terms, a delay (fitted)             |
   // | thermopile_ohm        | 7100       | thermopile resistance, for its thermal noise                     |
   // | gm1_s .. gm7_s        | 684.7e-6   | folded transconductance at heater harmonics 1, 3, 5 and 7        |
   // | gm1_lag_deg .. 7      | 0.090 ..   | its phase lag there; later harmonics take the 7th's terms        |
@@ -37,7 +37,7 @@ module tdsense_model (
   // | c_int_f               | 20.07e-12  | integrating capacitor of each side                               |
   // | int_gain_db           | 95.25      | integrator DC gain                                               |
   // | vg_conductance_s      | 4.903e-6   | conductance of the core at each virtual ground                   |
-  // | int_swing_v           | 0.8408     | differential output limit of either sign                         |
+  // | int_swing_v           | 0.8460     | differential output limit of either sign                         |
   // | int_offset_a          | -7.683e-9  | integrator error current whose sign follows int_chop             |
   // | int_error_a           | 92.96e-12  | integrator error current that int_chop does not swap             |
   // | cmp_offset_v          | 0          | comparator offset at its own inputs (outn - outp)                |
@@ -61,9 +61,9 @@ module tdsense_model (
   real harmonics = 99;
   real heater_ohm = 288;
   real heater_share = 0.971;
-  real sensitivity_v_per_w = 0.399797633;
+  real sensitivity_v_per_w = 0.409220785;
   real line_dc_share = 0.96;
-  real extra_lag_deg = 0.163654269;
+  real extra_lag_deg = -0.00203315831;
   real thermopile_ohm = 7100;
 
   // Transconductor
@@ -76,7 +76,7 @@ module tdsense_model (
   real c_int_f = 20.0659693e-12;
   real int_gain_db = 95.2513997;
   real vg_conductance_s = 4.90305542e-6;
-  real int_swing_v = 0.84078123;
+  real int_swing_v = 0.846004529;
   real int_offset_a = -7.68307471e-9;
   real int_error_a = 92.9572913e-12;
   real cmp_offset_v = 0;
