@@ -22,7 +22,8 @@ SLOTS = 32
 PHI0_SLOTS = (10, 25)
 PHI1_SLOTS = (14, 29)
 
-# Defaults of the model, which the parameter file overrides
+# Starting values from the plan, which the block runs replace where they measure. The model's own
+# defaults are the tt results instead.
 DEFAULTS = {
     "distance_m": analytic.DISTANCE_M,
     "diffusivity_m2s": analytic.DIFFUSIVITY_300K,
