@@ -92,3 +92,8 @@ datasheet: all
 
 clean:
 	rm -rf build
+
+# linearity and long bitstream spectrum of the real-number model, into doc/model_records.md and build/model/
+.PHONY: model-records
+model-records:
+	$(PYTHON) scripts/model_records.py
