@@ -171,11 +171,13 @@ You need these tools on the PATH:
 | `signoff` | The project's sign-off. `signoff run signoff/tdsense.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list. |
 | ngspice 45 | Every bench, with the IHP SG13G2 models under `$PDK_ROOT` |
 | xschem | Netlists of the leaf schematics |
-| Icarus Verilog 13 | The controller, alone and inside ngspice through d_cosim |
+| Icarus Verilog 13 | The controller, alone, around the model and inside ngspice through d_cosim |
 | KLayout 0.30 | Draws the core with the kit's PCells (library SG13_dev) |
+| Yosys 0.69 (read_slang built in) and OpenROAD | The controller's synthesis, placement and routing |
+| OpenROAD-flow-scripts in `$FLOW_HOME` | The stock flow for ihp-sg13g2 that `scripts/flow_bench.py` drives; its `make lvs` fails as installed and is left out |
 | Python 3 with numpy, scipy, pytest and matplotlib | Scripts, post-processing and tests |
 
-`.ci/run` installs the Python packages and checks that the other tools are present.
+`.ci/run` installs the Python packages and checks that the other tools and `$FLOW_HOME` are present.
 
 ## Use
 
@@ -187,6 +189,10 @@ make test       # pytest, then signoff run on each configuration in signoff/, th
 make headroom   # margins of the signal-path devices at the locked and crossed corners, into doc/headroom.md
 make crossed    # the readout's rows at the crossed corners, into doc/crossed.md
 make accuracy   # one conversion at the bench's tolerances against one at reltol 1e-4 and xtrtol 1
+make model-records  # the model's linearity from -40 to 125 C and a long bitstream spectrum, into doc/model_records.md
+make logic-bench    # the controller's self-checking bench around the model and its reset test
+make flow           # the controller through the stock OpenROAD flow, into build/flow
+make datasheet      # the datasheet's tables and plots from the last make test and make model-records
 ```
 
 `make sim` prints `bitstream_mean`, `analytic_mean` and `mean_error` among the figures of the conversion bench. It
@@ -203,11 +209,13 @@ above.
 | `spice/` | `core.spice` (chopper, transconductor, demodulator) and `tdsense.spice` (the macro) |
 | `layout/` | `core.py`, the script that draws the core |
 | `logic/` | The controller `tdsense_ctrl` and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, the sensor model `etf.spice` and the system harness `system.spice` |
-| `scripts/` | The analytic bitstream mean and the benches' post-processing |
+| `model/` | `tdsense_model.sv`, the real-number model of the macro with its sensor |
+| `flow/` | The OpenROAD-flow-scripts configuration, constraints and Tcl hooks for the controller |
+| `benches/` | ngspice testbenches, the sensor model `etf.spice`, the system harness `system.spice`, the Icarus testbenches of the controller and the model, and the configurations outside sign-off (`crossed.toml`, `gaps.toml`, `datasheet.toml`) |
+| `scripts/` | The analytic bitstream mean, the benches' post-processing, the command benches (model, logic, flow) and the generators of the records and the datasheet |
 | `tests/` | pytest suites; `tests/cases/` holds the inputs that the project wrote, `tests/faults/` the planted faults |
 | `signoff/` | The configurations (`tdsense.toml` for the macro, `core.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | The design review table, the design failures met so far and the picture of the core |
+| `doc/` | The datasheet and its plots, the design review table, the design failures, the model's records, the headroom and crossed-corner tables and the picture of the core |
 
 ## Sensor model
 

@@ -534,3 +534,61 @@ Fix: xtrtol = 1 in the conversion, charge and wake benches. The two failing deck
 with 20 ones at ss_cold (mean error 0.0045) and 33 ones in sample 4 (0.0072). A conversion at tt takes 15% more
 time points (113,442 against 98,288; the conversion run of `make accuracy` against the CI run before the change).
 
+
+## Model bench: charge fit biased by the sensor's start-up
+
+The first model bench fitted the sensor's amplitude and an extra phase to the steps of its charge run, and
+returned an extra lag of 164 mdeg at tt and 739 mdeg at ss_hot.
+
+Cause: the charge run takes phi0 and phi1 in the first two heater periods after the heater starts, while the
+thermopile's DC term is still rising. The sensor alone (`etf.spice`) gave a mean of 0.8232 there at 125 C
+against 0.8048 in steady state, and 0.5126 against 0.5085 at 25 C.
+
+Fix: a sensor-only run (`benches/model_sensor.spice`) gives the start-up ratio of each step, and the steps are
+divided by it before the fit. The extra lag is now -2 to -59 mdeg at the four corners, and the model's
+noiseless 6,900-period mean follows the charge run's steady mean within 0.0008 (model bench runs at each corner).
+
+## Model bench: integrator swing sweep too short at 125 C
+
+A sweep of +-100 pA into the integrator's virtual ground did not reach the output limit at ss_hot and ff_hot,
+because the conductance at the virtual ground rises and the gain falls there. Fix: +-1 nA in 2 pA steps.
+
+## Model: Icarus limits
+
+`table` is a reserved word in SystemVerilog (it opens a UDP table), so the first model did not compile; the
+array is `signal_table`. A `case` on a string stopped Icarus 13 at run time ('%cmp/u operand width mismatch'),
+so the parameter reader uses an if-else chain. A string-keyed associative array was refused at compile time in
+the logic bench, which tallies its checks in two queues instead.
+
+## Model: phase read-back bracket
+
+The read-back first searched a lag between 0.05 and 2.5 rad, where the law's mean is not monotonic, and could
+return the wrong root. Fix: 0.2 to 1.5 rad (tests/test_model_params.py, `test_read_lag_inverts_the_law`).
+
+## Model: demodulated charge across a sign step
+
+A trapezoid rule across the demodulator's sign step put an error of 1e-3 on the demodulated charge. Fix: a
+cumulative sum taken to the exact slot edges (`test_demodulated_fundamental_follows_the_law`).
+
+## Flow: hold margin too large for the resizer
+
+With HOLD_SLACK_MARGIN = 0.25 ns the repair after the clock tree inserted 137 hold buffers and stopped on
+RSZ-0060 (maximum buffer count). At 0.1 ns it inserts 102 and ends with 0.083 ns of hold slack at the fast corner
+(bench flow).
+
+## Logic bench: a slipped wake count stopped the bench
+
+With the release count one short, int_rst never fell, and a wait on its falling edge ran into the bench's
+simulated-time limit, so the slip showed as a bench error and not as a failed check. Fix: bounded waits that
+record the edge times; the same slip now fails the checks int_rst_slots and int_chop_toggle.
+
+## Flow bench: the kit's cell models need their primitives
+
+The reset test on the routed netlist did not elaborate with `sg13g2_stdcell.v` alone, because the cells'
+primitives are in `sg13g2_udp.v`. The flow bench compiles both.
+
+## Layout: two KLayout runs at once collided in /tmp
+
+A `make all` in one working copy failed in `make layout` because `/tmp/via_stack_code_pre.py` was missing. The
+kit's PCell library writes that file under a fixed name in TMPDIR and deletes it after use, so two KLayout runs
+at once remove each other's file. Fix: the layout rule gives each run a temporary folder of its own.
