@@ -545,8 +545,8 @@ thermopile's DC term is still rising. The sensor alone (`etf.spice`) gave a mean
 against 0.8048 in steady state, and 0.5126 against 0.5085 at 25 C.
 
 Fix: a sensor-only run (`benches/model_sensor.spice`) gives the start-up ratio of each step, and the steps are
-divided by it before the fit. The extra lag is now -2 to -59 mdeg at the four corners, and the model's
-noiseless 6,900-period mean follows the charge run's steady mean within 0.0008 (model bench runs at each corner).
+divided by it before the fit. The extra lag is now -2 to -59 mdeg at the four corners (fitted_extra_lag_mdeg of
+model bench runs at each corner on the present bench).
 
 ## Model bench: integrator swing sweep too short at 125 C
 
