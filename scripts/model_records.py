@@ -27,6 +27,7 @@ SPECTRUM_PERIODS = 2 ** 16
 SEED = 1
 TONE_MARGIN_DB = 20
 TONES = 8
+TONE_GUARD_BINS = 64
 
 
 def report(message):
@@ -73,13 +74,19 @@ def spectrum(bits):
     return frequency[1:], 10 * np.log10(np.maximum(power[1:], 1e-30))
 
 
-def floor_and_tones(frequency, level, margin_db=TONE_MARGIN_DB, count=TONES):
-    """Median level a bin, and the strongest local peaks that stand margin_db above it, strongest first."""
+def floor_and_tones(frequency, level, margin_db=TONE_MARGIN_DB, count=TONES, guard_bins=TONE_GUARD_BINS):
+    """Median level a bin, and the strongest local peaks that stand margin_db above it, strongest first.
+
+    A peak within guard_bins of a stronger one is a ripple of that tone's skirt and is not listed."""
     floor = float(np.median(level))
     peaks = [i for i in range(1, len(level) - 1)
              if level[i] >= level[i - 1] and level[i] >= level[i + 1] and level[i] > floor + margin_db]
     peaks.sort(key=lambda i: -level[i])
-    return floor, [(float(frequency[i]), float(level[i])) for i in peaks[:count]]
+    kept = []
+    for i in peaks:
+        if all(abs(i - j) > guard_bins for j in kept):
+            kept.append(i)
+    return floor, [(float(frequency[i]), float(level[i])) for i in kept[:count]]
 
 
 def write_csv(path, names, rows):

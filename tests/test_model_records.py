@@ -47,6 +47,20 @@ def test_tones_are_sorted_strongest_first():
         assert tones[0][0] == pytest.approx(strong, abs=2 * HEATER_HZ / n.size)
 
 
+def test_skirt_of_a_tone_is_one_tone():
+    print("two sines 20 bins apart count as one tone, a third one far away as another")
+    n = np.arange(16384)
+    bin_hz = HEATER_HZ / n.size
+    wave = (np.sin(2 * np.pi * 2000.0 * n / HEATER_HZ) + 0.5 * np.sin(2 * np.pi * (2000.0 + 20 * bin_hz) * n / HEATER_HZ)
+            + 0.3 * np.sin(2 * np.pi * 9000.0 * n / HEATER_HZ))
+    bits = (wave + np.random.default_rng(2).uniform(-2, 2, n.size) > 0).astype(int)
+    frequency, level = model_records.spectrum(bits)
+    _, tones = model_records.floor_and_tones(frequency, level, margin_db=15)
+    assert tones[0][0] == pytest.approx(2000.0, abs=2 * bin_hz)
+    assert not any(abs(f - 2000.0 - 20 * bin_hz) < 2 * bin_hz for f, _ in tones)
+    assert any(abs(f - 9000.0) < 2 * bin_hz for f, _ in tones)
+
+
 def test_bad_bitstreams_fail():
     with pytest.raises(ValueError):
         model_records.spectrum([0, 1, 2] * 100)
