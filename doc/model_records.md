@@ -56,14 +56,14 @@ The median level is -54.3 dB a bin. These peaks stand more than 20 dB above it:
 | Frequency (Hz) | Level (dB a bin) |
 |---|---|
 | 56247.1 | -9.4 |
-| 56255.9 | -12.5 |
-| 56275.2 | -12.9 |
-| 56173.4 | -13.0 |
-| 56259.4 | -13.4 |
-| 56234.8 | -13.6 |
-| 56203.2 | -13.8 |
-| 56299.7 | -14.3 |
+| 56378.7 | -19.7 |
+| 56124.3 | -19.9 |
+| 56001.4 | -21.7 |
+| 56526.1 | -23.1 |
+| 53620.2 | -26.4 |
+| 56699.8 | -26.4 |
+| 55806.7 | -27.8 |
 
 ## CPU time
 
-The run took 580 CPU seconds for the linearity sweep, 144 for the spectrum and 724 in all, counting the compiler and the simulator.
+The run took 554 CPU seconds for the linearity sweep, 152 for the spectrum and 706 in all, counting the compiler and the simulator.
