@@ -33,6 +33,40 @@ WAKE_FIGURES = [
     ("awake_ua", "Readout current in the period before pd rises", "uA"),
     ("iref_pd_v", "iref pin voltage in power-down", "V"),
 ]
+MODEL_FIGURES = [
+    ("model_ones", "Ones in 64 periods, model", ""),
+    ("transistor_ones", "Ones in 64 periods, transistors", ""),
+    ("agreement", "Agreement of the two means", ""),
+    ("charge_mu_steady", "Mean of the charge run, steady state", ""),
+    ("gm_us", "Folded transconductance at 115 kHz", "uS"),
+    ("gm_lag_mdeg", "Its phase lag", "mdeg"),
+    ("fitted_fundamental_mvpp", "Fitted thermopile fundamental", "mVpp"),
+    ("fitted_extra_lag_mdeg", "Fitted extra lag", "mdeg"),
+    ("c_int_pf", "Integrating capacitor", "pF"),
+    ("int_gain_db", "Integrator DC gain", "dB"),
+    ("int_swing_v", "Integrator differential swing limit", "V"),
+    ("int_offset_pa", "Integrator error current swapped by int_chop", "pA"),
+    ("comparator_offset_mv", "Comparator offset", "mV"),
+    ("vn_nv", "Readout noise, estimate from .noise", "nV/rtHz"),
+    ("etf_nv", "Thermopile noise", "nV/rtHz"),
+    ("phase_res_mdeg", "Phase resolution in 60 ms, rms of 16 seeds", "mdeg"),
+    ("speed_ratio", "Transistor CPU time a period over the model's", ""),
+    ("transistor_cpu_s", "CPU time of the transistor conversion", "s"),
+]
+CONTROLLER_FIGURES = [
+    ("failures", "Failed checks of the controller bench around the model", ""),
+    ("unknown_outputs", "Output bits X or Z after reset, RTL", ""),
+    ("setup_slack_slow_ns", "Setup slack, slow corner (1.08 V, 125 C), 5% derate", "ns"),
+    ("setup_slack_fast_ns", "Setup slack, fast corner (1.32 V, -40 C), 5% derate", "ns"),
+    ("hold_slack_slow_ns", "Hold slack, slow corner", "ns"),
+    ("hold_slack_fast_ns", "Hold slack, fast corner", "ns"),
+    ("route_violations", "Violations after detailed routing", ""),
+    ("cells", "Standard cells", ""),
+    ("area_um2", "Standard-cell area", "um2"),
+    ("netlist_unknown_outputs", "Output bits X or Z after reset, routed netlist", ""),
+]
+BENCH_OF = {"logic": ("failures", "unknown_outputs"),
+            "flow": tuple(name for name, _, _ in CONTROLLER_FIGURES if name not in ("failures", "unknown_outputs"))}
 MISMATCH_ROW = "offset_shift"
 TYPICAL = "tt"
 ANALYTIC_TEMPERATURES = [-40, -20, 0, 25, 50, 85, 105, 125]
@@ -137,10 +171,10 @@ def mismatch_table(values, corners, row=MISMATCH_ROW):
     return lines
 
 
-def wake_table(figures, corners):
-    """Markdown rows of the wake bench's figures at each corner; figures is {corner: {name: value}}."""
+def wake_table(figures, corners, rows=WAKE_FIGURES):
+    """Markdown rows of a bench's figures at each corner; figures is {corner: {name: value}}."""
     lines = ["| Figure | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for name, about, unit in WAKE_FIGURES:
+    for name, about, unit in rows:
         lines.append(f"| {about} | {unit} | " + " | ".join(fmt(figures[corner][name]) for corner in corners) + " |")
     return lines
 
@@ -232,6 +266,23 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
         figures = corner_figures(spec_folder, "wake", corners, [name for name, _, _ in WAKE_FIGURES])
         return [f"Printed by the wake bench in {folder_run}.", "", *wake_table(figures, list(corners))]
 
+    def model():
+        names = [name for name, _, _ in MODEL_FIGURES]
+        figures = {corner: read.read_figures(Path(spec_folder) / "model" / corner / "command.log", names)
+                   for corner in corners}
+        return [f"Printed by the model bench in {folder_run}.", "", *wake_table(figures, list(corners), MODEL_FIGURES)]
+
+    def controller():
+        names = [name for name, _, _ in CONTROLLER_FIGURES]
+        figures = {}
+        for bench in ("logic", "flow"):
+            logs = sorted((Path(spec_folder) / bench).glob("*/command.log"))
+            if len(logs) != 1:
+                raise ValueError(f"{Path(spec_folder) / bench} holds {len(logs)} runs, not one")
+            figures.update(read.read_figures(logs[0], [name for name in names if name in BENCH_OF[bench]]))
+        return [f"Printed by the logic and flow benches in {folder_run}.", "",
+                *wake_table({"Value": figures}, ["Value"], CONTROLLER_FIGURES)]
+
     def headroom():
         return ["From the headroom table (`make headroom`), where its command is given.", "",
                 *headroom_table(*read.read_markdown_table(HEADROOM), list(corners))]
@@ -276,6 +327,7 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
 
     # make each block on its own, so that one missing input stops no other
     for name, make in [("analytic", analytic_law), ("results", results), ("mismatch", mismatch), ("wake", wake),
+                       ("model", model), ("controller", controller),
                        ("headroom", headroom), ("crossed", crossed), ("plot_mean", plot_mean),
                        ("plot_noise", plot_noise), ("plot_lag", plot_lag), ("plot_linearity", plot_linearity),
                        ("plot_wake", plot_wake), ("layout", layout)]:
