@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,12 +24,15 @@ def defined_cells(text):
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def rebuild(text, header, netlist, root=ROOT, environment=None, buffers=False):
+def rebuild(text, header, netlist, root=ROOT, environment=None, buffers=False, folder=None):
     """A bench deck made whole for one corner: its title, then the header and the netlist, then its own lines.
 
     Relative includes are taken from benches/, $VARIABLE from the environment and $ROOT as the project.
     An include of a file that defines a cell of the netlist is dropped, as signoff drops a deck's own
-    copy of a cell. buffers adds the kit's standard cells, whose sg13g2_buf_2 the system harness uses."""
+    copy of a cell. buffers adds the kit's standard cells, whose sg13g2_buf_2 the system harness uses.
+
+    ngspice lowercases the strings of a deck, so a quoted "$ROOT/..." file (the controller image of a
+    d_cosim) is copied into folder, where the deck runs, under a lowercase name."""
     environment = dict(os.environ if environment is None else environment)
     environment["ROOT"] = str(root)
     lines = text.splitlines()
@@ -61,15 +65,31 @@ def rebuild(text, header, netlist, root=ROOT, environment=None, buffers=False):
                 body.append(f"* {path.name} dropped: the netlist defines its cells")
                 continue
             line = f"{match.group(1)}{path}"
+        elif QUOTED_ROOT.search(line):
+            line = QUOTED_ROOT.sub(lambda found: f'"./{local_copy(Path(root) / found.group(1), folder)}"', line)
         elif "$ROOT" in line:
             line = line.replace("$ROOT", str(root))
         body.append(line)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
+QUOTED_ROOT = re.compile(r'"\$ROOT/([^"]+)"')
+
+
+def local_copy(path, folder):
+    """Copy a file into folder under its name in lowercase, and return that name."""
+    if folder is None:
+        raise ValueError(f"{path} is quoted in the deck, and needs the deck's folder for a copy")
+    if not path.is_file():
+        raise ValueError(f"the deck names {path}, which is missing")
+    name = path.name.lower()
+    shutil.copyfile(path, Path(folder) / name)
+    return name
+
+
 def write_deck(name, source, folder, header, netlist, buffers=False):
     """Write source rebuilt into folder/name and return its path."""
-    text = rebuild(Path(source).read_text(), header, netlist, buffers=buffers)
+    text = rebuild(Path(source).read_text(), header, netlist, buffers=buffers, folder=folder)
     path = Path(folder) / name
     path.write_text(text)
     return path

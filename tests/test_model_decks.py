@@ -30,11 +30,28 @@ def test_includes_are_resolved_and_cells_dropped(corner, tmp_path):
     benches.mkdir()
     (benches / "sensor.spice").write_text(".subckt sensor a b\nr1 a b 1\n.ends\n")
     (tmp_path / "core.spice").write_text(".subckt CORE a b\nr1 a b 2\n.ends\n")
-    deck = "* deck\n.include sensor.spice\n.include ../core.spice\n.model c d_cosim(sim_args=[\"$ROOT/build/ctrl.vvp\"])\n"
-    text = model_decks.rebuild(deck, header, netlist, root=tmp_path)
+    deck = "* deck\n.include sensor.spice\n.include ../core.spice\n.model c d_cosim(sim_args=[\"$ROOT/build/Ctrl.vvp\"])\n"
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "Ctrl.vvp").write_text("image")
+    run = tmp_path / "Run"
+    run.mkdir()
+    text = model_decks.rebuild(deck, header, netlist, root=tmp_path, folder=run)
     assert f".include {benches / 'sensor.spice'}" in text
     assert "core.spice dropped" in text and f".include {tmp_path / 'core.spice'}" not in text
-    assert f"{tmp_path}/build/ctrl.vvp" in text and "$ROOT" not in text
+    assert 'sim_args=["./ctrl.vvp"]' in text and "$ROOT" not in text
+    assert (run / "ctrl.vvp").read_text() == "image"
+
+
+def test_quoted_root_file_must_exist_and_have_a_folder(corner, tmp_path):
+    print("a quoted $ROOT file that is missing, or has no folder to be copied into, fails")
+    header, netlist = corner
+    deck = "* deck\n.model c d_cosim(sim_args=[\"$ROOT/build/ctrl.vvp\"])\n"
+    with pytest.raises(ValueError):
+        model_decks.rebuild(deck, header, netlist, root=tmp_path, folder=tmp_path)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "ctrl.vvp").write_text("image")
+    with pytest.raises(ValueError):
+        model_decks.rebuild(deck, header, netlist, root=tmp_path)
 
 
 def test_kit_buffers_on_request(corner, tmp_path):
