@@ -592,3 +592,15 @@ primitives are in `sg13g2_udp.v`. The flow bench compiles both.
 A `make all` in one working copy failed in `make layout` because `/tmp/via_stack_code_pre.py` was missing. The
 kit's PCell library writes that file under a fixed name in TMPDIR and deletes it after use, so two KLayout runs
 at once remove each other's file. Fix: the layout rule gives each run a temporary folder of its own.
+
+## Model bench: the controller image not found in a clean clone
+
+In a CI run on a clean clone whose path held capitals (/work/ci.8U8T/...), the model bench failed at every
+corner with 'int_rst fell 0 times, not once'. Its charge deck named the controller image by its absolute path in
+the d_cosim's sim_args, and ngspice lowercases the strings of a deck, so it looked for /work/ci.8u8t/...,
+warned 'Unable to open input file' and ran on without a controller. The working copies where the bench had run
+before had no capitals in their paths.
+
+Fix: the bench copies each quoted $ROOT file into its run folder under a lowercase name and names it relative to
+that folder, as signoff does for the deck benches (tests/test_model_decks.py). A charge deck written this way into a
+folder with capitals gave the same steps as before.
