@@ -23,6 +23,11 @@ CROSSED = ROOT / "doc" / "crossed.md"
 LAYOUT = ROOT / "doc" / "core_layout.png"
 HEADROOM_MV = 50
 MARKS = {"schematic": "S", "extracted": "E", "model": "M"}
+
+# signoff names the netlist of the blocks that a command bench lists, so the model's and the controller's
+# figures are marked by their bench: the model bench compares the model with the transistors, the logic bench
+# runs the controller around the model, and the flow bench times the controller's routed layout
+BENCH_MARKS = {"model": "M", "logic": "M", "flow": "L"}
 LAG_COMMAND = "signoff sim benches/datasheet.toml lag_sweep --corner tt"
 WAKE_FIGURES = [
     ("wake_us", "Wake-up time, pd falling to a settled bias and a released integrator", "us"),
@@ -120,7 +125,7 @@ def results_table(specs, values, corners, pending):
                 raise ValueError(f"row {name} has no value at {corner}")
             else:
                 value = worst([record.value for record in found], spec.get("min"), spec.get("max"))
-                marks = "".join(sorted({MARKS[record.netlist] for record in found}))
+                marks = BENCH_MARKS.get(bench) or "".join(sorted({MARKS[record.netlist] for record in found}))
                 text = fmt(value)
                 cells.append(f"**{text}** ({marks})" if missed(value, spec) else f"{text} ({marks})")
         run = f"{bench} bench, not built yet" if not records else f"{bench} bench, `make test`"

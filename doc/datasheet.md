@@ -147,8 +147,10 @@ From scripts/analytic.py, for the sensor model.
 
 The table holds every row of the specification and the project's own rows (integrator_dc_gain, offset_shift and
 wake_cmfb_shift) at every sign-off corner. Rows that sweep temperature (-40, 25 and 125 C at each corner's process
-and supply) give their worst value, and rows with mismatch samples give their worst sample. A cell is marked S,
-E or M by the netlist that signoff names for it (schematic, extracted or model), and misses are in bold. In the
+and supply) give their worst value, and rows with mismatch samples give their worst sample. A cell is marked S or
+E by the netlist that signoff names for it (schematic or extracted), M where the figure comes from the
+real-number model (the model and logic benches), and L for the controller's routed layout (the flow bench).
+Misses are in bold. In the
 signed-off configuration the core (chopper, transconductor and demodulator) is simulated from its extracted
 layout and the other blocks from their schematics, and signoff labels those rows S for that reason. Rows that
 a corner does not judge read 'not judged', and rows whose bench is not built yet read 'pending' (see the pending
