@@ -97,7 +97,10 @@ def test_whole_datasheet_from_made_up_runs(workspace):
     assert "| model_agreement | at most 0.02 | pending |" in text
     assert "| Agreement of the two means |  | 2.5 | 2.5 | 2.5 | 2.5 |" in text
     assert "| Violations after detailed routing |  | 3 |" in text
-    rows = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("| "):
+            rows.setdefault(line.split("|")[1].strip(), line)
     assert "(L)" in rows["flow_routing"] and "(S)" not in rows["flow_routing"]
     assert "(M)" in rows["logic_bench"] and "(S)" in rows["noise"]
     for name in ("mean", "noise", "lag", "linearity", "wake"):
