@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = ["schematic", "extracted", "model"]
-LINEARITY_COLUMNS = ["temperature_c", "mean", "phase_read_mdeg", "phase_law_mdeg", "phase_error_mdeg"]
+NETLISTS = ["schematic", "extracted", "model", "configured"]
+# columns of build/model/linearity.csv (scripts/model_records.py) and the names they are read as
+LINEARITY_COLUMNS = {"temp_c": ("temperature_c", 1.0), "mean": ("mean", 1.0), "read_deg": ("phase_read_mdeg", 1e3),
+                     "law_deg": ("phase_law_mdeg", 1e3), "error_mdeg": ("phase_error_mdeg", 1.0)}
 WHERE = re.compile(r"^(?P<corner>\w+)(?: sample (?P<sample>[1-9]\d*)| (?P<setting>\w+=\S+))?$")
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 
@@ -97,8 +99,8 @@ def read_linearity(path):
     if len(rows) < 2:
         raise ValueError(f"{path} holds {len(rows)} rows, not at least 2")
     table = {}
-    for name in LINEARITY_COLUMNS:
-        table[name] = np.array([number(row[name] or "", f"{path}: {name}") for row in rows])
+    for column, (name, scale) in LINEARITY_COLUMNS.items():
+        table[name] = scale * np.array([number(row[column] or "", f"{path}: {column}") for row in rows])
     if np.any(np.diff(table["temperature_c"]) <= 0):
         raise ValueError(f"{path}: the temperatures do not rise")
     return table

@@ -97,9 +97,10 @@ def test_linearity_case():
     assert list(table["temperature_c"]) == [-40, 25, 125]
     assert list(table["phase_error_mdeg"]) == [1.5, -0.5, 2.0]
     assert table["mean"][1] == pytest.approx(analytic.bitstream_mean(25), abs=1e-6)
+    assert table["phase_law_mdeg"][1] == pytest.approx(43809.531)
 
 
-@pytest.mark.parametrize("old, new", [("phase_error_mdeg", "error"), ("\n125,", "\n20,"), ("0.508446", "0.5o8"),
+@pytest.mark.parametrize("old, new", [("error_mdeg", "error"), ("\n125,", "\n20,"), ("0.508446", "0.5o8"),
                                       ("1.5\n", "\n")])
 def test_garbled_linearity_fails(tmp_path, old, new):
     print(f"linearity.csv with {old!r} turned into {new!r} fails")

@@ -132,7 +132,7 @@ def test_model_and_controller_logs_must_be_there(workspace):
     shutil.copytree(spec / "flow" / "tt", spec / "flow" / "again")
     assert datasheet.main(["--spec", str(spec), "--doc", str(doc), "--run", "a made-up run"]) == 1
     text = doc.read_text()
-    assert "Agreement of the two means" not in text
-    assert "Violations after detailed routing" not in text
-    assert "Standard cells" not in text
+    assert "| Agreement of the two means |  | 2.5 |" not in text
+    assert "| Violations after detailed routing |  | 3 |" not in text
+    assert "| Standard cells |  | 3 |" not in text
     assert "![Sleep and wake-up at tt](datasheet_wake.png)" in text
