@@ -30,7 +30,7 @@ modulator. The transconductor is chopped at 1.84 MHz, and the de-chopping is fol
 
 ## Results
 
-The figures below come from one CI run of `make test` on commit 07feb66, which ran `signoff run
+The figures below come from one CI run of `make test` on commit 02c8fb1, which ran `signoff run
 signoff/tdsense.toml` (every bench at every corner; the figures are in build/signoff/tdsense/spec/values.csv and
 each run's post.log). In that configuration the core (input chopper, transconductor and demodulator) is simulated
 from its extracted layout, and the bias, integrator, comparator, heater driver and the kit's buffers from their
@@ -54,6 +54,26 @@ CORNER`, with `--samples 5` for the mismatch rows.
 | Wake-up to a settled bias and a released, settled integrator | at most 20 us | 17.39 | 17.39 | 17.39 | 17.39 | wake |
 | Power-down current, vdd and vddh, with the reference's current | at most 10 uA at ff_hot | 0.0352 uA | 0.00212 uA | 0.705 uA | 4.83 uA | wake |
 | CMFB outputs, move after int_rst falls (own) | at most 20 mV | 0.23 mV | 0.27 mV | 0.12 mV | 0.38 mV | wake |
+| Model and transistor bitstream means over the same 64 periods | at most 0.02 | 0.0156 (33 and 32 ones) | 0.0000 (20 and 20 ones) | 0.0000 (52 and 52 ones) | 0.0000 (52 and 52 ones) | model |
+| Model phase resolution in a 60 ms conversion, rms (stretch) | at most 3 mdeg | 8.65 | 6.55 | 13.72 | 9.05 | model |
+
+The controller's rows run once, at tt in name (benches logic and flow, no corners):
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Failed checks of the self-checking bench around the model | at most 0 | 0 | logic |
+| Output bits X or Z after reset in Icarus (RTL) | at most 0 | 0 (routed netlist: 0) | logic, flow |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 17.251 ns (slow 17.251, fast 18.916) | flow |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.083 ns (slow 0.507, fast 0.083) | flow |
+| Violations after detailed routing | at most 0 | 0 | flow |
+
+The model bench takes the model's parameters at each corner from its own block runs (the core's AC, the
+integrator's capacitance, gain and swing, the comparator's offset, the noise estimate and a charge run), then runs
+the model and the transistor conversion over the same 64 periods. The phase resolution comes from 16 seeded 60 ms
+conversions of the model with the readout's noise estimate and the thermopile's thermal noise; it is a stretch row,
+and the thermopile's noise alone bounds any 60 ms reading of this sensor near 4 mdeg rms (signoff/pending). The
+transistor conversion took 1218, 1194, 1134, 1125 CPU seconds at the four corners in that run, and the model ran a
+period 8,849 to 9,674 times faster. The controller has 784 standard cells in 12,610 um2.
 
 The readout-current and power-down rows judge tt and ff_hot alone; the other corners are printed for reference. The
 stability rows sweep -40, 25 and 125 C at each corner's process and supply, so ss_cold and ss_hot give the same
@@ -80,8 +100,12 @@ In three of the five samples the readout current is 302.8 to 305.4 uA, above the
 nominal run at tt. The row does not judge samples, but mismatch moves the current by up to 5.1% from the nominal
 run, more than the nominal run's margin of 3.2%; signoff/pending lists it.
 
-The planted circuit fault tests/faults/long_heater_switch.patch (the heater driver's output switch drawn 3 um long)
-is caught by the heater_power row in the faults check of the same run (73.4 to 81.9% at the four corners).
+The faults check of the same run applies four planted faults to copies of the project, and each is caught:
+tests/faults/long_heater_switch.patch (the heater driver's output switch drawn 3 um long) by heater_power;
+tests/faults/halved_gm_bias.patch (the bias branch that sets vcm mirrors 1:1 instead of 1:2, so the input pair runs
+at half its current and the gm that the model takes falls) by noise; tests/faults/int_chop_restart.patch (int_chop
+toggles at the last decision of a conversion and no longer restarts low) by logic_bench; and, in signoff/core.toml,
+tests/faults/unstrapped_column.patch by LVS.
 
 ### Runs outside CI
 
@@ -95,9 +119,13 @@ is caught by the heater_power row in the faults check of the same run (73.4 to 8
   compares the 64 decisions and the integrator's voltage at each strobe: 0 decisions differ, and the strobe
   voltages differ by at most 0.59 mV. The bench's run took 1359 CPU seconds and the fine run 2593, both at once
   with other runs on the machine.
-- The whole of `.ci/run` on commit 07feb66 took 297 CPU minutes (user and system time from /usr/bin/time) and 54.6
-  minutes of wall time on 8 cores, against the 100 CPU minutes of the plan; one conversion takes about 23 CPU
-  minutes against 5. signoff/pending lists both, with the attempts.
+- `make model-records` runs the model with its tt parameters from -40 to 125 C in 5 C steps, one 60 ms conversion
+  each, and one conversion of 65,536 periods for a bitstream spectrum (doc/model_records.md).
+- `make datasheet` rebuilds the datasheet's tables and plots (doc/datasheet.md) from the last `make test` and `make
+  model-records`.
+- The whole of `.ci/run` on commit 02c8fb1 took 366.5 CPU minutes (user and system time from /usr/bin/time) and
+  59.4 minutes of wall time on 8 cores, against the 100 CPU minutes of the plan; one conversion takes about 23 CPU
+  minutes against 5, and the run holds thirteen. signoff/pending lists both, with the attempts.
 
 ## Core layout
 
@@ -147,7 +175,7 @@ keep their names when LVS does not match, as under a planted layout fault.
 
 signoff/core.toml holds the drawn core to its own phase-lag row, with the bench `benches/core_lag.spice`: the
 macro's lag bench with the other blocks from their leaf netlists. The figures come from the same CI run (commit
-07feb66, `signoff run signoff/core.toml`).
+02c8fb1, `signoff run signoff/core.toml`).
 
 | Check or figure | Result | Run |
 |---|---|---|
@@ -189,7 +217,7 @@ make test       # pytest, then signoff run on each configuration in signoff/, th
 make headroom   # margins of the signal-path devices at the locked and crossed corners, into doc/headroom.md
 make crossed    # the readout's rows at the crossed corners, into doc/crossed.md
 make accuracy   # one conversion at the bench's tolerances against one at reltol 1e-4 and xtrtol 1
-make model-records  # the model's linearity from -40 to 125 C and a long bitstream spectrum, into doc/model_records.md
+make model-records  # the model's linearity and a long bitstream spectrum, into doc/model_records.md
 make logic-bench    # the controller's self-checking bench around the model and its reset test
 make flow           # the controller through the stock OpenROAD flow, into build/flow
 make datasheet      # the datasheet's tables and plots from the last make test and make model-records
