@@ -114,8 +114,8 @@ def test_missing_run_fails_and_keeps_the_rest(workspace, capsys):
     assert datasheet.main(["--spec", str(spec), "--doc", str(doc)]) == 1
     assert "conversion/ss_hot/post.log is missing" in capsys.readouterr().err
     text = doc.read_text()
-    assert "run `make test` and `make model-records`, then `make datasheet`" in text
-    assert "datasheet_noise.png" in text
+    assert not (doc.parent / "datasheet_mean.png").exists()
+    assert (doc.parent / "datasheet_noise.png").exists() and "datasheet_noise.png" in text
 
 
 def test_missing_values_fail(workspace, capsys):
