@@ -62,7 +62,7 @@ module model_tb;
     #(CLOCK_PERIOD_NS) enable = 1;
   end
 
-  // Take each decision as the strobe ends, after the lead-in that follows the release
+  // Take each decision as the strobe ends, counting from the first strobe after the release
   always @(negedge cmp_clk) begin
     if (!int_rst) begin
       strobes++;

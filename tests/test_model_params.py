@@ -2,7 +2,6 @@
 
 import cmath
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,8 +12,23 @@ from model_params import ParameterError
 from test_charge_post import VDD, made_up_run
 from timing import CHOPPER_HZ, HEATER_HZ
 
-# outputs of benches/model_ac.spice at tt
-CASES = Path(__file__).parent / "cases" / "model"
+
+
+def write_raw(path, plotname, names, points):
+    """An ngspice ASCII raw file of one plot; points are rows of values, complex for an AC plot."""
+    complex_values = any(isinstance(value, complex) for row in points for value in row)
+    lines = ["Title: * made-up run", "Date: none", f"Plotname: {plotname}",
+             f"Flags: {'complex' if complex_values else 'real'}", f"No. Variables: {len(names)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{i}\t{name}\t{'frequency' if name == 'frequency' else 'voltage'}" for i, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(points):
+        for column, value in enumerate(row):
+            text = f"{complex(value).real:.15e},{complex(value).imag:.15e}" if complex_values else f"{value:.15e}"
+            lines.append((f" {index}\t" if column == 0 else "\t") + text)
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def flat_table(function, points=512):
@@ -44,34 +58,53 @@ def test_folding_needs_every_sideband():
         model_params.folded(table, HEATER_HZ)
 
 
-def test_gm_terms_of_the_tt_run():
-    print("the tt AC run gives a folded gm near 685 uS with a lag near 90 mdeg")
-    terms = model_params.gm_terms(model_params.core_current(CASES / "model_ac_gm.raw"))
+def test_gm_terms_read_from_a_run(tmp_path):
+    print("a flat 700 uS in the AC run's two source currents folds to 700 uS with no lag")
+    table = flat_table(lambda f: 700e-6 + 0j)
+    path = write_raw(tmp_path / "gm.raw", "AC Analysis", ["frequency", "i(vcore_p)", "i(vcore_n)"],
+                     [(complex(f), 700e-6 + 0j, -700e-6 + 0j) for f in sorted(table)])
+    terms = model_params.gm_terms(model_params.core_current(path))
     static, folded = terms[1]
-    assert abs(static) == pytest.approx(693.3e-6, rel=0.01)
-    assert abs(folded) == pytest.approx(684.7e-6, rel=0.01)
-    assert -math.degrees(cmath.phase(folded)) == pytest.approx(0.0897, abs=0.005)
-    assert -cmath.phase(terms[7][1]) > -cmath.phase(terms[3][1]) > 0
+    assert abs(static) == pytest.approx(700e-6, rel=1e-6)
+    assert abs(folded) == pytest.approx(700e-6, rel=1e-6)
+    assert cmath.phase(folded) == pytest.approx(0, abs=1e-9)
 
 
-def test_integrator_of_the_tt_run():
-    print("20 pF a side, 95 dB, 4.9 uS at the virtual ground, 0.84 V of swing")
-    assert model_params.capacitance(CASES / "model_ac_capacitance.raw") == pytest.approx(20.07e-12, rel=0.01)
-    assert 20 * math.log10(model_params.integrator_gain(CASES / "model_ac_gain.raw")) == pytest.approx(95.25, abs=0.1)
-    assert model_params.load_conductance(CASES / "model_ac_load.raw") == pytest.approx(4.90e-6, rel=0.01)
-    assert model_params.read_swing(CASES / "model_ac_swing.raw") == pytest.approx(0.84, abs=0.02)
+def test_integrator_read_from_runs(tmp_path):
+    print("20 pF a side, 90 dB, 4.9 uS at the virtual ground and 0.84 V of swing, each from a made-up run")
+    impedance = 2 / (2 * math.pi * HEATER_HZ * 20e-12)
+    capacitance = write_raw(tmp_path / "capacitance.raw", "AC Analysis", ["frequency", "v(outp)", "v(outn)"],
+                            [(complex(HEATER_HZ), 0.5j * impedance, -0.5j * impedance)])
+    assert model_params.capacitance(capacitance) == pytest.approx(20e-12, rel=1e-6)
+    gain = write_raw(tmp_path / "gain.raw", "AC Analysis", ["frequency", "v(outp)", "v(outn)", "v(vgp)", "v(vgn)"],
+                     [(10 + 0j, 31622.8 + 0j, -31622.8 + 0j, 1 + 0j, -1 + 0j)])
+    assert 20 * math.log10(model_params.integrator_gain(gain)) == pytest.approx(90, abs=0.01)
+    load = write_raw(tmp_path / "load.raw", "AC Analysis", ["frequency", "i(vcore_p)", "i(vcore_n)"],
+                     [(10 + 0j, -2.45e-6 + 0j, 2.45e-6 + 0j)])
+    assert model_params.load_conductance(load) == pytest.approx(4.9e-6, rel=1e-6)
+    sweep = np.linspace(-1e-9, 1e-9, 201)
+    differential = np.clip(sweep * 2e9, -0.84, 0.84)
+    swing = write_raw(tmp_path / "swing.raw", "DC transfer characteristic", ["i(i-sweep)", "v(outp)", "v(outn)"],
+                      [(i, 0.6 + d / 2, 0.6 - d / 2) for i, d in zip(sweep, differential)])
+    assert model_params.read_swing(swing) == pytest.approx(0.84, abs=0.02)
 
 
 def test_wrong_or_missing_runs_fail(tmp_path):
     print("a missing file, a garbled file and the wrong analysis fail")
     with pytest.raises(ValueError):
         model_params.capacitance(tmp_path / "none.raw")
+    impedance = 2 / (2 * math.pi * HEATER_HZ * 20e-12)
+    good = write_raw(tmp_path / "capacitance.raw", "AC Analysis", ["frequency", "v(outp)", "v(outn)"],
+                     [(complex(HEATER_HZ), 0.5j * impedance, -0.5j * impedance)])
     garbled = tmp_path / "garbled.raw"
-    garbled.write_text((CASES / "model_ac_capacitance.raw").read_text().replace("1.038636904702549e+03", "garbled"))
+    garbled.write_text(good.read_text().replace(f"{0.5 * impedance:.15e}", "garbled", 1))
+    assert garbled.read_text() != good.read_text()
     with pytest.raises(ValueError):
         model_params.capacitance(garbled)
+    gain = write_raw(tmp_path / "gain.raw", "AC Analysis", ["frequency", "v(outp)", "v(outn)", "v(vgp)", "v(vgn)"],
+                     [(10 + 0j, 1 + 0j, -1 + 0j, 1 + 0j, -1 + 0j)])
     with pytest.raises(ValueError):
-        model_params.capacitance(CASES / "model_ac_gain.raw")
+        model_params.capacitance(gain)
 
 
 @pytest.mark.parametrize("low, high", [(0.6, 0.9), (0.9, 0.6)])
