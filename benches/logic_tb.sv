@@ -13,6 +13,7 @@ module logic_tb;
   localparam int MEAN_PERIODS = 64;
   localparam int SHORT_PERIODS = 8;
   localparam int ODD_PERIODS = 5;
+  localparam int RESET_SLOTS = 3;
   localparam int PRINTED_FAILURES = 40;
   localparam real LIMIT_NS = 2.0e7;
 
@@ -27,7 +28,7 @@ module logic_tb;
   logic        rst_n = 1'b1;
   logic        enable = 1'b0;
   logic [15:0] periods = 16'(MEAN_PERIODS);
-  logic        bs;
+  logic        bs, bs_model;
   logic        heat, chop, ph, cmp_clk, int_rst, int_chop, pd, done, overrange;
   logic [15:0] count;
 
@@ -42,7 +43,7 @@ module logic_tb;
   tdsense_model model (
       .vdd, .vddh, .iref, .temperature,
       .pd, .heat, .chop, .ph, .cmp_clk, .int_rst, .int_chop,
-      .bs, .outp, .outn, .hout, .vcm
+      .bs(bs_model), .outp, .outn, .hout, .vcm
   );
 
   always #(SLOT_NS / 2) clk = ~clk;
@@ -86,18 +87,33 @@ module logic_tb;
   int          count_expected;
   logic        overrange_expected;
   logic        bs_at_edge;
-  int          edges_since_enable;
+  int          edges_since_enable = 0;
+  int          edges_since_disable = 0;
   int          conversions_done = 0;
   int          last_count;
   logic        last_overrange;
   logic        first_period;
   logic        first_of_wake;
 
-  // Sample bs and count edges before the controller acts on them
+  // Answer the strobes from the bench for the overrange counts: the first forced_ones decisions of
+  // each conversion are ones, the rest zeros
+  logic forcing = 1'b0;
+  int   forced_ones = 0;
+  assign bs = forcing ? (decisions < forced_ones) : bs_model;
+
+  // Sample bs and count edges before the controller acts on them. A reset restarts the count of a
+  // held enable, because it clears the synchroniser.
   always @(posedge clk) begin
     bs_at_edge <= bs;
-    edges_since_enable <= enable ? edges_since_enable + 1 : 0;
+    edges_since_enable <= (enable && rst_n) ? edges_since_enable + 1 : 0;
+    edges_since_disable <= !enable ? edges_since_disable + 1 : 0;
   end
+
+  task automatic check_reset_drives();
+    check("reset_drives", {pd, int_rst, heat, chop, ph, cmp_clk, int_chop} === 7'b1100000,
+          $sformatf("pd int_rst heat chop ph cmp_clk int_chop = %b in reset",
+                    {pd, int_rst, heat, chop, ph, cmp_clk, int_chop}));
+  endtask
 
   function automatic logic reference(input logic use_phi1, input int at_slot);
     return use_phi1 ? PHI1_MASK[at_slot] : PHI0_MASK[at_slot];
@@ -105,8 +121,13 @@ module logic_tb;
 
   // Follow the slot grid and compare every output in the middle of each slot
   always @(negedge clk) begin
-    if (checking) begin
+    if (rst_n !== 1'b1) begin
+      awake = 1'b0;
+      check_reset_drives();
+    end else if (checking) begin
       if (pd === 1'b1) begin
+        if (awake) check("sleep_pd_delay", edges_since_disable == SYNC_EDGES,
+                         $sformatf("pd rose %0d edges after enable fell", edges_since_disable));
         awake = 1'b0;
         check("drives_low_in_pd", {heat, chop, ph, cmp_clk, int_chop} === 5'b0,
               $sformatf("heat chop ph cmp_clk int_chop = %b", {heat, chop, ph, cmp_clk, int_chop}));
@@ -114,7 +135,7 @@ module logic_tb;
         check("done_in_pd", done === 1'b0, "done in power-down");
       end else begin
         if (!awake) begin
-          check("wake_pd_delay", edges_since_enable <= SYNC_EDGES,
+          check("wake_pd_delay", edges_since_enable == SYNC_EDGES,
                 $sformatf("pd fell %0d edges after enable rose", edges_since_enable));
           awake = 1'b1;
           slot = WAKE_SLOT;
@@ -233,6 +254,7 @@ module logic_tb;
   always @(posedge done) if (done_rose < 0.0) done_rose = $realtime;
   int held_count;
   int held_conversions;
+  int forced_counts[4] = '{1, ODD_PERIODS - 1, ODD_PERIODS, 0};
 
   initial begin
     $timeformat(-9, 1, " ns", 12);
@@ -242,9 +264,10 @@ module logic_tb;
       $finish;
     end
 
-    // Reset
+    // Reset from unknown registers
+    run_slots(1);
     rst_n = 1'b0;
-    run_slots(3);
+    run_slots(RESET_SLOTS);
     rst_n = 1'b1;
     run_slots(4);
     checking = 1'b1;
@@ -290,19 +313,37 @@ module logic_tb;
     mean_check("count_mean_room", 25.0, mean_room);
     mean_check("count_mean_hot", 125.0, mean_hot);
 
-    // Overrange far outside the temperature range, then back-to-back conversions
-    $display("overrange at 400 C and -200 C, conversions of %0d periods", ODD_PERIODS);
+    // Overrange at 0 and N ones but not at 1 or N - 1, in back-to-back conversions
+    $display("overrange with 0, 1, %0d and %0d ones in %0d periods", ODD_PERIODS - 1, ODD_PERIODS,
+             ODD_PERIODS);
     power_down();
-    temperature = 400.0;
     periods = 16'(ODD_PERIODS);
-    convert(3, SETTLE_SLOTS + 4 * ODD_PERIODS * SLOTS);
-    check("overrange_high", last_overrange === 1'b1 && last_count == ODD_PERIODS,
-          $sformatf("count %0d overrange %b at 400 C", last_count, last_overrange));
-    power_down();
-    temperature = -200.0;
-    convert(3, SETTLE_SLOTS + 4 * ODD_PERIODS * SLOTS);
-    check("overrange_low", last_overrange === 1'b1 && last_count == 0,
-          $sformatf("count %0d overrange %b at -200 C", last_count, last_overrange));
+    forcing = 1'b1;
+    forced_ones = 0;
+    convert(1, SETTLE_SLOTS + 2 * ODD_PERIODS * SLOTS);
+    foreach (forced_counts[i]) begin
+      forced_ones = forced_counts[i];
+      convert(1, 2 * ODD_PERIODS * SLOTS);
+      $display("  %0d ones forced: count %0d, overrange %b", forced_ones, last_count, last_overrange);
+      check("overrange_count", last_count == forced_ones,
+            $sformatf("count %0d with %0d ones forced", last_count, forced_ones));
+      check("overrange_flag",
+            last_overrange === (forced_ones == 0 || forced_ones == ODD_PERIODS),
+            $sformatf("overrange %b with %0d ones in %0d", last_overrange, forced_ones, ODD_PERIODS));
+    end
+
+    // Reset with the heater on in a running conversion, enable held
+    $display("reset in a running conversion");
+    wait (heat === 1'b1);
+    @(negedge clk);
+    #(SLOT_NS / 4);
+    rst_n = 1'b0;
+    #1;
+    check_reset_drives();
+    run_slots(RESET_SLOTS);
+    rst_n = 1'b1;
+    convert(1, SYNC_EDGES + SETTLE_SLOTS + 2 * ODD_PERIODS * SLOTS);
+    forcing = 1'b0;
     power_down();
 
     for (int i = 0; i < failed_names.size(); i++)

@@ -1,8 +1,17 @@
-"""Result parsing and failure paths of the controller benches"""
+"""Result parsing, failure paths and planted faults of the controller benches"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 import logic_bench
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
 
 LOG = """wake-up at 25 C with periods = 8
 FAIL ph_slot at 1000.0 ns: ph 1 in slot 12
@@ -60,3 +69,50 @@ def test_reported_error_fails(tmp_path):
     logic_bench.compile_bench(image, [bench])
     with pytest.raises(logic_bench.BenchError):
         logic_bench.simulate(image)
+
+
+def copy_project(destination):
+    for folder in ("logic", "model", "scripts"):
+        shutil.copytree(ROOT / folder, destination / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    (destination / "benches").mkdir()
+    for bench in ("logic_tb.sv", "logic_reset_tb.sv"):
+        shutil.copy(ROOT / "benches" / bench, destination / "benches" / bench)
+
+
+def run_copy(copy, work):
+    print(f"running the logic bench in {copy}")
+    done = subprocess.run([sys.executable, str(copy / "scripts" / "logic_bench.py")],
+                          capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "SIGNOFF_DIR": str(work)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = done.stdout.splitlines()[-2:]
+    assert figures[0].startswith("failures = ") and figures[1].startswith("unknown_outputs = ")
+    return "\n".join(figures), (work / "logic_tb.log").read_text()
+
+
+def test_unpatched_copy_passes(tmp_path):
+    copy_project(tmp_path / "project")
+    figures, log = run_copy(tmp_path / "project", tmp_path / "work")
+    assert logic_bench.figure(figures, "failures") == 0
+    assert logic_bench.figure(figures, "unknown_outputs") == 0
+    assert logic_bench.failed_checks(log) == {}
+
+
+@pytest.mark.parametrize("patch, caught_by", [
+    ("reset_pd_low.patch", "reset_drives"),
+    ("reset_heat_high.patch", "reset_drives"),
+    ("single_flop_enable.patch", "wake_pd_delay"),
+    ("wide_overrange.patch", "overrange_flag"),
+    ("int_chop_restart.patch", "int_chop_start"),
+])
+def test_planted_controller_fault_fails(tmp_path, patch, caught_by):
+    copy = tmp_path / "project"
+    copy_project(copy)
+    print(f"applying {patch}")
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    figures, log = run_copy(copy, tmp_path / "work")
+    assert logic_bench.figure(figures, "failures") > 0
+    assert logic_bench.failed_checks(log).get(caught_by, 0) > 0

@@ -604,3 +604,13 @@ before had no capitals in their paths.
 Fix: the bench copies each quoted $ROOT file into its run folder under a lowercase name and names it relative to
 that folder, as signoff does for the deck benches (tests/test_model_decks.py). A charge deck written this way into a
 folder with capitals gave the same steps as before.
+
+## Logic bench: reset, synchroniser and overrange slips passed
+
+Four slips planted in a copy of the controller gave 0 failures: pd cleared or heat set in the reset branch, a
+one-flop enable synchroniser, and overrange widened to counts of 1 and N - 1. The bench began checking only after
+reset, accepted pd falling up to three edges after enable rose, and never met a count of 1 or N - 1. Fix: the bench
+checks every drive at each slot of reset (at start-up and in a running conversion), requires pd to fall on exactly
+the third rising edge after enable rises and to rise on the third after it falls, and answers the strobes itself
+for conversions of 0, 1, 4 and 5 ones in 5 periods. Each slip is a patch in tests/faults/ that
+tests/test_logic_bench.py applies to a copy, and the bench fails on each.
