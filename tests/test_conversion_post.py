@@ -3,7 +3,6 @@
 import numpy as np
 import pytest
 
-import analytic
 import conversion_post
 import waveform
 
@@ -104,7 +103,7 @@ def test_known_mean():
     found = conversion_post.figures(made_up_run(bits + [0]), 25, VDD / 2)
     assert found["ones"] == 16
     assert found["bitstream_mean"] == pytest.approx(0.25)
-    assert found["mean_error"] == pytest.approx(abs(0.25 - analytic.bitstream_mean(25)))
+    assert found["mean_error"] == pytest.approx(0.50845 - 0.25, abs=1e-5)
 
 
 def test_decision_taken_after_the_strobe():

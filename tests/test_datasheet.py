@@ -96,7 +96,7 @@ def test_linearity_case():
     table = read.read_linearity(CASES / "linearity.csv")
     assert list(table["temperature_c"]) == [-40, 25, 125]
     assert list(table["phase_error_mdeg"]) == [1.5, -0.5, 2.0]
-    assert table["mean"][1] == pytest.approx(analytic.bitstream_mean(25), abs=1e-6)
+    assert table["mean"][1] == pytest.approx(0.508446, abs=1e-6)
     assert table["phase_law_mdeg"][1] == pytest.approx(43809.531)
 
 
@@ -190,6 +190,12 @@ def test_analytic_table_known_answer():
     assert lines[2].startswith("| -40 | 0.3170 |") and lines[3].startswith("| 25 | 0.5084 |")
     slope = float(lines[3].split(" | ")[2].rstrip(" |"))
     assert 0.5 * (0.8048 - 0.3170) / 165 < slope < 2 * (0.8048 - 0.3170) / 165
+
+
+@pytest.mark.parametrize("temp, slope", [(-40.0, 2.1959e-5), (25.0, 2.2144e-5), (125.0, 2.3657e-5)])
+def test_slope_known_answer(temp, slope):
+    print(f"the mean moves by {slope:.4e} for 1 mdeg of phase at {temp} C")
+    assert datasheet.slope_per_mdeg(temp) == pytest.approx(slope, rel=2e-4)
 
 
 def test_slope_agrees_with_the_analytic_mean_over_temperature():

@@ -15,7 +15,7 @@ def test_linearity_row_on_the_law():
     periods = 6900
     ones = round(analytic.bitstream_mean(25) * periods)
     row = model_records.linearity_row(25, ones, periods)
-    assert row["law_deg"] == pytest.approx(math.degrees(analytic.lag_rad(25)))
+    assert row["law_deg"] == pytest.approx(43.80953, abs=1e-5)
     assert abs(row["error_mdeg"]) < 7
 
 
