@@ -8,14 +8,23 @@
 rdecision bs decision 1
 rheat_drive heat_c heat_drive 1
 
-* run, sleep and wake again
+* Hold pd and int_rst at vdd through the operating point and the first 400 ns, so that the first wake
+* starts from the macro's power-down operating point, as after a long sleep. The controller's drives
+* are low before its first clock edge, which puts it into reset and takes pd and int_rst high.
+vhold_level hold_level 0 {vdd}
+vhold hold 0 pwl(0 1 400n 1 401n 0)
+shold_pd hold_level pd hold 0 hold_switch
+shold_int_rst hold_level int_rst hold 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0 ron=1 roff=1e12)
+
+* wake, run, sleep for 18 us and wake again
 venable enable 0 pwl(0 0 1u 0 1.0002u {vdd} 37u {vdd} 37.0002u 0 55u 0 55.0002u {vdd})
 
 * The first wake releases int_rst near 19 us and converts two heater periods. enable falls at 37 us and
 * rises again at 55 us, and the run ends one heater period after the second release.
 .save v(pd) v(int_rst) v(cmp_clk) v(vcm) v(xdut.vocm) v(xdut.ib_gm) v(xdut.ib_int) v(xdut.outp) v(xdut.outn)
-+ v(xdut.vgp) v(xdut.vgn) v(xdut.xcore.xtransconductor_cmfb) v(xdut.xintegrator.cmfb) i(vsupply) i(vheater_supply)
-+ v(iref)
++ v(xdut.vgp) v(xdut.vgn) v(xdut.xcore.op) v(xdut.xcore.on) v(xdut.xcore.xtransconductor_cmfb)
++ v(xdut.xintegrator.cmfb) i(vsupply) i(vheater_supply) v(iref)
 .option reltol=1e-3 abstol=1e-10 chgtol=1e-13
 .tran 100n 83u
 
@@ -35,6 +44,8 @@ let iddh = -i(vheater_supply)
 * at the top level only, so the transconductor's cmfb goes by its extracted name here.
 let cmfb_gm = v(xdut.xcore.xtransconductor_cmfb)
 let cmfb_int = v(xdut.xintegrator.cmfb)
+let core_op = v(xdut.xcore.op)
+let core_on = v(xdut.xcore.on)
 wrdata wake.txt v(pd) v(int_rst) v(cmp_clk) v(vcm) v(xdut.vocm) v(xdut.ib_gm) v(xdut.ib_int) v(xdut.outp)
-+ v(xdut.outn) v(xdut.vgp) v(xdut.vgn) idd iddh cmfb_gm cmfb_int v(iref)
++ v(xdut.outn) v(xdut.vgp) v(xdut.vgn) core_op core_on idd iddh cmfb_gm cmfb_int v(iref)
 .endc

@@ -10,7 +10,8 @@ import waveform
 from timing import CHOP_PERIOD_S, HEATER_PERIOD_S
 
 COLUMNS = ["v(pd)", "v(int_rst)", "v(cmp_clk)", "v(vcm)", "v(xdut.vocm)", "v(xdut.ib_gm)", "v(xdut.ib_int)",
-           "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vgp)", "v(xdut.vgn)", "idd", "iddh", "cmfb_gm", "cmfb_int", "v(iref)"]
+           "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vgp)", "v(xdut.vgn)", "core_op", "core_on", "idd", "iddh",
+           "cmfb_gm", "cmfb_int", "v(iref)"]
 BIAS = ["v(vcm)", "v(xdut.vocm)", "v(xdut.ib_gm)", "v(xdut.ib_int)"]
 CMFB = ["cmfb_gm", "cmfb_int"]
 BIAS_BAND_V = 2e-3
@@ -22,6 +23,7 @@ CMFB_HEADROOM_V = 0.1
 PD_SETTLE_S = 5e-6
 PD_GUARD_S = 0.2e-6
 PD_WINDOW_MIN_S = 5e-6
+HELD_HIGH = 0.95
 RUNNING_PERIODS = 2
 
 
@@ -50,9 +52,10 @@ def one_edge(edges, start, stop, what):
     return float(inside[0])
 
 
-def edges(table, threshold):
-    """pd, int_rst and cmp_clk edges of a run that converts, sleeps and wakes again."""
+def edges(table, vdd):
+    """pd and int_rst edges of a run that wakes from power-down, converts, sleeps and wakes again."""
     time = table["time"]
+    threshold = vdd / 2
     falls = waveform.crossings(time, table["v(pd)"], threshold, rising=False)
     if len(falls) != 2:
         raise ValueError(f"pd fell {len(falls)} times, not twice")
@@ -63,26 +66,111 @@ def edges(table, threshold):
     first_release = one_edge(releases, first_wake, sleep, "int_rst fell")
     release = one_edge(releases, wake, time[-1], "int_rst fell")
 
-    # require a conversion before the sleep and after the second wake
+    # start from the power-down operating point, pd and int_rst high from the first point on
+    before = time < first_wake - PD_GUARD_S
+    for name in ("v(pd)", "v(int_rst)"):
+        lowest = float(np.min(table[name][before])) if np.any(before) else -np.inf
+        if lowest < HELD_HIGH * vdd:
+            raise ValueError(f"{name} falls to {lowest:.3f} V before the first wake, so the run does not start "
+                             "from power-down")
+
+    # require a conversion after each wake
     strobes = waveform.crossings(time, table["v(cmp_clk)"], threshold, rising=True)
-    before = np.count_nonzero((strobes > first_release) & (strobes < sleep))
-    if before < RUNNING_PERIODS:
-        raise ValueError(f"{before} strobes between the first release and the sleep, not at least {RUNNING_PERIODS}")
+    converted = np.count_nonzero((strobes > first_release) & (strobes < sleep))
+    if converted < RUNNING_PERIODS:
+        raise ValueError(f"{converted} strobes between the first release and the sleep, not at least {RUNNING_PERIODS}")
     if not np.any(strobes > release):
         raise ValueError("no strobe after the second release, so the conversion did not restart")
     if time[-1] - release < HEATER_PERIOD_S:
         raise ValueError("the run ends less than a heater period after the second release")
     if sleep - HEATER_PERIOD_S < first_release:
         raise ValueError("the sleep begins less than a heater period after the first release")
-    return sleep, wake, release
+    return first_wake, first_release, sleep, wake, release
+
+
+def wake_figures(table, vdd, wake, release, stop):
+    """Times and levels of one wake: pd falls at wake, int_rst at release, and the macro runs until stop."""
+    time = table["time"]
+
+    def running(value):
+        return waveform.average(time, value, stop - HEATER_PERIOD_S, stop)
+
+    def at_release(value):
+        return waveform.average(time, value, release - CHOP_PERIOD_S, release)
+
+    # find when each bias level enters its band around the last heater period
+    bias = {name: last_outside(time, table[name], running(table[name]), BIAS_BAND_V, wake, stop) for name in BIAS}
+
+    # the differences must be shorted out before int_rst falls
+    differences = [
+        (table["v(xdut.outp)"] - table["v(xdut.outn)"], OUTPUT_BAND_V, "outp - outn"),
+        (table["v(xdut.vgp)"] - table["v(xdut.vgn)"], VIRTUAL_GROUND_BAND_V, "vgp - vgn"),
+    ]
+    integrator = {}
+    for value, band, name in differences:
+        integrator[name] = last_outside(time, value, 0.0, band, wake, release)
+        if integrator[name] > release - CHOP_PERIOD_S:
+            raise ValueError(f"{name} had not settled when int_rst fell")
+
+    # find when each common mode enters its band around the running level, before or after the release
+    vocm = table["v(xdut.vocm)"]
+    common_out = (table["v(xdut.outp)"] + table["v(xdut.outn)"]) / 2
+    common_vg = (table["v(xdut.vgp)"] + table["v(xdut.vgn)"]) / 2
+    common_core = (table["core_op"] + table["core_on"]) / 2
+    common_modes = [(common_out, "output common mode"), (common_vg, "virtual-ground common mode"),
+                    (common_core, "core output common mode"), *[(table[name], name) for name in CMFB]]
+    for value, name in common_modes:
+        integrator[name] = last_outside(time, value, running(value), SETTLE_BAND_V, wake, stop)
+
+    # take the latest of the bias, the release and the integrator
+    bias_node = max(bias, key=bias.get)
+    integrator_node = max(integrator, key=integrator.get)
+    setters = {bias_node: bias[bias_node], "int_rst": release, integrator_node: integrator[integrator_node]}
+    setter = max(setters, key=setters.get)
+    awake = setters[setter]
+
+    # hold the common modes to vocm once awake, and the CMFB outputs off the rails when int_rst falls
+    output_error = worst_from(time, common_out, vocm, awake - CHOP_PERIOD_S, stop)
+    vg_error = worst_from(time, common_vg, vocm, awake - CHOP_PERIOD_S, stop)
+    for error, name in ((output_error, "output"), (vg_error, "virtual-ground")):
+        if error > COMMON_MODE_ERROR_V:
+            raise ValueError(f"the {name} common mode lies {error * 1e3:.1f} mV from vocm after the wake")
+    for name in CMFB:
+        level = at_release(table[name])
+        if not CMFB_HEADROOM_V <= level <= vdd - CMFB_HEADROOM_V:
+            raise ValueError(f"{name} sits at {level:.3f} V when int_rst falls, within {CMFB_HEADROOM_V} V of a rail")
+    start_levels = {name: float(np.interp(wake, time, table[name]))
+                    for name in ("v(xdut.outp)", "v(xdut.vgp)", "core_op", *CMFB)}
+    return {
+        "wake_us": (awake - wake) * 1e6,
+        "set_by": setter,
+        "bias_us": (bias[bias_node] - wake) * 1e6,
+        "bias_node": bias_node,
+        "integrator_us": (integrator[integrator_node] - wake) * 1e6,
+        "integrator_node": integrator_node,
+        "reset_us": (release - wake) * 1e6,
+        "start_levels": start_levels,
+        "output_cm_mv": output_error * 1e3,
+        "vg_cm_mv": vg_error * 1e3,
+        "cmfb_gm_v": at_release(table["cmfb_gm"]),
+        "cmfb_int_v": at_release(table["cmfb_int"]),
+        "cmfb_shift_mv": max(abs(at_release(table[name]) - running(table[name])) for name in CMFB) * 1e3,
+    }
+
+
+def describe(what, found):
+    levels = ", ".join(f"{name} {value:.3f} V" for name, value in found["start_levels"].items())
+    return (f"{what}: {found['wake_us']:.2f} us, set by {found['set_by']} (bias {found['bias_us']:.2f} us by "
+            f"{found['bias_node']}, integrator {found['integrator_us']:.2f} us by {found['integrator_node']}, "
+            f"int_rst {found['reset_us']:.2f} us); when pd fell: {levels}")
 
 
 def figures(table, vdd):
     time = table["time"]
-    sleep, wake, release = edges(table, vdd / 2)
+    first_wake, first_release, sleep, wake, release = edges(table, vdd)
     end = time[-1]
-    print(f"asleep from {sleep * 1e6:.2f} to {wake * 1e6:.2f} us, int_rst released at {release * 1e6:.2f} us",
-          file=sys.stderr)
+    print(f"awake from {first_wake * 1e6:.2f} us, asleep from {sleep * 1e6:.2f} to {wake * 1e6:.2f} us, "
+          f"int_rst released at {first_release * 1e6:.2f} and {release * 1e6:.2f} us", file=sys.stderr)
 
     # average both supply currents inside the sleep
     start, stop = sleep + PD_SETTLE_S, wake - PD_GUARD_S
@@ -95,62 +183,29 @@ def figures(table, vdd):
     pin_asleep = waveform.average(time, table["v(iref)"], start, stop)
     pin_awake = waveform.average(time, table["v(iref)"], sleep - HEATER_PERIOD_S, sleep)
 
-    # find when the bias enters its band around the last heater period
-    bias_settled = max(
-        last_outside(time, table[name], waveform.average(time, table[name], end - HEATER_PERIOD_S, end),
-                     BIAS_BAND_V, wake, end)
-        for name in BIAS)
-
-    # check that the integrator settles before int_rst falls
-    def at_release(value):
-        return waveform.average(time, value, release - CHOP_PERIOD_S, release)
-
-    vocm = table["v(xdut.vocm)"]
-    common_out = (table["v(xdut.outp)"] + table["v(xdut.outn)"]) / 2
-    common_vg = (table["v(xdut.vgp)"] + table["v(xdut.vgn)"]) / 2
-    levels = [
-        (table["v(xdut.outp)"] - table["v(xdut.outn)"], 0.0, OUTPUT_BAND_V, "outp - outn"),
-        (table["v(xdut.vgp)"] - table["v(xdut.vgn)"], 0.0, VIRTUAL_GROUND_BAND_V, "vgp - vgn"),
-        (common_out, at_release(common_out), SETTLE_BAND_V, "output common mode"),
-        (common_vg, at_release(common_vg), SETTLE_BAND_V, "virtual-ground common mode"),
-        *[(table[name], at_release(table[name]), SETTLE_BAND_V, name) for name in CMFB],
-    ]
-    integrator_settled = wake
-    for value, reference, band, name in levels:
-        settled = last_outside(time, value, reference, band, wake, release)
-        if settled > release - CHOP_PERIOD_S:
-            raise ValueError(f"{name} had not settled when int_rst fell")
-        integrator_settled = max(integrator_settled, settled)
-
-    # hold the common modes to vocm and the CMFB outputs off the rails after the release
-    output_error = worst_from(time, common_out, vocm, release - CHOP_PERIOD_S, end)
-    vg_error = worst_from(time, common_vg, vocm, release - CHOP_PERIOD_S, end)
-    for error, name in ((output_error, "output"), (vg_error, "virtual-ground")):
-        if error > COMMON_MODE_ERROR_V:
-            raise ValueError(f"the {name} common mode lies {error * 1e3:.1f} mV from vocm after int_rst falls")
-    for name in CMFB:
-        level = at_release(table[name])
-        if not CMFB_HEADROOM_V <= level <= vdd - CMFB_HEADROOM_V:
-            raise ValueError(f"{name} sits at {level:.3f} V when int_rst falls, within {CMFB_HEADROOM_V} V of a rail")
-
-    # compare each CMFB output at the release with its last heater period
-    shifts = [abs(at_release(table[name]) - waveform.average(time, table[name], end - HEATER_PERIOD_S, end))
-              for name in CMFB]
+    # time the wake from the power-down operating point and the wake after the short sleep
+    long_sleep = wake_figures(table, vdd, first_wake, first_release, sleep)
+    short_sleep = wake_figures(table, vdd, wake, release, end)
+    print(describe("wake from the power-down operating point", long_sleep), file=sys.stderr)
+    print(describe(f"wake after {(wake - sleep) * 1e6:.1f} us of sleep", short_sleep), file=sys.stderr)
+    both = (long_sleep, short_sleep)
 
     return {
         "pd_ua": waveform.finite(pd_current * 1e6, "sleep current"),
-        "wake_us": (max(bias_settled, release) - wake) * 1e6,
-        "bias_us": (bias_settled - wake) * 1e6,
-        "integrator_us": (integrator_settled - wake) * 1e6,
-        "reset_us": (release - wake) * 1e6,
+        "wake_us": max(found["wake_us"] for found in both),
+        "wake_long_us": long_sleep["wake_us"],
+        "wake_short_us": short_sleep["wake_us"],
+        "bias_us": max(found["bias_us"] for found in both),
+        "integrator_us": max(found["integrator_us"] for found in both),
+        "reset_us": max(found["reset_us"] for found in both),
         "awake_ua": waveform.finite(awake_current * 1e6, "awake current"),
         "iref_pd_v": waveform.finite(pin_asleep, "iref pin voltage asleep"),
         "iref_v": waveform.finite(pin_awake, "iref pin voltage awake"),
-        "output_cm_mv": output_error * 1e3,
-        "vg_cm_mv": vg_error * 1e3,
-        "cmfb_gm_v": at_release(table["cmfb_gm"]),
-        "cmfb_int_v": at_release(table["cmfb_int"]),
-        "cmfb_shift_mv": max(shifts) * 1e3,
+        "output_cm_mv": max(found["output_cm_mv"] for found in both),
+        "vg_cm_mv": max(found["vg_cm_mv"] for found in both),
+        "cmfb_gm_v": short_sleep["cmfb_gm_v"],
+        "cmfb_int_v": short_sleep["cmfb_int_v"],
+        "cmfb_shift_mv": max(found["cmfb_shift_mv"] for found in both),
     }
 
 

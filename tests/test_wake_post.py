@@ -1,5 +1,7 @@
 """Figures of the sleep and wake bench on made-up waveforms"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -10,88 +12,134 @@ SLOT = 1 / 3.68e6
 PERIOD = 32 * SLOT
 FIRST_WAKE, SLEEP, WAKE = 1.6e-6, 37.6e-6, 55.6e-6
 VOCM = 0.6
+BIAS_FINAL = {"v(vcm)": 0.337, "v(xdut.vocm)": VOCM, "v(xdut.ib_gm)": 0.349, "v(xdut.ib_int)": 0.365}
+CORE_FINAL = 0.62
 
 
-def ramp(time, start, value_from, value_to, settle):
-    """value_from at start, moving linearly to value_to over settle, and held there."""
-    done = np.clip((time - start) / settle, 0, 1)
-    return value_from + (value_to - value_from) * done
+def settling(time, start, level_from, level_to, tau):
+    """level_from until start, then approaching level_to with the time constant tau."""
+    since = np.clip(time - start, 0, None)
+    return level_to + (level_from - level_to) * np.exp(-since / tau)
 
 
-def made_up_run(reset=17.4e-6, bias_settle=(0.5e-6, 0.5e-6), slow_bias="v(vcm)", integrator_settle=1e-6,
-                supply_ua=(2.0, 3.0), awake_ua=285.0, output_cm_mv=3.0, vg_cm_mv=-1.0, differential_mv=0.0,
-                cmfb_final=(0.78, 0.36), cmfb_after_mv=(0.0, 0.0), kick_mv=0.0, strobes=True, wake=WAKE):
-    """A run as the deck writes it: awake from FIRST_WAKE, asleep from SLEEP, awake again from wake.
+def shape(reset=17.4e-6, bias_tau=None, common_from=1.1, common_tau=None, output_mv=0.0, vg_mv=0.0,
+          difference_tau=2e-6, cmfb_after_mv=(0.0, 0.0)):
+    """One wake: int_rst held for reset, the bias levels and common modes settling after a delay and with a
+    time constant ((0, 0.1 us) and (0, 0.3 us) unless named), and outp - outn and vgp - vgn decaying from
+    output_mv and vg_mv with difference_tau."""
+    return {"reset": reset, "bias_tau": bias_tau or {}, "common_from": common_from, "common_tau": common_tau or {},
+            "output_mv": output_mv, "vg_mv": vg_mv, "difference_tau": difference_tau, "cmfb_after_mv": cmfb_after_mv}
 
-    Every level sits at its power-down value until a wake and then moves linearly to its final value.
-    bias_settle gives the settling time of one bias level (slow_bias) after the first and second wake.
-    """
+
+def made_up_run(long_sleep=None, short_sleep=None, supply_ua=(2.0, 3.0), awake_ua=285.0, output_cm_mv=3.0,
+                vg_cm_mv=-1.0, cmfb_final=(0.78, 0.36), kick_mv=0.0, strobes=True, wake=WAKE, held_until=None):
+    """A run as the deck writes it: asleep from the start to FIRST_WAKE, awake to SLEEP, asleep again until
+    wake, and awake to the end. Each level sits at its power-down value in a sleep and settles after each
+    wake as its shape says."""
+    shapes = (long_sleep or shape(), short_sleep or shape())
     end = wake + 27.4e-6
     time = np.linspace(0, end, int(round(end / 1e-9)) + 1)
     asleep = (time < FIRST_WAKE) | ((time >= SLEEP) & (time < wake))
-    woken_at = np.where(time >= wake, wake, FIRST_WAKE)
-    releases = (FIRST_WAKE + reset, wake + reset)
-    running = ~asleep & (((time > releases[0]) & (time < SLEEP)) | (time > releases[1]))
-    table = {"time": time, "v(pd)": np.where(asleep, VDD, 0.0), "v(int_rst)": np.where(running, 0.0, VDD)}
+    second = time >= SLEEP
+    woken_at = np.where(second, wake, FIRST_WAKE)
+    releases = (FIRST_WAKE + shapes[0]["reset"], wake + shapes[1]["reset"])
+    release = np.where(second, releases[1], releases[0])
+    running = ~asleep & (time > release)
+
+    def per_wake(make):
+        return np.where(second, make(wake, shapes[1]), make(FIRST_WAKE, shapes[0]))
+
+    pd = np.where(asleep, VDD, 0.0)
+    int_rst = np.where(running, 0.0, VDD)
+    if held_until is not None:
+        pd = np.where(time < held_until, 0.0, pd)
+        int_rst = np.where(time < held_until, 0.0, int_rst)
+    table = {"time": time, "v(pd)": pd, "v(int_rst)": int_rst}
 
     # strobe in slot 4, 31 slots after each release at slot 5
-    since = np.where(time > releases[1], time - releases[1], time - releases[0])
+    since = time - release
     in_strobe = running & (np.mod(since - 31 * SLOT, PERIOD) < SLOT) & (since > 31 * SLOT)
     table["v(cmp_clk)"] = np.where(in_strobe & strobes, VDD, 0.0)
 
-    # ramp the bias levels up from 0 V, the slow one with its own time in each wake
-    for name, final in (("v(vcm)", 0.337), ("v(xdut.vocm)", VOCM), ("v(xdut.ib_gm)", 0.349), ("v(xdut.ib_int)", 0.365)):
-        settle = np.where(time >= wake, bias_settle[1], bias_settle[0]) if name == slow_bias else 0.3e-6
-        table[name] = np.where(asleep, 0.0, ramp(time, woken_at, 0.0, final, settle))
+    # bias levels from 0 V
+    for name, final in BIAS_FINAL.items():
+        def make(start, wake_shape):
+            delay, tau = wake_shape["bias_tau"].get(name, (0.0, 0.1e-6))
+            return settling(time, start + delay, 0.0, final, tau)
+        level = per_wake(make)
+        table[name] = np.where(asleep, 0.0, level)
 
-    # bring the integrator levels down from their power-down values, shorted until the release
+    # common modes from their power-down level, CMFB outputs from their rails
+    def common(name, final, rail=None):
+        def make(start, wake_shape):
+            level_from = wake_shape["common_from"] if rail is None else rail
+            delay, tau = wake_shape["common_tau"].get(name, (0.0, 0.3e-6))
+            return settling(time, start + delay, level_from, final, tau)
+        level = per_wake(make)
+        asleep_level = per_wake(lambda start, wake_shape: np.full_like(time, wake_shape["common_from"]
+                                                                       if rail is None else rail))
+        return np.where(asleep, asleep_level, level)
+
+    common_out = common("output", VOCM + output_cm_mv * 1e-3)
+    common_vg = common("vg", VOCM + vg_cm_mv * 1e-3)
+    common_core = common("core", CORE_FINAL)
+
+    # differences decaying in reset, then the integration
+    integration = np.where(running, 0.05 * np.sin(2 * np.pi * since / PERIOD), 0.0)
+    def left(name):
+        return per_wake(lambda start, wake_shape: settling(time, start, wake_shape[name] * 1e-3, 0.0,
+                                                           wake_shape["difference_tau"]))
+
+    output_left = left("output_mv")
+    vg_left = left("vg_mv")
     slot_edges = ~asleep & (np.mod(time, SLOT) < 10e-9)
     kick = np.where(slot_edges, kick_mv * 1e-3, 0.0)
-    integration = np.where(running, 0.05 * np.sin(2 * np.pi * since / PERIOD), 0.0)
-    leftover = differential_mv * 1e-3 * np.exp(-(time - woken_at) / 20e-6)
-    common_out = ramp(time, woken_at, 1.1, VOCM + output_cm_mv * 1e-3, integrator_settle)
-    common_vg = ramp(time, woken_at, 1.1, VOCM + vg_cm_mv * 1e-3, integrator_settle)
-    table["v(xdut.outp)"] = np.where(asleep, 1.1, common_out + (integration + leftover) / 2 + kick)
-    table["v(xdut.outn)"] = np.where(asleep, 1.1, common_out - (integration + leftover) / 2 + kick)
-    table["v(xdut.vgp)"] = np.where(asleep, 1.1, common_vg + kick)
-    table["v(xdut.vgn)"] = np.where(asleep, 1.1, common_vg + kick)
+    table["v(xdut.outp)"] = common_out + np.where(asleep, 0.0, (integration + output_left) / 2 + kick)
+    table["v(xdut.outn)"] = common_out + np.where(asleep, 0.0, -(integration + output_left) / 2 + kick)
+    table["v(xdut.vgp)"] = common_vg + np.where(asleep, 0.0, vg_left / 2 + kick)
+    table["v(xdut.vgn)"] = common_vg + np.where(asleep, 0.0, -vg_left / 2 + kick)
+    table["core_op"] = common_core + np.where(running, 0.01, 0.0)
+    table["core_on"] = common_core - np.where(running, 0.01, 0.0)
 
-    # move the CMFB outputs off the rails, and again once the conversion runs
-    late = running & (time > releases[1] + 1e-6)
-    for name, final, rail, after in zip(("cmfb_gm", "cmfb_int"), cmfb_final, (VDD, 0.0), cmfb_after_mv):
-        settled = ramp(time, woken_at, rail, final, integrator_settle) + np.where(late, after * 1e-3, 0.0)
-        table[name] = np.where(asleep, rail, settled)
+    # CMFB outputs, moved once the conversion runs
+    late = running & (time > release + 1e-6)
+    for index, (name, final, rail) in enumerate(zip(("cmfb_gm", "cmfb_int"), cmfb_final, (VDD, 0.0))):
+        after = per_wake(lambda start, wake_shape: np.full_like(time, wake_shape["cmfb_after_mv"][index] * 1e-3))
+        table[name] = common(name, final, rail) + np.where(late, after, 0.0)
 
-    # draw the supply currents, with a decaying step after the sleep begins
+    # supply currents, with a decaying step after the sleep begins
     decay = 100e-6 * np.exp(-np.clip(time - SLEEP, 0, None) / 0.5e-6) * (time >= SLEEP)
-    table["idd"] = np.where(asleep, supply_ua[0] * 1e-6 + decay, awake_ua * 1e-6)
+    table["idd"] = np.where(asleep, supply_ua[0] * 1e-6 + decay * second, awake_ua * 1e-6)
     table["iddh"] = np.where(asleep, supply_ua[1] * 1e-6, 4.1e-3)
     table["v(iref)"] = np.where(asleep, VDD - 0.01, 0.5)
     return table
 
 
-def bias_time(settle, final):
-    """Time at which a linear ramp from 0 V to final enters the 2 mV band. The chopper-period average
-    rounds the ramp's corner, which lies only 0.1 us later, so the figure comes out up to 0.05 us late."""
-    return settle * (1 - wake_post.BIAS_BAND_V / final)
-
-
-def test_known_answer():
-    print("a run whose bias settles in 0.5 us and whose integrator is released 17.4 us after pd falls")
+def test_known_answer(capsys):
+    print("both wakes released 17.4 us after pd falls, everything else settled within 1.4 us")
     found = wake_post.figures(made_up_run(), VDD)
     assert found["wake_us"] == pytest.approx(17.4, abs=0.01)
+    assert found["wake_long_us"] == pytest.approx(17.4, abs=0.01)
+    assert found["wake_short_us"] == pytest.approx(17.4, abs=0.01)
     assert found["reset_us"] == pytest.approx(17.4, abs=0.01)
     assert found["pd_ua"] == pytest.approx(5.0, abs=0.01)
     assert found["awake_ua"] == pytest.approx(285.0, abs=0.01)
     assert found["iref_v"] == pytest.approx(0.5, abs=1e-3)
-    assert found["iref_pd_v"] == pytest.approx(VDD - 0.01, abs=1e-3)
+    assert found["iref_pd_v"] == pytest.approx(1.19, abs=1e-3)
     assert found["output_cm_mv"] == pytest.approx(3.0, abs=0.1)
     assert found["vg_cm_mv"] == pytest.approx(1.0, abs=0.1)
+    assert found["cmfb_gm_v"] == pytest.approx(0.78, abs=1e-3)
+    assert found["cmfb_int_v"] == pytest.approx(0.36, abs=1e-3)
+    assert found["cmfb_shift_mv"] == pytest.approx(0.0, abs=0.01)
+    printed = capsys.readouterr().err
+    assert "wake from the power-down operating point: 17.40 us, set by int_rst" in printed
+    assert "wake after 18.0 us of sleep: 17.40 us, set by int_rst" in printed
 
 
 def test_release_sets_the_wake_time():
     print("a controller that releases after 8.7 us halves the wake time")
-    assert wake_post.figures(made_up_run(reset=8.7e-6), VDD)["wake_us"] == pytest.approx(8.7, abs=0.01)
+    found = wake_post.figures(made_up_run(shape(reset=8.7e-6), shape(reset=8.7e-6)), VDD)
+    assert found["wake_us"] == pytest.approx(8.7, abs=0.01)
 
 
 @pytest.mark.parametrize("supply_ua", [(2.0, 3.0), (3.0, 2.0), (4.5, 0.5)])
@@ -106,42 +154,71 @@ def test_sleep_window_lies_inside_power_down():
     assert wake_post.figures(made_up_run(awake_ua=2000.0), VDD)["pd_ua"] == pytest.approx(5.0, abs=0.01)
 
 
-def test_bias_later_than_release():
-    print("a bias that settles 18.5 us after the second wake sets the wake time")
-    found = wake_post.figures(made_up_run(bias_settle=(0.5e-6, 18.5e-6)), VDD)
-    assert found["wake_us"] == pytest.approx(bias_time(18.5, 0.337), abs=0.1)
-    assert found["bias_us"] == pytest.approx(bias_time(18.5, 0.337), abs=0.1)
+def test_bias_band():
+    print("vcm holds at 0 V for 15 us after the first wake and then settles to 0.337 V with 1 us, so it enters")
+    print("2 mV at 15 + ln(0.337 / 0.002) = 20.13 us")
+    found = wake_post.figures(made_up_run(long_sleep=shape(bias_tau={"v(vcm)": (15e-6, 1e-6)})), VDD)
+    assert found["bias_us"] == pytest.approx(20.13, abs=0.1)
+    assert found["wake_long_us"] == pytest.approx(20.13, abs=0.1)
+    assert found["wake_short_us"] == pytest.approx(17.4, abs=0.01)
+    assert found["wake_us"] == pytest.approx(20.13, abs=0.1)
 
 
-def test_first_wake_is_not_measured():
-    print("a slow bias in the first wake only leaves the wake time at the release")
-    found = wake_post.figures(made_up_run(bias_settle=(18.5e-6, 0.5e-6)), VDD)
+@pytest.mark.parametrize("slow_bias, settled_us", [("v(xdut.ib_int)", 15.62), ("v(xdut.ib_gm)", 15.49),
+                                                  ("v(xdut.vocm)", 17.11)])
+def test_slowest_bias_level_counts(slow_bias, settled_us):
+    print(f"{slow_bias} settles with 3 us, every other level with 0.1 us")
+    found = wake_post.figures(made_up_run(long_sleep=shape(bias_tau={slow_bias: (0.0, 3e-6)})), VDD)
+    assert found["bias_us"] == pytest.approx(settled_us, abs=0.1)
     assert found["wake_us"] == pytest.approx(17.4, abs=0.01)
 
 
-@pytest.mark.parametrize("slow_bias, final", [("v(vcm)", 0.337), ("v(xdut.ib_int)", 0.365), ("v(xdut.ib_gm)", 0.349)])
-def test_slowest_bias_level_counts(slow_bias, final):
-    print(f"{slow_bias} settles in 18.5 us, every other level in 0.3 us")
-    found = wake_post.figures(made_up_run(bias_settle=(0.5e-6, 18.5e-6), slow_bias=slow_bias), VDD)
-    assert found["wake_us"] == pytest.approx(bias_time(18.5, final), abs=0.1)
+def test_long_sleep_sets_the_figure(capsys):
+    print("the output common mode holds at 0 V for 15 us after the first wake and then settles with 1 us, so it")
+    print("enters 5 mV of 0.603 V at 15 + ln(120.6) = 19.79 us")
+    slow = shape(common_from=0.0, common_tau={"output": (15e-6, 1e-6)})
+    found = wake_post.figures(made_up_run(long_sleep=slow), VDD)
+    assert found["wake_long_us"] == pytest.approx(19.79, abs=0.1)
+    assert found["wake_short_us"] == pytest.approx(17.4, abs=0.01)
+    assert found["wake_us"] == pytest.approx(19.79, abs=0.1)
+    assert found["integrator_us"] == pytest.approx(19.79, abs=0.1)
+    assert re.search(r"operating point: 19\.[789]\d us, set by output common mode", capsys.readouterr().err)
 
 
-def test_integrator_settling_is_reported():
-    found = wake_post.figures(made_up_run(integrator_settle=6e-6), VDD)
-    assert found["integrator_us"] == pytest.approx(6.0, abs=0.1)
+def test_short_sleep_sets_the_figure(capsys):
+    print("both released at 8.7 us, and after the short sleep the output common mode holds at 0 V for 8 us and")
+    print("then settles with 1 us, entering 5 mV of 0.603 V at 8 + ln(120.6) = 12.79 us")
+    slow = shape(reset=8.7e-6, common_from=0.0, common_tau={"output": (8e-6, 1e-6)})
+    found = wake_post.figures(made_up_run(shape(reset=8.7e-6), slow), VDD)
+    assert found["wake_long_us"] == pytest.approx(8.7, abs=0.01)
+    assert found["wake_short_us"] == pytest.approx(12.79, abs=0.1)
+    assert found["wake_us"] == pytest.approx(12.79, abs=0.1)
+    assert re.search(r"sleep: 12\.[789]\d us, set by output common mode", capsys.readouterr().err)
+
+
+def test_output_band():
+    print("outp - outn decays from 40 mV with 2 us, so it enters 5 mV at 2 ln 8 = 4.16 us")
+    found = wake_post.figures(made_up_run(shape(output_mv=40.0)), VDD)
+    assert found["integrator_us"] == pytest.approx(4.16, abs=0.05)
     assert found["wake_us"] == pytest.approx(17.4, abs=0.01)
 
 
-def test_integrator_unsettled_at_release_fails():
-    print("an integrator whose common mode is still moving when int_rst falls")
-    with pytest.raises(ValueError, match="had not settled"):
-        wake_post.figures(made_up_run(integrator_settle=18e-6), VDD)
+def test_virtual_ground_band():
+    print("vgp - vgn decays from 10 mV with 2 us, so it enters 1 mV at 2 ln 10 = 4.61 us")
+    found = wake_post.figures(made_up_run(short_sleep=shape(vg_mv=10.0)), VDD)
+    assert found["integrator_us"] == pytest.approx(4.61, abs=0.05)
 
 
-def test_differential_left_at_release_fails():
-    print("40 mV between outp and outn that decays over 20 us is still 17 mV at the release")
+def test_common_mode_band():
+    print("the core's common mode from 1.1 V with 2 us enters 5 mV of 0.62 V at 2 ln 96 = 9.13 us")
+    found = wake_post.figures(made_up_run(shape(common_tau={"core": (0.0, 2e-6)})), VDD)
+    assert found["integrator_us"] == pytest.approx(9.13, abs=0.05)
+
+
+def test_difference_left_at_release_fails():
+    print("outp - outn from 40 mV with 10 us is still 7 mV at the release")
     with pytest.raises(ValueError, match="outp - outn had not settled"):
-        wake_post.figures(made_up_run(differential_mv=40.0), VDD)
+        wake_post.figures(made_up_run(shape(output_mv=40.0, difference_tau=10e-6)), VDD)
 
 
 @pytest.mark.parametrize("offsets", [(45.0, 0.0), (-45.0, 0.0), (0.0, 45.0), (0.0, -45.0)])
@@ -164,20 +241,32 @@ def test_cmfb_output_at_a_rail_fails(cmfb_final):
         wake_post.figures(made_up_run(cmfb_final=cmfb_final), VDD)
 
 
-@pytest.mark.parametrize("after", [(30.0, 2.0), (2.0, 30.0), (-30.0, 0.0)])
-def test_cmfb_shift_takes_the_larger_loop(after):
-    print(f"CMFB outputs move by {after} mV once the conversion runs")
-    found = wake_post.figures(made_up_run(cmfb_after_mv=after), VDD)
+@pytest.mark.parametrize("cmfb_final", [(1.05, 0.15), (0.15, 1.05)])
+def test_cmfb_output_off_the_rails_passes(cmfb_final):
+    print(f"CMFB outputs at {cmfb_final} V, 0.15 V from a rail")
+    found = wake_post.figures(made_up_run(cmfb_final=cmfb_final), VDD)
+    assert (found["cmfb_gm_v"], found["cmfb_int_v"]) == pytest.approx(cmfb_final, abs=1e-3)
+
+
+@pytest.mark.parametrize("long_after, short_after", [((30.0, 2.0), (0.0, 0.0)), ((0.0, 0.0), (2.0, 30.0)),
+                                                     ((-30.0, 0.0), (0.0, 4.0))])
+def test_cmfb_shift_takes_the_larger_loop_and_wake(long_after, short_after):
+    print(f"CMFB outputs move by {long_after} and {short_after} mV once the conversion runs")
+    found = wake_post.figures(made_up_run(shape(cmfb_after_mv=long_after), shape(cmfb_after_mv=short_after)), VDD)
     assert found["cmfb_shift_mv"] == pytest.approx(30.0, abs=0.5)
-    assert found["cmfb_gm_v"] == pytest.approx(0.78, abs=1e-3)
-    assert found["cmfb_int_v"] == pytest.approx(0.36, abs=1e-3)
 
 
 def test_chopper_kicks_are_averaged_out():
     print("5 mV spikes of 10 ns at every slot edge add only their mean to the figures")
-    found = wake_post.figures(made_up_run(kick_mv=5.0, bias_settle=(0.5e-6, 18.5e-6)), VDD)
-    assert found["wake_us"] == pytest.approx(bias_time(18.5, 0.337), abs=0.1)
+    found = wake_post.figures(made_up_run(kick_mv=5.0, long_sleep=shape(bias_tau={"v(vcm)": (15e-6, 1e-6)})), VDD)
+    assert found["wake_us"] == pytest.approx(20.13, abs=0.1)
     assert found["output_cm_mv"] == pytest.approx(3.0 + 5.0 * 10e-9 / SLOT, abs=0.1)
+
+
+def test_run_not_from_power_down_fails():
+    print("pd and int_rst low for the first 0.3 us, as with the bridges' levels before the controller's reset")
+    with pytest.raises(ValueError, match="does not start from power-down"):
+        wake_post.figures(made_up_run(held_until=0.3e-6), VDD)
 
 
 def test_second_wake_missing_fails():
@@ -219,9 +308,14 @@ def write_table(path, table, names):
     np.savetxt(path, rows, header=" ".join(columns), comments="", fmt="%.9e")
 
 
+NAMES = ["v(pd)", "v(int_rst)", "v(cmp_clk)", "v(vcm)", "v(xdut.vocm)", "v(xdut.ib_gm)", "v(xdut.ib_int)",
+         "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vgp)", "v(xdut.vgn)", "core_op", "core_on", "idd", "iddh",
+         "cmfb_gm", "cmfb_int", "v(iref)"]
+
+
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     print("main reads wake.txt from SIGNOFF_DIR")
-    write_table(tmp_path / "wake.txt", made_up_run(), wake_post.COLUMNS)
+    write_table(tmp_path / "wake.txt", made_up_run(), NAMES)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     capsys.readouterr()
@@ -229,6 +323,7 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["pd_ua"]) == pytest.approx(5.0, abs=0.01)
     assert float(printed["wake_us"]) == pytest.approx(17.4, abs=0.01)
+    assert float(printed["wake_long_us"]) == pytest.approx(17.4, abs=0.01)
 
 
 def test_missing_table_fails(tmp_path, monkeypatch):
@@ -238,18 +333,19 @@ def test_missing_table_fails(tmp_path, monkeypatch):
         wake_post.main()
 
 
-def test_missing_column_fails(tmp_path, monkeypatch):
-    write_table(tmp_path / "wake.txt", made_up_run(), [name for name in wake_post.COLUMNS if name != "iddh"])
+@pytest.mark.parametrize("missing", ["iddh", "core_op"])
+def test_missing_column_fails(tmp_path, monkeypatch, missing):
+    write_table(tmp_path / "wake.txt", made_up_run(), [name for name in NAMES if name != missing])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    with pytest.raises(ValueError, match="iddh"):
+    with pytest.raises(ValueError, match=missing):
         wake_post.main()
 
 
 @pytest.mark.parametrize("garbage", ["1.0e-6 oops", "nan"])
 def test_garbled_row_fails(tmp_path, monkeypatch, garbage):
     path = tmp_path / "wake.txt"
-    write_table(path, made_up_run(), wake_post.COLUMNS)
+    write_table(path, made_up_run(), NAMES)
     lines = path.read_text().split("\n")
     fields = lines[4000].split()
     fields[1:1 + len(garbage.split())] = garbage.split()
