@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 // Plusargs: +periods=N counted decisions (64), +lead_in=N (4), +temperature=C (25), +vdd=V (1.2),
-// +vddh=V (1.2), +iref=A (PTAT, 10 uA at 300 K), +bits=FILE for the bitstream, and the model's own
-// +model_params=FILE and +noise_seed=N.
+// +vddh=V (1.2), +iref=A (PTAT, 10 uA at 300 K), +bits=FILE for the bitstream, +strobe_volts=FILE for
+// outp - outn as each counted strobe rises, and the model's own +model_params=FILE and +noise_seed=N.
 module model_tb;
 
   localparam real CLOCK_PERIOD_NS = 1.0e9 / 3.68e6;
@@ -23,7 +23,9 @@ module model_tb;
   int strobes = 0;
   int ones = 0;
   int file = 0;
+  int volts_file = 0;
   string bits_path;
+  string volts_path;
 
   // Settings from the command line
   initial begin
@@ -38,6 +40,10 @@ module model_tb;
     if ($value$plusargs("bits=%s", bits_path)) begin
       file = $fopen(bits_path, "w");
       if (file == 0) $fatal(1, "model_tb: cannot write %s", bits_path);
+    end
+    if ($value$plusargs("strobe_volts=%s", volts_path)) begin
+      volts_file = $fopen(volts_path, "w");
+      if (volts_file == 0) $fatal(1, "model_tb: cannot write %s", volts_path);
     end
   end
 
@@ -62,6 +68,11 @@ module model_tb;
     #(CLOCK_PERIOD_NS) enable = 1;
   end
 
+  // Record the integrator as each counted strobe rises
+  always @(posedge cmp_clk) begin
+    if (!int_rst && volts_file != 0 && strobes >= lead_in) $fwrite(volts_file, "%.9e\n", outp - outn);
+  end
+
   // Take each decision as the strobe ends, counting from the first strobe after the release
   always @(negedge cmp_clk) begin
     if (!int_rst) begin
@@ -75,6 +86,7 @@ module model_tb;
             $fwrite(file, "\n");
             $fclose(file);
           end
+          if (volts_file != 0) $fclose(volts_file);
           $display("periods = %0d", periods);
           $display("ones = %0d", ones);
           $display("bitstream_mean = %.6f", real'(ones) / periods);

@@ -30,7 +30,9 @@ MARKS = {"schematic": "S", "extracted": "E", "model": "M"}
 BENCH_MARKS = {"model": "M", "logic": "M", "flow": "L"}
 LAG_COMMAND = "signoff sim benches/datasheet.toml lag_sweep --corner tt"
 WAKE_FIGURES = [
-    ("wake_us", "Wake-up time, pd falling to a settled bias and a released integrator", "us"),
+    ("wake_us", "Wake-up time, pd falling to a settled bias and a released integrator, the later wake", "us"),
+    ("wake_long_us", "Wake-up from the power-down operating point", "us"),
+    ("wake_short_us", "Wake-up after 18 us of sleep", "us"),
     ("reset_us", "int_rst held after pd falls", "us"),
     ("bias_us", "Bias settled within 2 mV, after pd falls", "us"),
     ("integrator_us", "Integrator settled, after pd falls", "us"),
@@ -42,6 +44,7 @@ MODEL_FIGURES = [
     ("model_ones", "Ones in 64 periods, model", ""),
     ("transistor_ones", "Ones in 64 periods, transistors", ""),
     ("agreement", "Agreement of the two means", ""),
+    ("strobe_difference_mv", "Largest difference of outp - outn at the 64 strobes", "mV"),
     ("charge_mu_steady", "Mean of the charge run, steady state", ""),
     ("gm_us", "Folded transconductance at 115 kHz", "uS"),
     ("gm_lag_mdeg", "Its phase lag", "mdeg"),
@@ -51,7 +54,8 @@ MODEL_FIGURES = [
     ("int_gain_db", "Integrator DC gain", "dB"),
     ("int_swing_v", "Integrator differential swing limit", "V"),
     ("int_offset_pa", "Integrator error current swapped by int_chop", "pA"),
-    ("comparator_offset_mv", "Comparator offset", "mV"),
+    ("comparator_offset_low_mv", "Comparator offset, above (last input that read 0)", "mV"),
+    ("comparator_offset_high_mv", "Comparator offset, below (first input that read 1)", "mV"),
     ("vn_nv", "Readout noise, estimate from .noise", "nV/rtHz"),
     ("etf_nv", "Thermopile noise", "nV/rtHz"),
     ("phase_res_mdeg", "Phase resolution in 60 ms, rms of 16 seeds", "mdeg"),
@@ -237,6 +241,18 @@ def replace_block(text, name, lines):
     return text[:first + len(begin)] + "\n" + "\n".join(lines) + "\n" + text[last:]
 
 
+def linearity_run():
+    """Words that name the run of the model's linearity table, as model_records.py wrote them beside it."""
+    path = LINEARITY.with_name("linearity_run.txt")
+    try:
+        words = path.read_text().strip()
+    except OSError:
+        raise ValueError(f"{path} is missing: run `make model-records` first") from None
+    if not words or "\n" in words:
+        raise ValueError(f"{path} holds no single line that names its run")
+    return words
+
+
 def corner_figures(spec_folder, bench, corners, names):
     return {corner: read.read_figures(Path(spec_folder) / bench / corner / "post.log", names) for corner in corners}
 
@@ -298,10 +314,11 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
 
     def plot_mean():
         figures = corner_figures(spec_folder, "conversion", corners, ["bitstream_mean"])
+        model_run = linearity_run()
         plots.mean_plot(Path(doc_folder) / "datasheet_mean.png", corners, figures, read.read_linearity(LINEARITY))
         return plots.image("datasheet_mean.png", "Bitstream mean against temperature",
                            f"transistor points from the conversion bench in {folder_run}, the model's curve from "
-                           "`make model-records`, the analytic curve from scripts/analytic.py")
+                           f"{model_run}, the analytic curve from scripts/analytic.py")
 
     def plot_noise():
         figures = corner_figures(spec_folder, "noise", corners, ["vn_nv", "etf_nv"])
@@ -315,9 +332,10 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
                            f"`{LAG_COMMAND}` on the extracted core and with `--schematic`, run by `make datasheet`")
 
     def plot_linearity():
+        model_run = linearity_run()
         plots.linearity_plot(Path(doc_folder) / "datasheet_linearity.png", read.read_linearity(LINEARITY))
         return plots.image("datasheet_linearity.png", "Phase error of the model against temperature",
-                           "build/model/linearity.csv of `make model-records`")
+                           f"build/model/linearity.csv of {model_run}")
 
     def plot_wake():
         plots.wake_plot(Path(doc_folder) / "datasheet_wake.png", Path(spec_folder) / "wake" / "tt" / "wake.txt")

@@ -9,6 +9,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import numpy as np
+
+import accuracy_check
 import analytic
 import conversion_post
 import model_decks
@@ -66,7 +69,8 @@ def block_parameters(setting, folder, cpu):
                                   header, netlist)
     model_decks.run_ngspice(deck, cpu=cpu)
     table = waveform.read_table(folder / "model_comparator.txt", ["v(clk)", "v(inp)", "v(inn)", "v(q)"])
-    cmp_offset = model_params.comparator_offset(table, threshold)
+    cmp_low, cmp_high = model_params.comparator_bracket(table, threshold)
+    cmp_offset = (cmp_low + cmp_high) / 2
 
     # Noise estimate, as the noise bench makes it
     deck = model_decks.write_deck("model_noise.spice", ROOT / "benches/noise.spice", folder, header, netlist)
@@ -126,7 +130,8 @@ def block_parameters(setting, folder, cpu):
     figure("int_swing_v", swing)
     figure("int_offset_pa", values["int_offset_a"] * 1e12)
     figure("int_error_pa", values["int_error_a"] * 1e12)
-    figure("comparator_offset_mv", cmp_offset * 1e3)
+    for line in comparator_lines(cmp_low, cmp_high):
+        print(line, flush=True)
     figure("vn_nv", vn)
     figure("etf_nv", etf)
     figure("vcm_v", vcm)
@@ -146,6 +151,50 @@ def block_parameters(setting, folder, cpu):
           f"{values['gm1_lag_deg'] * 1000:.1f} mdeg folded and {static_lag * 1000:.1f} mdeg static at 115 kHz",
           flush=True)
     return values
+
+
+def comparator_lines(low, high):
+    """The comparator sweep's figures: the step that holds the offset, and the offset with its resolution,
+    or a bound on its size when the step holds zero."""
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+        raise ParameterError(f"the comparator's step from {low} to {high} V is not a step")
+    low_mv, high_mv = low * 1e3, high * 1e3
+    lines = [f"comparator_offset_low_mv = {low_mv:.3f}", f"comparator_offset_high_mv = {high_mv:.3f}"]
+    if low_mv <= 0 <= high_mv:
+        bound = max(-low_mv, high_mv)
+        lines += [f"comparator_offset_bound_mv = {bound:.3f}",
+                  f"the comparator's offset lies inside one {high_mv - low_mv:.3f} mV step of its sweep, from "
+                  f"{low_mv:.3f} to {high_mv:.3f} mV, so its size is at most {bound:.3f} mV"]
+    else:
+        middle, resolution = (low_mv + high_mv) / 2, (high_mv - low_mv) / 2
+        lines += [f"comparator_offset_mv = {middle:.3f}", f"comparator_offset_resolution_mv = {resolution:.3f}",
+                  f"the comparator's offset is {middle:.3f} +- {resolution:.3f} mV, the middle of the sweep's step "
+                  f"from {low_mv:.3f} to {high_mv:.3f} mV"]
+    return lines
+
+
+def read_strobe_volts(path, periods):
+    """outp - outn at each counted strobe of a model run, one value a line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RunError(f"cannot read the model's strobe voltages: {error}") from None
+    try:
+        volts = np.array([float(line) for line in text.split()])
+    except ValueError:
+        raise RunError(f"{path} holds a line that is not a number") from None
+    if len(volts) != periods or not np.all(np.isfinite(volts)):
+        raise RunError(f"{path} holds {len(volts)} finite strobe voltages, not {periods}")
+    return volts
+
+
+def strobe_difference(model_volts, transistor_volts):
+    """Largest difference of the two runs' strobe voltages, and the strobe (from 1) where it lies."""
+    if len(model_volts) != len(transistor_volts):
+        raise RunError(f"{len(model_volts)} model strobes against {len(transistor_volts)} transistor strobes")
+    differences = np.abs(np.asarray(model_volts) - np.asarray(transistor_volts))
+    worst = int(np.argmax(differences))
+    return float(differences[worst]), worst + 1
 
 
 def compile_model(folder, cpu):
@@ -170,13 +219,26 @@ def parse_model_log(text):
     return ones, periods
 
 
-def model_arguments(setting, params, periods, seed=None, bits=None):
+def read_model_bits(path, periods):
+    """The decisions that a model run wrote, as booleans."""
+    try:
+        text = Path(path).read_text().strip()
+    except OSError as error:
+        raise RunError(f"cannot read the model's bits: {error}") from None
+    if len(text) != periods or set(text) - {"0", "1"}:
+        raise RunError(f"{path} holds no bitstream of {periods} decisions")
+    return np.array([bit == "1" for bit in text])
+
+
+def model_arguments(setting, params, periods, seed=None, bits=None, volts=None):
     words = [f"+model_params={params}", f"+periods={periods}", f"+lead_in={LEAD_IN}",
              f"+temperature={setting['temp']}", f"+vdd={setting['vdd']}", f"+vddh={setting['vddh']}"]
     if seed is not None:
         words.append(f"+noise_seed={seed}")
     if bits is not None:
         words.append(f"+bits={bits}")
+    if volts is not None:
+        words.append(f"+strobe_volts={volts}")
     return words
 
 
@@ -186,7 +248,10 @@ def transistor_mean(setting, folder, cpu):
     model_decks.run_ngspice(deck, cpu=cpu)
     table = waveform.read_table(folder / "conversion.txt", conversion_post.COLUMNS)
     found = conversion_post.figures(table, setting["temp"], setting["vdd"] / 2)
-    return found["bitstream_mean"], found["ones"]
+    bits, volts = accuracy_check.strobe_values(table, setting["vdd"] / 2, lead_in=LEAD_IN, periods=PERIODS)
+    if int(np.sum(bits)) != found["ones"]:
+        raise RunError(f"{int(np.sum(bits))} ones at the strobes against {found['ones']} in the conversion's count")
+    return found["bitstream_mean"], found["ones"], bits, volts
 
 
 def main():
@@ -209,18 +274,29 @@ def main():
 
         # 2. The model over the transistors' 64 periods, noiseless
         vvp = compile_model(folder, model_cpu)
-        ones, periods = run_model(vvp, model_arguments(setting, quiet, PERIODS, bits=folder / "model_bits.txt"),
+        ones, periods = run_model(vvp, model_arguments(setting, quiet, PERIODS, bits=folder / "model_bits.txt",
+                                                       volts=folder / "model_strobe_volts.txt"),
                                   "model_64.log", model_cpu)
+        model_volts = read_strobe_volts(folder / "model_strobe_volts.txt", PERIODS)
         model_mean = ones / periods
         figure("model_mean", model_mean)
         figure("model_ones", ones)
 
         # 3. The transistor conversion
-        transistor, transistor_ones = transistor_mean(setting, folder, transistor_cpu)
+        transistor, transistor_ones, transistor_bits, transistor_volts = transistor_mean(setting, folder,
+                                                                                         transistor_cpu)
         figure("transistor_mean", transistor)
         figure("transistor_ones", transistor_ones)
         figure("analytic_mean", analytic.bitstream_mean(setting["temp"]))
         figure("agreement", model_params.agreement(model_mean, transistor))
+
+        # 3a. outp - outn of the model and the transistors at the same strobes
+        difference, strobe = strobe_difference(model_volts, transistor_volts)
+        model_bits = read_model_bits(folder / "model_bits.txt", PERIODS)
+        figure("strobe_difference_mv", difference * 1e3, 4)
+        print(f"strobe_difference_mv is the largest difference of outp - outn between the model and the transistors "
+              f"over the {PERIODS} counted strobes, at strobe {strobe}; the decisions differ at "
+              f"{int(np.sum(model_bits != transistor_bits))} of them", flush=True)
 
         # 4. Phase resolution of 60 ms conversions with noise
         means = []

@@ -192,6 +192,12 @@ def read_swing(path):
 
 def comparator_offset(table, threshold):
     """Input inp - inn midway between the last strobe that gave a zero and the first that gave a one."""
+    low, high = comparator_bracket(table, threshold)
+    return (low + high) / 2
+
+
+def comparator_bracket(table, threshold):
+    """Inputs inp - inn of the last strobe that gave a zero and of the first that gave a one."""
     time = table["time"]
     rising = waveform.crossings(time, table["v(clk)"], threshold, rising=True)
     falling = waveform.crossings(time, table["v(clk)"], threshold, rising=False)
@@ -206,7 +212,7 @@ def comparator_offset(table, threshold):
     change = np.nonzero(decisions)[0]
     if len(change) == 0 or change[0] == 0 or not np.all(decisions[change[0]:]):
         raise ParameterError("the comparator's decisions do not go from zeros to ones exactly once")
-    return float((inputs[change[0] - 1] + inputs[change[0]]) / 2)
+    return float(inputs[change[0] - 1]), float(inputs[change[0]])
 
 
 # Charge per period

@@ -141,6 +141,13 @@ def test_comparator_offset(offset):
     assert model_params.comparator_offset(comparator_run(offset), 0.6) == pytest.approx(offset, abs=0.1e-3)
 
 
+@pytest.mark.parametrize("offset, low, high", [(-0.7e-3, -0.75e-3, -0.65e-3), (0.4e-3, 0.35e-3, 0.45e-3),
+                                               (0.0, -0.05e-3, 0.05e-3)])
+def test_comparator_bracket(offset, low, high):
+    print(f"a comparator with {offset * 1e3:+.1f} mV of offset, read on 0.1 mV steps")
+    assert model_params.comparator_bracket(comparator_run(offset), 0.6) == pytest.approx((low, high), abs=1e-6)
+
+
 def test_comparator_that_never_decides_fails():
     print("a comparator that stays at zero gives no offset")
     run = comparator_run(0.0)

@@ -4,6 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import model_bench
@@ -80,3 +81,82 @@ def test_figure_refuses_nan(capsys):
     assert "agreement = 0.015625" in capsys.readouterr().out
     with pytest.raises(ValueError):
         model_bench.figure("agreement", float("nan"))
+
+
+def test_strobe_voltages_follow_the_decisions(testbench, tmp_path):
+    print("64 noiseless periods write 64 strobe voltages, and each decision is one where outp - outn is negative")
+    params = tmp_path / "quiet.params"
+    model_params.write_params(params, dict(model_params.DEFAULTS, noise_readout=0, noise_thermopile=0), "test")
+    bits, volts = tmp_path / "bits.txt", tmp_path / "volts.txt"
+    result = run(testbench, f"+model_params={params}", "+periods=64", f"+bits={bits}", f"+strobe_volts={volts}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    strobe_volts = model_bench.read_strobe_volts(volts, 64)
+    decisions = model_bench.read_model_bits(bits, 64)
+    assert np.all(decisions == (strobe_volts < 0))
+    assert 0.01 < np.max(np.abs(strobe_volts)) < 0.8
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (-0.05e-3, 0.05e-3, ["comparator_offset_low_mv = -0.050", "comparator_offset_high_mv = 0.050",
+                         "comparator_offset_bound_mv = 0.050"]),
+    (-0.02e-3, 0.08e-3, ["comparator_offset_bound_mv = 0.080"]),
+    (0.35e-3, 0.45e-3, ["comparator_offset_mv = 0.400", "comparator_offset_resolution_mv = 0.050"]),
+    (-0.75e-3, -0.65e-3, ["comparator_offset_mv = -0.700", "comparator_offset_resolution_mv = 0.050"]),
+])
+def test_comparator_lines(low, high, expected):
+    print(f"a sweep step from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
+    lines = model_bench.comparator_lines(low, high)
+    for line in expected:
+        assert line in lines
+    bounded = low <= 0 <= high
+    assert any(line.startswith("comparator_offset_bound_mv") for line in lines) == bounded
+    assert any(line.startswith("comparator_offset_mv") for line in lines) != bounded
+
+
+@pytest.mark.parametrize("low, high", [(0.1e-3, 0.1e-3), (0.2e-3, 0.1e-3), (float("nan"), 0.1e-3)])
+def test_comparator_lines_refuse_a_step_that_is_not_one(low, high):
+    with pytest.raises(ValueError):
+        model_bench.comparator_lines(low, high)
+
+
+def test_read_strobe_volts(tmp_path):
+    path = tmp_path / "volts.txt"
+    path.write_text("1.5e-02\n-2.5e-02\n3.0e-03\n")
+    assert model_bench.read_strobe_volts(path, 3) == pytest.approx([0.015, -0.025, 0.003])
+
+
+@pytest.mark.parametrize("text", ["1.5e-02\n-2.5e-02\n", "1.5e-02\nvolts\n3.0e-03\n", "1.5e-02\nnan\n3.0e-03\n", ""])
+def test_read_strobe_volts_refuses_a_short_or_garbled_file(tmp_path, text):
+    path = tmp_path / "volts.txt"
+    path.write_text(text)
+    with pytest.raises(model_bench.RunError):
+        model_bench.read_strobe_volts(path, 3)
+
+
+def test_read_strobe_volts_missing_file_fails(tmp_path):
+    with pytest.raises(model_bench.RunError):
+        model_bench.read_strobe_volts(tmp_path / "none.txt", 3)
+
+
+@pytest.mark.parametrize("first, second", [([0.010, 0.020, -0.030], [0.010, 0.025, -0.018]),
+                                           ([0.010, 0.025, -0.018], [0.010, 0.020, -0.030])])
+def test_strobe_difference_in_both_orders(first, second):
+    print("the third strobe differs by 12 mV, the second by 5 mV")
+    difference, strobe = model_bench.strobe_difference(np.array(first), np.array(second))
+    assert difference == pytest.approx(0.012, abs=1e-9)
+    assert strobe == 3
+
+
+def test_strobe_difference_refuses_unequal_runs():
+    with pytest.raises(model_bench.RunError):
+        model_bench.strobe_difference(np.zeros(64), np.zeros(63))
+
+
+def test_read_model_bits(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("0110\n")
+    assert list(model_bench.read_model_bits(path, 4)) == [False, True, True, False]
+    for text in ("011\n", "0120\n", ""):
+        path.write_text(text)
+        with pytest.raises(model_bench.RunError):
+            model_bench.read_model_bits(path, 4)
