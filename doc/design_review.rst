@@ -68,8 +68,10 @@ built yet is named as such and stands in ``signoff/pending``.
    * - 9
      - One cap_cmim may not exceed 5,625 um2 (rule MIM.g), so a 20 pF side cannot be one unit.
      - minor
-     - Three units per side in the schematic, so that a later layout matches what was simulated.
-     - DRC once the integrator is drawn (not built yet).
+     - Three units per side in the schematic, each 66.6 um square (4,436 um2), so that a later layout matches
+       what was simulated.
+     - DRC once the integrator is drawn. The integrator is not drawn yet, so no DRC has checked the units, and
+       ``signoff/pending`` lists it (integrator_mim_drc).
    * - 10
      - Minimum-length NMOS switches with their source near the virtual ground barely conduct at ss_cold.
      - minor
@@ -92,17 +94,18 @@ built yet is named as such and stands in ``signoff/pending``.
      - serious
      - The demodulator is break-before-make with a short gap that the cascode outputs' own capacitance bridges.
        The charge of the switched output capacitance (2 C Vos per toggle) is kept in the mean-error budget.
-     - Rows conversion and conversion_mismatch (five samples at tt). Each output of the core carries about
-       88 fF, which turns 3 mV of integrator offset into a shift of about 0.012 in the mean, against an offset
-       of 0.68 mV sigma. The mismatch row misses in one sample of five (0.0384) for a reason not yet isolated,
-       and stands in the pending list. The noise of this path is not shown by .noise with static switches.
+     - Rows conversion and conversion_mismatch (five samples at tt). In the CI run of ``make test`` on commit
+       02c8fb1 the five samples lie 0.0072 to 0.0084 from the analytic value against 0.03, and the offset that
+       remains is measured by row offset_shift (finding M2). The noise of this path is not shown by .noise with
+       static switches.
    * - 14
      - The plan did not say that chop, ph and cmp_clk stop in power-down. With clk running at ff_hot, the chopper
        and demodulator drivers keep switching and the power-down current can reach about 21 uA against 10.
      - serious
      - The controller holds heat, chop, ph and cmp_clk low while pd is high, and the wake bench runs the
        controller itself, so the clocks it sees are the controller's.
-     - Row powerdown_current (bench wake, with the controller in Icarus: 4.8 uA at ff_hot), and
+     - Row powerdown_current (bench wake, with the controller in Icarus: 4.83 uA at ff_hot in the CI run of
+       ``make test`` on commit 02c8fb1), and
        tests/test_controller.py, which checks the four signals low in every slot while pd is high. Row
        logic_bench (bench logic) checks heat, chop, ph, cmp_clk and int_chop low while pd is high, with the
        controller around the real-number model.
@@ -148,7 +151,8 @@ The first transistor cut departs from the plan in the points below. Each was met
      - With reltol=1e-4 and a 20 ns step one conversion took about 47 CPU minutes. The comparator decides on tens
        of millivolts in a conversion, so the 1 mV accuracy that reltol=1e-4 buys is not needed there. `make
        accuracy` ran the conversion at tt at the bench's tolerances and at reltol=1e-4 (both at xtrtol 1): the 64
-       decisions were the same, and the integrator's voltage at the strobes differed by at most 0.59 mV.
+       decisions were the same, and the integrator's voltage at the strobes differed by at most 0.59 mV. The run
+       was recorded in commit 2a5bb93; the commit that it was made on is not recorded.
 
 Review of the amendment
 -----------------------
@@ -210,8 +214,8 @@ its findings A1 to A5 and the items measured on the first circuit, with the fix 
      - moderate
      - int_chop also swaps the demodulator's outputs onto the virtual ground, and the controller inverts ph with
        it, so that this charge alternates in sign and the signal does not.
-     - Row offset_shift (at most 0.0010 at tt and 0.0024 at ss_hot in the five samples, from
-       ``signoff sim signoff/tdsense.toml charge``).
+     - Row offset_shift, bench charge with five samples: at most 0.00166 at tt and 0.00269 at ss_hot against
+       0.005, in the CI run of ``make test`` on commit 02c8fb1.
    * - M3
      - The integrator's NMOS cascodes were in triode at ss_hot (-29 mV), and its gain fell below 80 dB there in
        a measurement made outside the project.
@@ -248,9 +252,12 @@ its findings A1 to A5 and the items measured on the first circuit, with the fix 
    * - M8
      - wake_us counted the analog settling alone, not the 17.4 us of int_rst.
      - serious
-     - wake_us runs from pd falling to the later of a settled bias and the release of a settled integrator,
-       in a transient that takes the running macro into power-down and back.
-     - Row wake_time (bench wake), tests/test_wake_post.py.
+     - wake_us runs from pd falling to the later of a settled bias, the release and a settled integrator, in a
+       transient that wakes the macro from its power-down operating point, runs it, sleeps for 18 us and
+       wakes it again, and it is the later of the two wakes.
+     - Row wake_time (bench wake), tests/test_wake_post.py. Both wakes took 17.39 us at the four corners,
+       set by int_rst (``signoff sim signoff/tdsense.toml wake --corner CORNER`` on the bench of commit
+       3557818).
    * - M9
      - Measurement tests stayed green under planted slips (wake_post's settling, common-mode and window checks,
        conversion_post's current window), and the heater, stability and lag decks' arithmetic had no test.

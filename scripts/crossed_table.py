@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import run_record
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["ss_cold_bcs", "ss_hot_bcs", "ff_hot_low", "ff_hot_low_wcs", "sf_hot_low", "fs_hot_low",
            "sf_cold_low", "fs_cold_low", "ff_cold_high"]
@@ -69,7 +71,8 @@ def read_values(path, corners):
 
 
 def main():
-    print(f"running {COMMAND}", flush=True)
+    made_on = run_record.commit()
+    print(f"running {COMMAND} on commit {made_on}", flush=True)
     subprocess.run(COMMAND.split(), cwd=ROOT)
     rows = read_values(ROOT / "build" / "crossed" / "spec" / "values.csv", CORNERS)
     bounds = limits([ROOT / "signoff" / "tdsense.limits.toml", ROOT / "signoff" / "tdsense.toml"], BENCHES)
@@ -81,7 +84,7 @@ def main():
         "that gave no value reads 'not run'. The corners are defined in benches/crossed.toml; they are not",
         "sign-off corners, and the rows there are the specification's and the project's own.",
         "",
-        f"Command: `{COMMAND}`",
+        f"Command: `{COMMAND}`, on commit {made_on}.",
         "",
         *table(rows, bounds, CORNERS),
         "",

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import headroom_post
+import run_record
 
 ROOT = Path(__file__).resolve().parents[1]
 LOCKED = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -33,7 +34,8 @@ def table(results):
 
 
 def main():
-    print(f"running {COMMAND}", flush=True)
+    made_on = run_record.commit()
+    print(f"running {COMMAND} on commit {made_on}", flush=True)
     subprocess.run(COMMAND.split(), cwd=ROOT, check=True)
     results = {}
     for corner in LOCKED + CROSSED:
@@ -48,7 +50,7 @@ def main():
         "demodulator and integrator parked (benches/headroom.spice, on the schematics). Cells under "
         f"{LEAST_MV} mV are in bold.",
         "",
-        f"Command: `{COMMAND}`",
+        f"Command: `{COMMAND}`, on commit {made_on}.",
         "",
         "The first four columns are the sign-off corners. The others cross process, supply, temperature and the",
         "passives (res and cap bcs or wcs) within the specification's ranges, as defined in benches/crossed.toml.",

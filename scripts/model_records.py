@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import analytic
 import model_bench
 import model_params
+import run_record
 from timing import HEATER_HZ
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -94,18 +95,6 @@ def linearity_row(temp_c, ones, periods, mean=None):
             "analytic_mean": analytic.bitstream_mean(temp_c), "read_deg": read, "law_deg": law,
             "error_mdeg": (read - law) * 1000, "count_mean": count_mean,
             "count_error_mdeg": (count_read - law) * 1000, "count_mdeg": count_mdeg(mean, periods)}
-
-
-def commit():
-    """Short commit of the working copy, marked when it holds changes."""
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RuntimeError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-    head = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no")
-    return f"{head} with uncommitted changes" if changed else head
 
 
 def spectrum(bits):
@@ -221,7 +210,7 @@ def main(argv=None):
     temperatures = (-40, 25, 125) if arguments.quick else TEMPERATURES
     spectrum_periods = 4096 if arguments.quick else SPECTRUM_PERIODS
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    run = f"`make model-records` (scripts/model_records.py) on commit {commit()}"
+    run = f"`make model-records` (scripts/model_records.py) on commit {run_record.commit()}"
     report(f"run: {run}")
     start = children_cpu() + time.process_time()
     seconds = {}

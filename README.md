@@ -79,12 +79,22 @@ The readout-current and power-down rows judge tt and ff_hot alone; the other cor
 stability rows sweep -40, 25 and 125 C at each corner's process and supply, so ss_cold and ss_hot give the same
 runs.
 
-The wake bench takes the running macro into power-down and back under its controller in Icarus, which holds heat,
-chop, ph, cmp_clk and int_chop low while pd is high. Its power-down current is the mean of the vdd and vddh
-currents once the sleep has settled. The bench's reference is a PMOS mirror whose output branch sits on vdd, so
-what the macro takes from the reference is counted; the bias blocks iref in power-down. The wake-up time runs from
-pd falling to the later of a settled bias and the release of a settled integrator; the controller holds int_rst for
-17.39 us, which sets it at every corner. The noise is an estimate from .noise with the chopper static, folded over
+The wake bench runs the macro under its controller in Icarus, which holds heat, chop, ph, cmp_clk and int_chop low
+while pd is high. The deck holds pd and int_rst at vdd through the operating point, so the first wake starts from
+the macro's power-down operating point, as after a long sleep. The macro then converts for two heater periods,
+sleeps for 18 us and wakes again. Its power-down current is the mean of the vdd and vddh currents once that sleep
+has settled. The bench's reference is a PMOS mirror whose output branch sits on vdd, so what the macro takes from
+the reference is counted; the bias blocks iref in power-down. The wake-up time of each wake runs from pd falling to
+the latest of a settled bias, the release of int_rst and a settled integrator (each common mode within 5 mV of its
+level in the conversion), and the row takes the later of the two wakes. The bench prints both (wake_long_us and
+wake_short_us) and the node that set each.
+
+The table's wake figures come from the CI run of 02c8fb1, on the bench before the wake from the power-down
+operating point was added. On the present bench (`signoff sim signoff/tdsense.toml wake --corner CORNER`, bench of
+commit 3557818) both wakes took 17.39 us at every corner, set by int_rst, which the controller holds for that
+long. In the power-down operating point outp and outn sat at 3, 86, 4 and 1 mV at tt, ss_cold, ss_hot and ff_hot,
+and the integrator settled 1.8, 5.3, 2.1 and 1.2 us after pd fell. The run took 97, 99, 95 and 95 CPU seconds at
+the four corners, against the bench's time-out of 15 minutes. The noise is an estimate from .noise with the chopper static, folded over
 the chopper's odd harmonics.
 
 Mismatch, five fixed-seed samples at tt (`--samples 5`):
@@ -105,22 +115,32 @@ tests/faults/long_heater_switch.patch (the heater driver's output switch drawn 3
 tests/faults/halved_gm_bias.patch (the bias branch that sets vcm mirrors 1:1 instead of 1:2, so the input pair runs
 at half its current and the gm that the model takes falls) by noise; tests/faults/int_chop_restart.patch (int_chop
 toggles at the last decision of a conversion and no longer restarts low) by logic_bench; and, in signoff/core.toml,
-tests/faults/unstrapped_column.patch by LVS.
+tests/faults/unstrapped_column.patch by LVS. Four more slips of the controller are patches that
+tests/test_logic_bench.py applies to copies of the project, and the logic bench fails on each while the unpatched
+copy passes: reset_pd_low.patch and reset_heat_high.patch (pd cleared or heat set in the reset branch),
+single_flop_enable.patch (enable reaches pd one edge early) and wide_overrange.patch (overrange also at 1 and
+N - 1).
 
 ### Runs outside CI
 
 - `make crossed` runs the heater, lag, noise, stability and wake benches at nine crossings of process, supply,
   temperature and passives that the specification's ranges allow (benches/crossed.toml). Every row held at every
-  crossing; doc/crossed.md holds the table and the command.
+  crossing; doc/crossed.md holds the table and the command. The commit of that run is not recorded; the table was
+  committed in 3fe9fc9.
 - `make headroom` prints each signal-path device's margin beyond saturation at the four sign-off corners and the
   nine crossings (doc/headroom.md). Every device keeps at least 50 mV at the sign-off corners. At two crossings the
   integrator's fold sources and PMOS cascodes keep 33 mV and its sinks just under 50 mV; signoff/pending lists it.
+  The commit of that run is not recorded; the table was committed in 629a8e2.
 - `make accuracy` runs the conversion at tt at the bench's tolerances and at reltol 1e-4 (both at xtrtol 1), and
   compares the 64 decisions and the integrator's voltage at each strobe: 0 decisions differ, and the strobe
   voltages differ by at most 0.59 mV. The bench's run took 1359 CPU seconds and the fine run 2593, both at once
-  with other runs on the machine.
-- `make model-records` runs the model with its tt parameters from -40 to 125 C in 5 C steps, one 60 ms conversion
-  each, and one conversion of 65,536 periods for a bitstream spectrum (doc/model_records.md).
+  with other runs on the machine. These figures were recorded in commit 2a5bb93; the commit that the run was made
+  on is not recorded.
+- `make model-records` runs the model with its tt parameters from -40 to 125 C in 5 C steps, one noiseless 60 ms
+  conversion each, and one conversion of 65,536 periods with noise for a bitstream spectrum
+  (doc/model_records.md). The linearity is read where the two reference charges balance, below one count (6.1 to
+  6.6 mdeg): on commit 7733042 the phase error was 109.8 to 112.7 mdeg over the range, a spread of 2.9 mdeg, and
+  the run took 332 CPU seconds on one core.
 - `make datasheet` rebuilds the datasheet's tables and plots (doc/datasheet.md) from the last `make test` and `make
   model-records`.
 - The whole of `.ci/run` on commit 02c8fb1 took 366.5 CPU minutes (user and system time from /usr/bin/time) and

@@ -5,7 +5,9 @@ at that corner, over -40, 25 and 125 C where the row sweeps temperature. Misses 
 that gave no value reads 'not run'. The corners are defined in benches/crossed.toml; they are not
 sign-off corners, and the rows there are the specification's and the project's own.
 
-Command: `signoff sim benches/crossed.toml heater lag noise stability wake -j 2 --out build/crossed --corner ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_low_wcs,sf_hot_low,fs_hot_low,sf_cold_low,fs_cold_low,ff_cold_high`
+Command: `signoff sim benches/crossed.toml heater lag noise stability wake -j 2 --out build/crossed --corner ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_low_wcs,sf_hot_low,fs_hot_low,sf_cold_low,fs_cold_low,ff_cold_high`. The commit that this run was made on is not recorded. The table was committed in
+3fe9fc9, and no circuit or bench that it covers has changed since that commit's parent (07feb66), except the
+wake bench, whose first wake now starts from the power-down operating point.
 
 | Row | Limit | ss_cold_bcs | ss_hot_bcs | ff_hot_low | ff_hot_low_wcs | sf_hot_low | fs_hot_low | sf_cold_low | fs_cold_low | ff_cold_high |
 |---|---|---|---|---|---|---|---|---|---|---|

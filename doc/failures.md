@@ -614,3 +614,32 @@ checks every drive at each slot of reset (at start-up and in a running conversio
 the third rising edge after enable rises and to rise on the third after it falls, and answers the strobes itself
 for conversions of 0, 1, 4 and 5 ones in 5 periods. Each slip is a patch in tests/faults/ that
 tests/test_logic_bench.py applies to a copy, and the bench fails on each.
+
+## Wake bench: the first wake did not start from power-down
+
+The controller's drives reach the macro as 0 V until its first clock edge, so the wake bench's operating point
+had pd and int_rst low: the macro was awake at the start, slept for 1.6 us and woke again. Only the second wake,
+after 18 us of sleep, was timed, and no run showed a wake from a long sleep, in which outp, outn, vgp and vgn
+drift towards a rail. Fix: the deck holds pd and int_rst at vdd through the operating point and the first 400 ns,
+after which the controller's reset drives them. The post script fails a run whose pd or int_rst falls below 95% of
+vdd before the first wake, and the row takes the later of the wake from the power-down operating point and the
+wake after the short sleep. In the power-down operating point outp and outn sat at 3, 86, 4 and 1 mV at tt,
+ss_cold, ss_hot and ff_hot, and vgp at 36, 427, 24 and 8 mV. Both wakes took 17.39 us at the four corners, set
+by int_rst (wake bench, `signoff sim signoff/tdsense.toml wake --corner CORNER`).
+
+## Model bench: a comparator offset finer than its sweep
+
+The model bench printed the comparator's offset as 9.2e-06 mV at tt, the middle of a sweep step from -0.05 to
++0.05 mV. Fix: the bench prints the step that holds the offset (comparator_offset_low_mv and
+comparator_offset_high_mv), and the offset with half the step as its resolution, or a bound on its size when the
+step holds zero.
+
+## Model records: noise read as nonlinearity
+
+The model's linearity record took one noisy 60 ms conversion at each temperature and called the spread of the
+phase errors (21.3 mdeg) the nonlinearity. Four such conversions at -20 C with noise seeds 1 to 4 (the model's tt
+defaults, on commit 7733042) gave 2612 to 2615 ones, 19.8 mdeg apart, and one count of a 60 ms conversion is
+worth 6.1 to 6.6 mdeg. Fix: the sweep runs the model without noise, and reads the mean where the two reference
+charges balance, from the count corrected by the integrator's change over the run, so the spread that the record
+gives is the model's own: 2.9 mdeg from -40 to 125 C, against 11.0 mdeg read from the same runs' counts
+(`make model-records` on commit 7733042). The record gives one count's worth at each temperature.

@@ -2,54 +2,56 @@
 
 # Model records
 
-These records come from the real-number model (model/tdsense_model.sv) with its default parameters, which are the tt values of the model bench, driven by the controller in benches/model_tb.sv under Icarus. Every conversion has noise on, with seed 1. You can repeat them with `make model-records`, which also writes build/model/linearity.csv and build/model/spectrum.csv.
+These records come from the real-number model (model/tdsense_model.sv) with its default parameters, which are the tt values of the model bench, driven by the controller in benches/model_tb.sv under Icarus. They were made by `make model-records` (scripts/model_records.py) on commit 7733042. You can repeat them with `make model-records`, which also writes build/model/linearity.csv and build/model/spectrum.csv.
 
 ## Linearity
 
-Each temperature runs one conversion of 6900 periods (60 ms). The phase is read back as the lag that gives the conversion's mean through the law's analytic mean, and its error is taken against the law's lag at that temperature. The error holds the lag that the readout adds (the transconductor's folded phase and the fitted extra lag), so its mean is the readout's own lag and its spread is the nonlinearity.
+Each temperature runs one conversion of 6900 periods (60 ms) with the readout's and the thermopile's noise turned off. One count of such a conversion, 1/6900 of the mean, is worth 6.6 mdeg of phase at -30 C and 6.1 mdeg at 125 C, and the table gives it at each temperature. A count alone therefore reads the phase only to a few mdeg, so the mean is taken where the two reference charges balance: the ones among the periods between the first and the last counted strobe, corrected by the integrator's change over those periods in counts (one count being the mean integrator step after a one less that after a zero).
 
-The largest error is 136.7 mdeg at 120 C. The mean error is 124.6 mdeg, and the errors span 21.3 mdeg (115.4 to 136.7).
+The phase is read back as the lag that gives this mean through the law's analytic mean, and its error is taken against the law's lag at that temperature. The error holds the lag that the readout adds (the transconductor's folded phase and the fitted extra lag), so its mean is the readout's own lag and its spread is the model's nonlinearity, free of noise and of the count's quantisation.
 
-| Temperature (C) | Ones | Mean | Analytic mean | Read lag (deg) | Law lag (deg) | Error (mdeg) |
-|---|---|---|---|---|---|---|
-| -40 | 2206 | 0.31971 | 0.31704 | 35.2330 | 35.1115 | 121.5 |
-| -35 | 2309 | 0.33464 | 0.33191 | 35.9129 | 35.7884 | 124.4 |
-| -30 | 2410 | 0.34928 | 0.34674 | 36.5797 | 36.4640 | 115.7 |
-| -25 | 2513 | 0.36420 | 0.36154 | 37.2596 | 37.1381 | 121.5 |
-| -20 | 2614 | 0.37884 | 0.37631 | 37.9263 | 37.8109 | 115.4 |
-| -15 | 2716 | 0.39362 | 0.39105 | 38.5994 | 38.4824 | 117.0 |
-| -10 | 2818 | 0.40841 | 0.40578 | 39.2721 | 39.1526 | 119.6 |
-| -5 | 2920 | 0.42319 | 0.42048 | 39.9445 | 39.8215 | 123.0 |
-| 0 | 3022 | 0.43797 | 0.43517 | 40.6164 | 40.4891 | 127.3 |
-| 5 | 3123 | 0.45261 | 0.44984 | 41.2811 | 41.1556 | 125.5 |
-| 10 | 3224 | 0.46725 | 0.46450 | 41.9451 | 41.8208 | 124.3 |
-| 15 | 3325 | 0.48188 | 0.47916 | 42.6083 | 42.4848 | 123.5 |
-| 20 | 3427 | 0.49667 | 0.49380 | 43.2773 | 43.1478 | 129.5 |
-| 25 | 3527 | 0.51116 | 0.50845 | 43.9321 | 43.8095 | 122.5 |
-| 30 | 3628 | 0.52580 | 0.52309 | 44.5923 | 44.4702 | 122.1 |
-| 35 | 3729 | 0.54043 | 0.53773 | 45.2514 | 45.1298 | 121.6 |
-| 40 | 3830 | 0.55507 | 0.55238 | 45.9092 | 45.7883 | 120.9 |
-| 45 | 3933 | 0.57000 | 0.56703 | 46.5786 | 46.4458 | 132.9 |
-| 50 | 4034 | 0.58464 | 0.58170 | 47.2335 | 47.1022 | 131.3 |
-| 55 | 4134 | 0.59913 | 0.59638 | 47.8803 | 47.7576 | 122.7 |
-| 60 | 4235 | 0.61377 | 0.61107 | 48.5319 | 48.4120 | 119.9 |
-| 65 | 4337 | 0.62855 | 0.62578 | 49.1881 | 49.0654 | 122.7 |
-| 70 | 4438 | 0.64319 | 0.64052 | 49.8360 | 49.7179 | 118.1 |
-| 75 | 4541 | 0.65812 | 0.65528 | 50.4946 | 50.3694 | 125.2 |
-| 80 | 4643 | 0.67290 | 0.67006 | 51.1447 | 51.0200 | 124.6 |
-| 85 | 4745 | 0.68768 | 0.68488 | 51.7925 | 51.6697 | 122.8 |
-| 90 | 4849 | 0.70275 | 0.69972 | 52.4505 | 52.3184 | 132.1 |
-| 95 | 4951 | 0.71754 | 0.71461 | 53.0935 | 52.9663 | 127.2 |
-| 100 | 5054 | 0.73246 | 0.72953 | 53.7401 | 53.6133 | 126.9 |
-| 105 | 5158 | 0.74754 | 0.74450 | 54.3903 | 54.2594 | 130.9 |
-| 110 | 5262 | 0.76261 | 0.75951 | 55.0376 | 54.9047 | 133.0 |
-| 115 | 5365 | 0.77754 | 0.77457 | 55.6758 | 55.5491 | 126.7 |
-| 120 | 5471 | 0.79290 | 0.78968 | 56.3294 | 56.1927 | 136.7 |
-| 125 | 5574 | 0.80783 | 0.80485 | 56.9613 | 56.8355 | 125.9 |
+The largest error is 112.7 mdeg at -40 C. The mean error is 111.0 mdeg, and the errors span 2.9 mdeg (109.8 to 112.7). Read from the counts alone, the same runs span 11.0 mdeg (105.3 to 116.3).
+
+| Temperature (C) | Ones | Count's mean | Balanced mean | Analytic mean | Read lag (deg) | Law lag (deg) | Error (mdeg) | Count's error (mdeg) | One count (mdeg) |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 | 2204 | 0.31942 | 0.319517 | 0.317043 | 35.2242 | 35.1115 | 112.7 | 108.3 | 6.60 |
+| -35 | 2307 | 0.33435 | 0.334376 | 0.331906 | 35.9009 | 35.7884 | 112.5 | 111.2 | 6.60 |
+| -30 | 2409 | 0.34913 | 0.349203 | 0.346736 | 36.5764 | 36.4640 | 112.4 | 109.1 | 6.60 |
+| -25 | 2511 | 0.36391 | 0.364000 | 0.361536 | 37.2504 | 37.1381 | 112.2 | 108.3 | 6.60 |
+| -20 | 2613 | 0.37870 | 0.378769 | 0.376307 | 37.9230 | 37.8109 | 112.1 | 108.8 | 6.60 |
+| -15 | 2715 | 0.39348 | 0.393514 | 0.391054 | 38.5944 | 38.4824 | 112.0 | 110.4 | 6.60 |
+| -10 | 2817 | 0.40826 | 0.408236 | 0.405778 | 39.2644 | 39.1526 | 111.9 | 113.0 | 6.59 |
+| -5 | 2918 | 0.42290 | 0.422940 | 0.420482 | 39.9332 | 39.8215 | 111.8 | 109.9 | 6.59 |
+| 0 | 3020 | 0.43768 | 0.437627 | 0.435170 | 40.6008 | 40.4891 | 111.6 | 114.1 | 6.58 |
+| 5 | 3121 | 0.45232 | 0.452300 | 0.449843 | 41.2671 | 41.1556 | 111.5 | 112.4 | 6.58 |
+| 10 | 3222 | 0.46696 | 0.466963 | 0.464504 | 41.9323 | 41.8208 | 111.5 | 111.2 | 6.57 |
+| 15 | 3323 | 0.48159 | 0.481616 | 0.479157 | 42.5962 | 42.4848 | 111.4 | 110.4 | 6.56 |
+| 20 | 3424 | 0.49623 | 0.496264 | 0.493803 | 43.2590 | 43.1478 | 111.3 | 109.8 | 6.55 |
+| 25 | 3525 | 0.51087 | 0.510908 | 0.508446 | 43.9207 | 43.8095 | 111.2 | 109.4 | 6.54 |
+| 30 | 3627 | 0.52565 | 0.525552 | 0.523088 | 44.5813 | 44.4702 | 111.1 | 115.6 | 6.53 |
+| 35 | 3728 | 0.54029 | 0.540199 | 0.537731 | 45.2408 | 45.1298 | 111.0 | 115.1 | 6.52 |
+| 40 | 3829 | 0.55493 | 0.554850 | 0.552379 | 45.8992 | 45.7883 | 110.9 | 114.4 | 6.51 |
+| 45 | 3930 | 0.56957 | 0.569509 | 0.567035 | 46.5566 | 46.4458 | 110.9 | 113.4 | 6.49 |
+| 50 | 4031 | 0.58420 | 0.584179 | 0.581700 | 47.2130 | 47.1022 | 110.8 | 111.9 | 6.48 |
+| 55 | 4133 | 0.59899 | 0.598862 | 0.596378 | 47.8683 | 47.7576 | 110.7 | 116.3 | 6.46 |
+| 60 | 4233 | 0.61348 | 0.613559 | 0.611072 | 48.5226 | 48.4120 | 110.6 | 107.0 | 6.44 |
+| 65 | 4335 | 0.62826 | 0.628278 | 0.625784 | 49.1760 | 49.0654 | 110.6 | 109.8 | 6.42 |
+| 70 | 4436 | 0.64290 | 0.643017 | 0.640518 | 49.8284 | 49.7179 | 110.5 | 105.3 | 6.40 |
+| 75 | 4538 | 0.65768 | 0.657782 | 0.655275 | 50.4799 | 50.3694 | 110.4 | 106.0 | 6.38 |
+| 80 | 4640 | 0.67246 | 0.672573 | 0.670060 | 51.1304 | 51.0200 | 110.4 | 105.6 | 6.36 |
+| 85 | 4743 | 0.68739 | 0.687395 | 0.684875 | 51.7800 | 51.6697 | 110.3 | 110.1 | 6.34 |
+| 90 | 4845 | 0.70217 | 0.702252 | 0.699723 | 52.4287 | 52.3184 | 110.2 | 106.9 | 6.32 |
+| 95 | 4948 | 0.71710 | 0.717143 | 0.714607 | 53.0764 | 52.9663 | 110.1 | 108.3 | 6.29 |
+| 100 | 5051 | 0.73203 | 0.732075 | 0.729530 | 53.7233 | 53.6133 | 110.1 | 108.1 | 6.27 |
+| 105 | 5155 | 0.74710 | 0.747051 | 0.744496 | 54.3694 | 54.2594 | 110.0 | 112.2 | 6.24 |
+| 110 | 5258 | 0.76203 | 0.762071 | 0.759507 | 55.0146 | 54.9047 | 109.9 | 108.1 | 6.21 |
+| 115 | 5362 | 0.77710 | 0.777142 | 0.774567 | 55.6589 | 55.5491 | 109.9 | 108.1 | 6.18 |
+| 120 | 5467 | 0.79232 | 0.792265 | 0.789679 | 56.3025 | 56.1927 | 109.8 | 112.1 | 6.15 |
+| 125 | 5571 | 0.80739 | 0.807445 | 0.804847 | 56.9452 | 56.8355 | 109.8 | 107.5 | 6.12 |
 
 ## Bitstream spectrum
 
-One conversion of 65536 periods at 25 C (33483 ones, mean 0.51091) gives the spectrum, with the bits taken as +-1 under a Hann window, in dB a bin against a sine of amplitude 1. The controller ends a conversion after 65,535 decisions, so int_chop restarts once within the run.
+One conversion of 65536 periods at 25 C with noise on (seed 1; 33483 ones, mean 0.51091) gives the spectrum, with the bits taken as +-1 under a Hann window, in dB a bin against a sine of amplitude 1. The controller ends a conversion after 65,535 decisions, so int_chop restarts once within the run.
 
 The median level is -54.3 dB a bin. These peaks stand more than 20 dB above it:
 
@@ -66,4 +68,4 @@ The median level is -54.3 dB a bin. These peaks stand more than 20 dB above it:
 
 ## CPU time
 
-The run took 554 CPU seconds for the linearity sweep, 152 for the spectrum and 706 in all, counting the compiler and the simulator.
+The run took 245 CPU seconds for the linearity sweep, 87 for the spectrum and 332 in all, counting the compiler and the simulator, on one core.
