@@ -110,8 +110,7 @@ def test_planted_controller_fault_fails(tmp_path, patch, caught_by):
     copy = tmp_path / "project"
     copy_project(copy)
     print(f"applying {patch}")
-    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / patch)],
-                             capture_output=True, text=True)
+    applied = subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     figures, log = run_copy(copy, tmp_path / "work")
     assert logic_bench.figure(figures, "failures") > 0
