@@ -68,14 +68,18 @@ module model_tb;
     #(CLOCK_PERIOD_NS) enable = 1;
   end
 
-  // Record the integrator as each counted strobe rises
+  // Mark each strobe that rises after the release, and record the integrator as each counted one rises.
+  // The last strobe of the reset ends on the clock edge that releases int_rst, so int_rst alone, read
+  // as a strobe ends, would count it.
+  logic released_strobe = 1'b0;
   always @(posedge cmp_clk) begin
-    if (!int_rst && volts_file != 0 && strobes >= lead_in) $fwrite(volts_file, "%.9e\n", outp - outn);
+    released_strobe = !int_rst;
+    if (released_strobe && volts_file != 0 && strobes >= lead_in) $fwrite(volts_file, "%.9e\n", outp - outn);
   end
 
   // Take each decision as the strobe ends, counting from the first strobe after the release
   always @(negedge cmp_clk) begin
-    if (!int_rst) begin
+    if (released_strobe) begin
       strobes++;
       if (strobes > lead_in) begin
         ones += bs;

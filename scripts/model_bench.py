@@ -197,6 +197,20 @@ def strobe_difference(model_volts, transistor_volts):
     return float(differences[worst]), worst + 1
 
 
+def decisions_note(model_bits, transistor_bits, model_volts, transistor_volts):
+    """Where the two runs' decisions part, and how far their strobe voltages lie apart before that."""
+    differing = np.nonzero(np.asarray(model_bits) != np.asarray(transistor_bits))[0]
+    if len(differing) == 0:
+        return "the decisions agree at every strobe"
+    first = int(differing[0])
+    count = f"{len(differing)} strobe" + ("s" if len(differing) > 1 else "")
+    if first == 0:
+        return f"the decisions differ at {count}, the first among them"
+    before, _ = strobe_difference(model_volts[:first], transistor_volts[:first])
+    return (f"the decisions differ at {count}, and before the first of them (strobe {first + 1}) the "
+            f"strobe voltages differ by at most {before * 1e3:.2f} mV")
+
+
 def compile_model(folder, cpu):
     vvp = folder / "model_tb.vvp"
     model_decks.run(["iverilog", "-g2012", "-o", vvp, *SOURCES], folder, "model_compile.log", cpu)
@@ -295,8 +309,8 @@ def main():
         model_bits = read_model_bits(folder / "model_bits.txt", PERIODS)
         figure("strobe_difference_mv", difference * 1e3, 4)
         print(f"strobe_difference_mv is the largest difference of outp - outn between the model and the transistors "
-              f"over the {PERIODS} counted strobes, at strobe {strobe}; the decisions differ at "
-              f"{int(np.sum(model_bits != transistor_bits))} of them", flush=True)
+              f"over the {PERIODS} counted strobes, at strobe {strobe}; "
+              + decisions_note(model_bits, transistor_bits, model_volts, transistor_volts), flush=True)
 
         # 4. Phase resolution of 60 ms conversions with noise
         means = []

@@ -160,3 +160,15 @@ def test_read_model_bits(tmp_path):
         path.write_text(text)
         with pytest.raises(model_bench.RunError):
             model_bench.read_model_bits(path, 4)
+
+
+def test_decisions_note():
+    print("decisions that part at strobe 3, with 2 mV between the voltages before it")
+    model_volts, transistor_volts = np.array([0.040, -0.030, 0.001, 0.2]), np.array([0.042, -0.031, -0.001, 0.1])
+    note = model_bench.decisions_note(model_volts < 0, transistor_volts < 0, model_volts, transistor_volts)
+    assert note == ("the decisions differ at 1 strobe, and before the first of them (strobe 3) the strobe voltages "
+                    "differ by at most 2.00 mV")
+    assert model_bench.decisions_note(model_volts < 0, model_volts < 0, model_volts, model_volts) == \
+        "the decisions agree at every strobe"
+    assert model_bench.decisions_note([True, False], [False, False], model_volts[:2], transistor_volts[:2]).endswith(
+        "the first among them")

@@ -643,3 +643,12 @@ worth 6.1 to 6.6 mdeg. Fix: the sweep runs the model without noise, and reads th
 charges balance, from the count corrected by the integrator's change over the run, so the spread that the record
 gives is the model's own: 2.9 mdeg from -40 to 125 C, against 11.0 mdeg read from the same runs' counts
 (`make model-records` on commit 7733042). The record gives one count's worth at each temperature.
+
+## Model bench: the model's 64 periods began one period early
+
+The model's testbench counted a decision at every falling edge of cmp_clk with int_rst low. The last strobe of
+the reset ends on the clock edge that releases int_rst, so it was counted as the first strobe after the release,
+and the model's 64 counted periods began one period before the transistors'. At tt the model gave 33 ones
+against the transistors' 32, and its decisions differed from theirs at 63 of 64 strobes, an alternating pattern
+one period out of step (model bench at tt on commit 7733042). Fix: a strobe counts only if it rose
+after the release. The same transistor run then compares with a model run of 32 ones.
