@@ -641,8 +641,8 @@ phase errors (21.3 mdeg) the nonlinearity. Four such conversions at -20 C with n
 defaults, on commit 7733042) gave 2612 to 2615 ones, 19.8 mdeg apart, and one count of a 60 ms conversion is
 worth 6.1 to 6.6 mdeg. Fix: the sweep runs the model without noise, and reads the mean where the two reference
 charges balance, from the count corrected by the integrator's change over the run, so the spread that the record
-gives is the model's own: 2.9 mdeg from -40 to 125 C, against 11.0 mdeg read from the same runs' counts
-(`make model-records` on commit 7733042). The record gives one count's worth at each temperature.
+gives is the model's own: 2.9 mdeg from -40 to 125 C, against 10.5 mdeg read from the same runs' counts
+(`make model-records` on commit 745383c). The record gives one count's worth at each temperature.
 
 ## Model bench: the model's 64 periods began one period early
 
