@@ -75,6 +75,16 @@ and the thermopile's noise alone bounds any 60 ms reading of this sensor near 4 
 transistor conversion took 1218, 1194, 1134, 1125 CPU seconds at the four corners in that run, and the model ran a
 period 8,849 to 9,674 times faster. The controller has 784 standard cells in 12,610 um2.
 
+In that run the model's testbench counted the last strobe of the reset as the first after the release, so the
+model's 64 periods began one period before the transistors' (see the design failures). With the strobes counted
+from the release, the model bench at tt (`signoff sim signoff/tdsense.toml model --corner tt`, commit 745383c,
+1,073 CPU seconds, 792 of them in the transistor conversion) gave 32 ones from the model and 32 from the
+transistors, and 8.34 mdeg rms of phase resolution. The bench prints the comparator's offset as the 0.1 mV step
+of its sweep that holds it: at tt the offset lies between -0.050 and +0.050 mV, so its size is at most 0.050 mV.
+It also prints strobe_difference_mv, the largest difference of outp - outn between the model and the transistors
+at the 64 compared strobes: 149.4 mV at tt, at strobe 28, one strobe after the first of the two decisions on which
+the runs part. Before that strobe the two agree within 4.54 mV.
+
 The readout-current and power-down rows judge tt and ff_hot alone; the other corners are printed for reference. The
 stability rows sweep -40, 25 and 125 C at each corner's process and supply, so ss_cold and ss_hot give the same
 runs.
