@@ -9,13 +9,14 @@ rdecision bs decision 1
 rheat_drive heat_c heat_drive 1
 venable enable 0 pwl(0 0 1u 0 1.0002u {vdd})
 
-* int_rst falls near 19 us, and 68 decisions (4 of lead-in) follow at 8.7 us each
+* int_rst falls near 19.1 us. The first decision closes a period of 31 slots and is left out, and the
+* 65th comes near 584.3 us.
 .save v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) i(vsupply) v(clk) v(chop) v(ph)
-* Loosened tolerances and a 250 ns maximum step keep the run near 15 CPU minutes, against about 47 with
-* reltol=1e-4 and a 20 ns step. The comparator decides on tens of millivolts here, so the 1 mV accuracy
+* Loosened tolerances and a 250 ns maximum step keep the run near 13 CPU minutes at tt, against about 47
+* with reltol=1e-4 and a 20 ns step. The comparator decides on tens of millivolts here, so the 1 mV accuracy
 * that reltol=1e-4 buys is not needed.
 .option reltol=1e-3 abstol=1e-10 chgtol=1e-13
-.tran 250n 614u
+.tran 250n 585u
 
 .control
 * ngspice forces trtol to 1 with XSPICE devices present, and only xtrtol overrides it. 3 stopped

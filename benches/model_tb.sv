@@ -2,7 +2,7 @@
 
 `timescale 1ns / 1ps
 
-// Plusargs: +periods=N counted decisions (64), +lead_in=N (4), +temperature=C (25), +vdd=V (1.2),
+// Plusargs: +periods=N counted decisions (64), +lead_in=N (1), +temperature=C (25), +vdd=V (1.2),
 // +vddh=V (1.2), +iref=A (PTAT, 10 uA at 300 K), +bits=FILE for the bitstream, and the model's own
 // +model_params=FILE and +noise_seed=N.
 module model_tb;
@@ -19,7 +19,7 @@ module model_tb;
   real         outp, outn, hout, vcm;
 
   int periods = 64;
-  int lead_in = 4;
+  int lead_in = 1;
   int strobes = 0;
   int ones = 0;
   int file = 0;

@@ -30,19 +30,10 @@ vreset rst_n 0 pwl(0 0 500n 0 500.2n {vdd})
 
 * Controller in Icarus, through bridges with explicit delays
 .model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p)
 abridge_in [clk rst_n enable decision] [clk_d rst_n_d enable_d bs_d] to_digital
 acontroller [clk_d rst_n_d enable_d bs_d] [heat_d chop_d ph_d cmp_clk_d int_rst_d int_chop_d pd_d done_d] controller
 abridge_out [heat_d chop_d ph_d cmp_clk_d int_rst_d int_chop_d pd_d done_d] [heat_c chop_c ph_c cmp_clk_c int_rst_c int_chop_c pd_c done] to_analog
-
-* Kit buffers on their own supply, so that vsupply carries the macro's current alone
-xbuffer_heat heat heat_drive vlogic vss sg13g2_buf_2
-xbuffer_chop chop chop_c vlogic vss sg13g2_buf_2
-xbuffer_ph ph ph_c vlogic vss sg13g2_buf_2
-xbuffer_cmp_clk cmp_clk cmp_clk_c vlogic vss sg13g2_buf_2
-xbuffer_int_rst int_rst int_rst_c vlogic vss sg13g2_buf_2
-xbuffer_int_chop int_chop int_chop_c vlogic vss sg13g2_buf_2
-xbuffer_pd pd pd_c vlogic vss sg13g2_buf_2
 
 * Sensor, its heater on hout and its midpoint on vcm
 xetf hout vssh etfp etfn vcm vdd etf
@@ -54,3 +45,16 @@ xdut vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn v
 * Place it after the macro, so that the macro keeps the mismatch draws that it had.
 .include reference.spice
 xreference vdd_source iref reference
+
+* Control pins, each driven as a kit buffer on the logic supply drives it
+* Place the replicas after the macro and the reference, so that the macro keeps the mismatch draws of
+* its own devices whatever the drive.
+.include buffer_drive.spice
+xreplica vlogic vss drive_up drive_down buffer_replica
+xdrive_heat heat_drive heat vss drive_up drive_down buffer_drive
+xdrive_chop chop_c chop vss drive_up drive_down buffer_drive
+xdrive_ph ph_c ph vss drive_up drive_down buffer_drive
+xdrive_cmp_clk cmp_clk_c cmp_clk vss drive_up drive_down buffer_drive
+xdrive_int_rst int_rst_c int_rst vss drive_up drive_down buffer_drive
+xdrive_int_chop int_chop_c int_chop vss drive_up drive_down buffer_drive
+xdrive_pd pd_c pd vss drive_up drive_down buffer_drive

@@ -10,7 +10,7 @@ import analytic
 import waveform
 from timing import CLOCK_PERIOD_S, HEATER_PERIOD_S
 
-LEAD_IN = 4
+LEAD_IN = 1
 PERIODS = 64
 GRID_TOLERANCE_S = 1e-9
 CLOCK = "v(clk)"

@@ -19,7 +19,7 @@ from model_decks import ROOT, RunError
 from model_params import ParameterError
 from timing import HEATER_PERIOD_S
 
-LEAD_IN = 4
+LEAD_IN = 1
 PERIODS = 64
 LONG_PERIODS = 6900
 SEEDS = range(1, 17)

@@ -99,8 +99,8 @@ def strobe_end(period):
 
 
 def test_known_mean():
-    print("16 ones in 64 decisions after four lead-in zeros")
-    bits = [0] * 4 + ([1, 0, 0, 0] * 16)
+    print("16 ones in 64 decisions after one lead-in zero")
+    bits = [0] + ([1, 0, 0, 0] * 16)
     found = conversion_post.figures(made_up_run(bits + [0]), 25, VDD / 2)
     assert found["ones"] == 16
     assert found["bitstream_mean"] == pytest.approx(0.25)
@@ -109,15 +109,21 @@ def test_known_mean():
 
 def test_decision_taken_after_the_strobe():
     print("a bit is read once the strobe has ended, not at its start")
-    bits = [0] * 4 + [1] * 64 + [0]
+    bits = [0] + [1] * 64 + [0]
     found = conversion_post.figures(made_up_run(bits), 25, VDD / 2)
     assert found["bitstream_mean"] == 1.0
 
 
 def test_lead_in_is_left_out():
-    print("four lead-in ones before 64 zeros give a mean of 0")
-    bits = [1] * 4 + [0] * 64 + [1]
+    print("one lead-in one before 64 zeros gives a mean of 0")
+    bits = [1] + [0] * 64 + [1]
     assert conversion_post.figures(made_up_run(bits), -40, VDD / 2)["bitstream_mean"] == 0.0
+
+
+def test_second_decision_is_counted():
+    print("two ones before 63 zeros: the second one is counted, a mean of 1/64")
+    bits = [1, 1] + [0] * 63 + [1]
+    assert conversion_post.figures(made_up_run(bits), -40, VDD / 2)["ones"] == 1
 
 
 def test_current_in_microamps():
@@ -128,7 +134,7 @@ def test_current_in_microamps():
 
 def test_current_over_the_counted_periods_only():
     print("400 uA during reset, lead-in and after the last decision, 123 uA over the 64 counted periods")
-    first, last = strobe_end(3 + 4), strobe_end(3 + 4 + 64)
+    first, last = strobe_end(3 + 1), strobe_end(3 + 1 + 64)
     found = conversion_post.figures(made_up_run([0, 1] * 35, idd=lambda t: np.where((t >= first) & (t <= last), 123e-6, 400e-6)),
                                     25, VDD / 2)
     assert found["idd_ua"] == pytest.approx(123.0, rel=1e-4)
