@@ -11,7 +11,7 @@ venable enable 0 pwl(0 0 1u 0 1.0002u {vdd})
 
 * int_rst falls near 19.1 us. The first decision closes a period of 31 slots and is left out, and the
 * 65th comes near 584.3 us.
-.save v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) i(vsupply) v(clk) v(chop) v(ph)
+.save v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) i(vsupply) v(clk) v(chop) v(ph) v(iref)
 * Loosened tolerances and a 250 ns maximum step keep the run near 13 CPU minutes at tt, against about 47
 * with reltol=1e-4 and a 20 ns step. The comparator decides on tens of millivolts here, so the 1 mV accuracy
 * that reltol=1e-4 buys is not needed.
@@ -27,5 +27,5 @@ run
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vsupply)
-wrdata conversion.txt v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) idd v(clk) v(chop) v(ph)
+wrdata conversion.txt v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) idd v(clk) v(chop) v(ph) v(iref)
 .endc

@@ -15,7 +15,8 @@ PERIODS = 64
 GRID_TOLERANCE_S = 1e-9
 CLOCK = "v(clk)"
 GRID_SIGNALS = ["v(chop)", "v(ph)", "v(cmp_clk)"]
-COLUMNS = ["v(bs)", "v(cmp_clk)", "v(int_rst)", "v(xdut.outp)", "v(xdut.outn)", "idd", CLOCK, "v(chop)", "v(ph)"]
+COLUMNS = ["v(bs)", "v(cmp_clk)", "v(int_rst)", "v(xdut.outp)", "v(xdut.outn)", "idd", CLOCK, "v(chop)", "v(ph)",
+           "v(iref)"]
 
 
 def grid_offsets(table, threshold):
@@ -54,6 +55,24 @@ def check_grid(table, threshold):
     return worst
 
 
+def decision_delay(table, threshold, after):
+    """Longest time from a rising strobe to the edge of bs that it makes, over the strobes after `after`."""
+    time = table["time"]
+    strobes = waveform.crossings(time, table["v(cmp_clk)"], threshold, rising=True)
+    strobes = strobes[strobes > after]
+    changes = np.sort(np.concatenate([waveform.crossings(time, table["v(bs)"], threshold, rising=rising)
+                                      for rising in (True, False)]))
+    delays = []
+    for strobe in strobes:
+        made = changes[(changes > strobe) & (changes < strobe + CLOCK_PERIOD_S)]
+        if len(made) > 1:
+            raise ValueError(f"bs switched {len(made)} times after the strobe at {strobe * 1e6:.4f} us")
+        delays += list(made - strobe)
+    if not delays:
+        raise ValueError("bs never switched after a strobe")
+    return float(max(delays))
+
+
 def figures(table, temp_c, threshold, lead_in=LEAD_IN, periods=PERIODS):
     """Bitstream mean over the periods that follow a lead-in, its analytic value, supply current and peak swing."""
     time = table["time"]
@@ -86,6 +105,10 @@ def figures(table, temp_c, threshold, lead_in=LEAD_IN, periods=PERIODS):
     # average readout current over the same whole periods
     idd = waveform.average(time, table["idd"], edges[0], edges[-1])
 
+    # iref pin over the same periods, and the comparator's decision time
+    iref = waveform.average(time, table["v(iref)"], edges[0], edges[-1])
+    delay = decision_delay(table, threshold, released[0])
+
     # peak differential integrator swing after reset
     after = time > released[0]
     swing = float(np.max(np.abs(table["v(xdut.outp)"][after] - table["v(xdut.outn)"][after])))
@@ -97,6 +120,8 @@ def figures(table, temp_c, threshold, lead_in=LEAD_IN, periods=PERIODS):
         "swing_peak_v": swing,
         "ones": int(np.sum(bits)),
         "grid_offset_ns": grid_offset * 1e9,
+        "iref_v": waveform.finite(iref, "iref"),
+        "bs_delay_ns": delay * 1e9,
     }
 
 

@@ -11,6 +11,7 @@ from timing import HEATER_PERIOD_S
 
 COLUMNS = ["heater_v"]
 PERIOD_TOLERANCE = 0.01
+HEATER_OHM = 288
 
 
 def power_share(table, vddh):
@@ -39,6 +40,18 @@ def power_share(table, vddh):
     return waveform.finite(200 * squared / vddh ** 2, "heater power")
 
 
+def on_current_ma(table, vddh):
+    """Mean heater current in mA while the heater is on, over the on halves of the periods after the first."""
+    time, voltage = table["time"], table["heater_v"]
+    rises = waveform.crossings(time, voltage, vddh / 2, rising=True)
+    falls = waveform.crossings(time, voltage, vddh / 2, rising=False)
+    windows = [(rise, falls[falls > rise][0]) for rise in rises[1:] if np.any(falls > rise)]
+    if not windows:
+        raise ValueError("the heater is never on for a whole half period after the first")
+    charge = sum(waveform.average(time, voltage, start, stop) * (stop - start) for start, stop in windows)
+    return waveform.finite(1e3 * charge / sum(stop - start for start, stop in windows) / HEATER_OHM, "heater current")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if "SIGNOFF_VDDH" not in os.environ:
@@ -46,11 +59,14 @@ def main():
         return 1
     try:
         vddh = float(os.environ["SIGNOFF_VDDH"])
-        share = power_share(waveform.read_table(folder / "heater.txt", COLUMNS), vddh)
+        table = waveform.read_table(folder / "heater.txt", COLUMNS)
+        share = power_share(table, vddh)
+        current = on_current_ma(table, vddh)
     except ValueError as error:
         print(f"heater_post: {error}", file=sys.stderr)
         return 1
     print(f"power_pct = {share:.4f}")
+    print(f"on_current_ma = {current:.4f}")
     return 0
 
 

@@ -34,12 +34,26 @@ def extra_lag_mdeg(response):
     return math.degrees(np.angle(unloaded / loaded)) * 1e3
 
 
+def input_capacitance_ff(response):
+    """Capacitance of etfp and etfn at 115 kHz, in fF: the imaginary part of each pin's current over its voltage."""
+    omega = 2 * math.pi * response["frequency"][0]
+    found = []
+    for pin, current in (("v(etfp)", "i(vhold)"), ("v(etfn)", "i(vsense_n)")):
+        voltage = response[pin][0]
+        if voltage == 0:
+            raise ValueError(f"{pin} has no signal at 115 kHz")
+        found.append((response[current][0] / voltage).imag / omega * 1e15)
+    return tuple(found)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         output = held_output(waveform.read_point(folder / "lag_op.raw", ["v(xtds.outp)", "v(xtds.outn)"]))
-        extra = extra_lag_mdeg(waveform.read_ac(folder / "lag_ac.raw",
-                                                ["v(etfp)", "v(etfn)", "v(reference_p)", "v(reference_n)"]))
+        response = waveform.read_ac(folder / "lag_ac.raw", ["v(etfp)", "v(etfn)", "v(reference_p)", "v(reference_n)",
+                                                            "i(vhold)", "i(vsense_n)"])
+        extra = extra_lag_mdeg(response)
+        etfp_ff, etfn_ff = input_capacitance_ff(response)
     except ValueError as error:
         print(f"lag_post: {error}", file=sys.stderr)
         return 1
@@ -48,6 +62,8 @@ def main():
 
     # a lead is as much an error as a lag
     print(f"extra_mdeg = {abs(extra):.4f}")
+    print(f"etfp_ff = {etfp_ff:.2f}")
+    print(f"etfn_ff = {etfn_ff:.2f}")
     return 0
 
 

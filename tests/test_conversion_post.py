@@ -37,7 +37,8 @@ def render(time, edges, initial=0.0):
     return np.interp(time, corners, values)
 
 
-def made_up_run(bits, idd=100e-6, swing=(0.4, -0.3), start_periods=3, moved=(), delay=DELAY, late_ticks=()):
+def made_up_run(bits, idd=100e-6, swing=(0.4, -0.3), start_periods=3, moved=(), delay=DELAY, late_ticks=(), iref=0.45,
+                bs_delay=2e-9):
     """A table as the deck writes it, from a controller that runs one slot per rising clock edge.
 
     int_rst falls at slot 8 of period start_periods, cmp_clk is high in slot 4, chop in odd slots and
@@ -60,12 +61,12 @@ def made_up_run(bits, idd=100e-6, swing=(0.4, -0.3), start_periods=3, moved=(), 
     for name, index, shift in moved:
         edges[name][index] += shift
 
-    # the comparator output settles 2 ns after each strobe starts
+    # the comparator output settles bs_delay (2 ns) after each strobe starts, or bs_delay(index)
     strobe_starts = [tick((start_periods + 1 + index) * 32 + 4) + delay for index in range(len(bits))]
     bs_edges, level = [], 0
-    for start, bit in zip(strobe_starts, bits):
+    for index, (start, bit) in enumerate(zip(strobe_starts, bits)):
         if bit != level:
-            bs_edges.append(start + 2e-9)
+            bs_edges.append(start + (bs_delay(index) if callable(bs_delay) else bs_delay))
             level = bit
 
     # clock that rises in 200 ps and falls over the rest of the slot
@@ -87,7 +88,7 @@ def made_up_run(bits, idd=100e-6, swing=(0.4, -0.3), start_periods=3, moved=(), 
     outp = 0.6 + np.where(time > end / 2, swing[0], swing[1]) / 2 * np.sin(time / PERIOD) ** 2
     table = {"time": time, "v(bs)": render(time, bs_edges), "v(clk)": np.interp(time, clock_time, clock_value),
              "v(int_rst)": render(time, edges["v(int_rst)"], VDD), "v(xdut.outp)": outp, "v(xdut.outn)": 1.2 - outp,
-             "idd": idd(time) if callable(idd) else np.full_like(time, idd)}
+             "idd": idd(time) if callable(idd) else np.full_like(time, idd), "v(iref)": np.full_like(time, iref)}
     for name in ("v(chop)", "v(ph)", "v(cmp_clk)"):
         table[name] = render(time, edges[name])
     return table
@@ -124,6 +125,34 @@ def test_second_decision_is_counted():
     print("two ones before 63 zeros: the second one is counted, a mean of 1/64")
     bits = [1, 1] + [0] * 63 + [1]
     assert conversion_post.figures(made_up_run(bits), -40, VDD / 2)["ones"] == 1
+
+
+@pytest.mark.parametrize("iref", [0.45, 0.9])
+def test_known_iref_voltage(iref):
+    print(f"iref held at {iref} V reads {iref} V")
+    assert conversion_post.figures(made_up_run([0, 1] * 35, iref=iref), 25, VDD / 2)["iref_v"] == pytest.approx(iref)
+
+
+@pytest.mark.parametrize("delay_ns", [2.0, 4.0])
+def test_known_decision_delay(delay_ns):
+    print(f"bs switching {delay_ns} ns after each strobe's rise reads {delay_ns} ns")
+    found = conversion_post.figures(made_up_run([0, 1] * 35, bs_delay=delay_ns * 1e-9), 25, VDD / 2)
+    assert found["bs_delay_ns"] == pytest.approx(delay_ns, abs=0.01)
+
+
+@pytest.mark.parametrize("slow", [10, 60])
+def test_decision_delay_takes_the_longest(slow):
+    print(f"one decision of 70 takes 6 ns, the rest 2 ns: the figure is 6 ns wherever the slow one lies ({slow})")
+    found = conversion_post.figures(made_up_run([0, 1] * 35, bs_delay=lambda index: 6e-9 if index == slow else 2e-9),
+                                    25, VDD / 2)
+    assert found["bs_delay_ns"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_bs_that_never_switches_fails():
+    table = made_up_run([0, 1] * 35)
+    table["v(bs)"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError, match="never switched"):
+        conversion_post.figures(table, 25, VDD / 2)
 
 
 def test_current_in_microamps():
@@ -234,7 +263,7 @@ def test_table_round_trip(tmp_path):
     assert found["grid_offset_ns"] == pytest.approx(0.4, abs=0.01)
 
 
-@pytest.mark.parametrize("missing", ["v(clk)", "v(chop)", "v(ph)", "v(cmp_clk)", "idd"])
+@pytest.mark.parametrize("missing", ["v(clk)", "v(chop)", "v(ph)", "v(cmp_clk)", "idd", "v(iref)"])
 def test_table_without_a_column_fails(tmp_path, missing):
     print(f"a table without {missing} must fail")
     table = made_up_run([0, 1] * 35)

@@ -27,6 +27,23 @@ def heater_voltage(high=1.15, periods=3, first_high=None, period=PERIOD, start=1
     return {"time": time, "heater_v": np.interp(time, corners, values)}
 
 
+@pytest.mark.parametrize("high, vddh, current_ma", [(1.152, 1.2, 4.0), (0.576, 1.0, 2.0)])
+def test_known_on_current(high, vddh, current_ma):
+    print(f"{high} V across 288 Ohm while on is {current_ma} mA")
+    assert heater_post.on_current_ma(heater_voltage(high=high), vddh) == pytest.approx(current_ma, rel=5e-3)
+
+
+def test_on_current_leaves_out_the_first_period():
+    print("a first period at 1.2 V and the rest at 0.864 V give the current of 0.864 V")
+    found = heater_post.on_current_ma(heater_voltage(high=0.864, first_high=1.2), VDDH)
+    assert found == pytest.approx(3.0, rel=5e-3)
+
+
+def test_on_current_needs_a_whole_on_half():
+    with pytest.raises(ValueError, match="never on"):
+        heater_post.on_current_ma(heater_voltage(periods=1, stop=1e-6 + PERIOD + 1e-6), VDDH)
+
+
 def test_known_share():
     print("1.15 V for half of each period from 1.2 V: 100 (1.15 / 1.2)^2 = 91.84 %")
     share = heater_post.power_share(heater_voltage(), VDDH)
@@ -101,7 +118,9 @@ def test_script_prints_the_share(tmp_path):
     write_table(tmp_path, heater_voltage())
     code, output = run_script(tmp_path)
     assert code == 0
-    assert float(output.split("power_pct = ")[1]) == pytest.approx(100 * (1.15 / 1.2) ** 2, rel=2e-3)
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert float(figures["power_pct"]) == pytest.approx(100 * (1.15 / 1.2) ** 2, rel=2e-3)
+    assert float(figures["on_current_ma"]) == pytest.approx(1.15 / 288 * 1e3, rel=5e-3)
 
 
 @pytest.mark.parametrize("case", ["missing file", "garbled value", "no supply", "garbled supply"])

@@ -15,16 +15,24 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "lag_post.py"
 
 
-def write_case(folder, loaded_deg, unloaded_deg, output_v=0.0002, frequencies=(115e3,), loaded_mv=0.9, unloaded_mv=1.0):
+def write_case(folder, loaded_deg, unloaded_deg, output_v=0.0002, frequencies=(115e3,), loaded_mv=0.9, unloaded_mv=1.0,
+               etfp_ff=185.0, etfn_ff=185.0):
     """The two raw files of the lag bench: thermopile phasors at 115 kHz and the operating point."""
     folder.mkdir(parents=True, exist_ok=True)
     loaded = cmath.rect(loaded_mv * 1e-3, math.radians(loaded_deg))
     unloaded = cmath.rect(unloaded_mv * 1e-3, math.radians(unloaded_deg))
 
     # write each difference as two node voltages about a common mode
-    rows = [[complex(f), 0.4 + loaded / 2, 0.4 - loaded / 2, 0.4 + unloaded / 2, 0.4 - unloaded / 2] for f in frequencies]
-    names = ["frequency", "v(etfp)", "v(etfn)", "v(reference_p)", "v(reference_n)"]
-    (folder / "lag_ac.raw").write_text(plot_text("* lag case", names, ["frequency"] + ["voltage"] * 4, rows, True))
+    # each pin's current is j omega C times its voltage
+    rows = []
+    for f in frequencies:
+        p, n = 0.4 + loaded / 2, 0.4 - loaded / 2
+        omega = 2 * math.pi * f
+        rows.append([complex(f), p, n, 0.4 + unloaded / 2, 0.4 - unloaded / 2,
+                     1j * omega * etfp_ff * 1e-15 * p, 1j * omega * etfn_ff * 1e-15 * n])
+    names = ["frequency", "v(etfp)", "v(etfn)", "v(reference_p)", "v(reference_n)", "i(vhold)", "i(vsense_n)"]
+    (folder / "lag_ac.raw").write_text(plot_text("* lag case", names, ["frequency"] + ["voltage"] * 4 + ["current"] * 2,
+                                                 rows, True))
     point = [[0.4, 0.4, 0.6 + output_v / 2, 0.6 - output_v / 2]]
     names = ["v(etfp)", "v(etfn)", "v(xtds.outp)", "v(xtds.outn)"]
     (folder / "lag_op.raw").write_text(plot_text("* lag case", names, ["voltage"] * 4, point, plotname="Operating Point"))
@@ -37,6 +45,15 @@ def run(folder):
                           env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, cwd=ROOT)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done.returncode, figures, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("etfp_ff, etfn_ff", [(185.0, 92.5), (92.5, 185.0)])
+def test_known_pin_capacitance(tmp_path, etfp_ff, etfn_ff):
+    print(f"pin currents of {etfp_ff} and {etfn_ff} fF at 115 kHz read back as such, each on its own pin")
+    code, figures, output = run(write_case(tmp_path, -43.837, -43.810, etfp_ff=etfp_ff, etfn_ff=etfn_ff))
+    assert code == 0, output
+    assert figures["etfp_ff"] == pytest.approx(etfp_ff, abs=0.01)
+    assert figures["etfn_ff"] == pytest.approx(etfn_ff, abs=0.01)
 
 
 def test_known_lag(tmp_path):
@@ -117,3 +134,12 @@ def test_garbled_file_fails(tmp_path, file, old, new):
     (folder / file).write_text(text.replace(old, new, 1))
     code, figures, _ = run(folder)
     assert code != 0 and "extra_mdeg" not in figures
+
+
+def test_missing_pin_current_fails(tmp_path):
+    print("a run that wrote no current into etfn must fail")
+    folder = write_case(tmp_path, -43.837, -43.810)
+    raw = folder / "lag_ac.raw"
+    raw.write_text(raw.read_text().replace("i(vsense_n)", "i(vother)"))
+    code, figures, output = run(folder)
+    assert code != 0 and "etfn_ff" not in figures
