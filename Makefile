@@ -75,6 +75,15 @@ crossed: all
 accuracy: all
 	cd scripts && $(PYTHON) accuracy_check.py
 
+# readout phase law from charge runs at tt at -40, 25 and 125 C, into scripts/readout_law.txt and doc/readout_law.md
+.PHONY: readout-law charge-precision
+readout-law: all
+	cd scripts && $(PYTHON) readout_law.py
+
+# one charge run at the bench's tolerances against one at reltol 1e-4, at tt, into doc/charge_precision.md
+charge-precision: all
+	cd scripts && $(PYTHON) charge_precision.py
+
 # controller benches outside signoff: Icarus around the model, and the OpenROAD flow into build/flow
 .PHONY: logic-bench flow
 logic-bench:

@@ -3,6 +3,9 @@
 .include etf.spice
 .include system.spice
 
+* sensor, its heater on hout and its midpoint on vcm
+xetf hout vssh etfp etfn vcm vdd etf
+
 * the controller reads the comparator and drives the heater
 .model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=100p)
 rdecision bs decision 1

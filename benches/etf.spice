@@ -23,12 +23,28 @@ c1 a nwell 67.4f
 c2 b nwell 67.4f
 .ends thermopile_segment
 
-.subckt etf hin hlo etfp etfn mid nwell params: noisy=1
+* Heater power to temperature (kth) and thermocouple voltage (seebeck), shared by both sensors
 .param kth=405 seebeck=1m
+
+.subckt etf hin hlo etfp etfn mid nwell params: noisy=1
 
 * Heater and its power as a temperature
 rheater hin hlo 288
 bdrive t0 0 v={kth*v(hin,hlo)*v(hin,hlo)/288}
+xbody t0 etfp etfn mid nwell etf_body noisy={noisy}
+.ends etf
+
+* The sensor with its thermal drive gated, for the charge bench. While gate is at 0 V the line is driven
+* by a constant power (W) in place of the heater's, and at 1 V by the heater as in etf; the heater
+* stays an electrical load throughout.
+.subckt etf_gated hin hlo etfp etfn mid nwell gate params: noisy=1 power=2.5m
+rheater hin hlo 288
+bdrive t0 0 v={kth*(v(gate)*v(hin,hlo)*v(hin,hlo)/288 + (1-v(gate))*power)}
+xbody t0 etfp etfn mid nwell etf_body noisy={noisy}
+.ends etf_gated
+
+* Thermal line and thermopile, driven at t0 by the heater temperature
+.subckt etf_body t0 etfp etfn mid nwell params: noisy=1
 
 * Thermal line, tapped 12 um from the heater, 300 um long
 * Sections are 1 um up to 48 um and then grow by 1.3, which keeps the tap phase within 0.1 deg of the law.
@@ -107,4 +123,4 @@ xs5 mid p5 tap nwell thermopile_segment seebeck={seebeck} noisy={noisy}
 xs6 p5 p6 tap nwell thermopile_segment seebeck={seebeck} noisy={noisy}
 xs7 p6 p7 tap nwell thermopile_segment seebeck={seebeck} noisy={noisy}
 xs8 p7 etfp tap nwell thermopile_segment seebeck={seebeck} noisy={noisy}
-.ends etf
+.ends etf_body

@@ -1,8 +1,9 @@
 * tdsense system harness
 
-* The macro with its sensor, supplies and the controller in Icarus. A deck that includes this defines
-* the model controller and the enable source, and joins the controller's decision input (decision) and
-* the heater buffer's input (heat_drive) to their sources.
+* The macro with its supplies and the controller in Icarus. A deck that includes this defines the
+* model controller, the enable source and the sensor (its heater on hout and vssh, its midpoint on vcm),
+* and joins the controller's decision input (decision) and the heater buffer's input (heat_drive) to
+* their sources.
 
 .param clk_period={1/3.68e6}
 
@@ -43,9 +44,6 @@ xbuffer_cmp_clk cmp_clk cmp_clk_c vlogic vss sg13g2_buf_2
 xbuffer_int_rst int_rst int_rst_c vlogic vss sg13g2_buf_2
 xbuffer_int_chop int_chop int_chop_c vlogic vss sg13g2_buf_2
 xbuffer_pd pd pd_c vlogic vss sg13g2_buf_2
-
-* Sensor, its heater on hout and its midpoint on vcm
-xetf hout vssh etfp etfn vcm vdd etf
 
 * Macro
 xdut vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs tdsense

@@ -44,7 +44,7 @@ def compare(bench, fine):
 
 
 def fine_deck(text):
-    """The conversion deck with reltol = 1e-4 and xtrtol = 1, its includes reaching back to benches/."""
+    """A bench deck with reltol = 1e-4 and xtrtol = 1, its includes reaching back to benches/."""
     text, count = re.subn(r"^\.option reltol=1e-3 ", ".option reltol=1e-4 ", text, flags=re.M)
     text, second = re.subn(r"^set xtrtol=\d+$", "set xtrtol=1", text, flags=re.M)
     if count != 1 or second != 1:

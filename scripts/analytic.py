@@ -27,25 +27,32 @@ def lag_rad(temp_c, frequency=HEATER_HZ, distance=DISTANCE_M):
     return distance * math.sqrt(math.pi * frequency / diffusivity(temp_c))
 
 
-def demodulated_charge(phi_rad, lag, harmonics=HARMONICS):
-    """Sum over odd n of exp(-sqrt(n) a) / n^2 cos(n phi - sqrt(n) a)."""
+def demodulated_charge(phi_rad, lag, harmonics=HARMONICS, extra_lag_rad=0.0):
+    """Sum over odd n of exp(-sqrt(n) a) / n^2 cos(n phi - sqrt(n) a - n extra), extra being a delay of the signal."""
     if not (isinstance(harmonics, int) and harmonics >= 1 and harmonics % 2 == 1):
         raise ValueError(f"harmonics must be a positive odd integer, not {harmonics!r}")
-    if not (math.isfinite(phi_rad) and math.isfinite(lag) and lag >= 0):
-        raise ValueError(f"bad phase {phi_rad!r} or lag {lag!r}")
+    if not (math.isfinite(phi_rad) and math.isfinite(lag) and lag >= 0 and math.isfinite(extra_lag_rad)):
+        raise ValueError(f"bad phase {phi_rad!r}, lag {lag!r} or extra lag {extra_lag_rad!r}")
     n = np.arange(1, harmonics + 1, 2, dtype=float)
     root = np.sqrt(n)
-    return float(np.sum(np.exp(-root * lag) / n**2 * np.cos(n * phi_rad - root * lag)))
+    return float(np.sum(np.exp(-root * lag) / n**2 * np.cos(n * (phi_rad - extra_lag_rad) - root * lag)))
 
 
-def bitstream_mean(temp_c, phi0_deg=PHI0_DEG, phi1_deg=PHI1_DEG, harmonics=HARMONICS):
+def bitstream_mean(temp_c, phi0_deg=PHI0_DEG, phi1_deg=PHI1_DEG, harmonics=HARMONICS, extra_lag_deg=0.0):
     """Mean mu = D0 / (D0 - D1) at which the two demodulated charges balance."""
     if phi0_deg == phi1_deg:
         raise ValueError("the two reference phases must differ")
     lag = lag_rad(temp_c)
-    d0 = demodulated_charge(math.radians(phi0_deg), lag, harmonics)
-    d1 = demodulated_charge(math.radians(phi1_deg), lag, harmonics)
+    extra = math.radians(extra_lag_deg)
+    d0 = demodulated_charge(math.radians(phi0_deg), lag, harmonics, extra)
+    d1 = demodulated_charge(math.radians(phi1_deg), lag, harmonics, extra)
     return d0 / (d0 - d1)
+
+
+def mean_slope_per_deg(temp_c, step_deg=0.01):
+    """d(mean)/d(phase) per degree at temp_c, the phase being an extra lag of n times it on harmonic n."""
+    return (bitstream_mean(temp_c, extra_lag_deg=step_deg) - bitstream_mean(temp_c, extra_lag_deg=-step_deg)) \
+        / (2 * step_deg)
 
 
 def _kelvin(temp_c):

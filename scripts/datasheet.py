@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import analytic
+import charge_post
 import datasheet_plots as plots
 import datasheet_read as read
 
@@ -42,7 +43,7 @@ MODEL_FIGURES = [
     ("model_ones", "Ones in 64 periods, model", ""),
     ("transistor_ones", "Ones in 64 periods, transistors", ""),
     ("agreement", "Agreement of the two means", ""),
-    ("charge_mu_steady", "Mean of the charge run, steady state", ""),
+    ("charge_mu", "Mean of the charge run, steady state", ""),
     ("gm_us", "Folded transconductance at 115 kHz", "uS"),
     ("gm_lag_mdeg", "Its phase lag", "mdeg"),
     ("fitted_fundamental_mvpp", "Fitted thermopile fundamental", "mVpp"),
@@ -72,8 +73,14 @@ CONTROLLER_FIGURES = [
 ]
 BENCH_OF = {"logic": ("failures", "unknown_outputs"),
             "flow": tuple(name for name, _, _ in CONTROLLER_FIGURES if name not in ("failures", "unknown_outputs"))}
-MISMATCH_ROW = "offset_shift"
 TYPICAL = "tt"
+SENSITIVITY_DEG_PER_K = 0.132
+MEAN_PER_DEG = 0.0222
+OFFSET_CORNERS = ["tt", "ss_hot"]
+SAMPLES = 5
+PHASE_FIGURES = ["readout_phase_mdeg", "readout_phase_deviation_mdeg"]
+OFFSET_FIGURES = ["offset_shift", "offset_shift_off"]
+LAW_TEMPERATURES = [-40, 0, 25, 50, 85, 125]
 ANALYTIC_TEMPERATURES = [-40, -20, 0, 25, 50, 85, 105, 125]
 
 
@@ -133,20 +140,6 @@ def results_table(specs, values, corners, pending):
     return lines
 
 
-def mean_at_lag(lag):
-    """Analytic bitstream mean at a thermal lag in rad."""
-    d0 = analytic.demodulated_charge(math.radians(analytic.PHI0_DEG), lag)
-    d1 = analytic.demodulated_charge(math.radians(analytic.PHI1_DEG), lag)
-    return d0 / (d0 - d1)
-
-
-def slope_per_mdeg(temp_c, step=1e-5):
-    """Change of the analytic mean for 1 mdeg of thermal phase at temp_c."""
-    lag = analytic.lag_rad(temp_c)
-    per_rad = (mean_at_lag(lag + step) - mean_at_lag(lag - step)) / (2 * step)
-    return abs(per_rad) * math.pi / 180 / 1000
-
-
 def analytic_table(temperatures=ANALYTIC_TEMPERATURES, step=0.5):
     """Markdown rows of the analytic mean and its slope per kelvin at a few temperatures."""
     lines = ["| Temperature (C) | Analytic mean | Slope (1/K) |", "|---|---|---|"]
@@ -156,24 +149,67 @@ def analytic_table(temperatures=ANALYTIC_TEMPERATURES, step=0.5):
     return lines
 
 
-def mismatch_table(values, corners, row=MISMATCH_ROW):
-    """Markdown rows: each sample's offset shift and the phase error that it makes, at each corner of the row."""
-    records = [value for value in values if value.row == row and value.sample]
-    if not records:
-        raise ValueError(f"no mismatch samples of {row}")
-    samples = sorted({record.sample for record in records})
-    lines = ["| Corner | Figure | " + " | ".join(f"Sample {k}" for k in samples) + " |",
-             "|---|---|" + "---|" * len(samples)]
-    for corner in [corner for corner in corners if any(record.corner == corner for record in records)]:
-        shifts = {record.sample: record.value for record in records if record.corner == corner}
-        if sorted(shifts) != samples:
-            raise ValueError(f"{row} at {corner} lacks some of samples {samples}")
-        slope = slope_per_mdeg(corners[corner])
-        lines.append(f"| {corner} ({fmt(corners[corner])} C) | offset shift | "
-                     + " | ".join(f"{shifts[k]:.5f}" for k in samples) + " |")
-        lines.append(f"| {corner} ({fmt(corners[corner])} C) | phase error, mdeg | "
-                     + " | ".join(f"{shifts[k] / slope:.1f}" for k in samples) + " |")
+def kelvin(mdeg):
+    """Temperature error in K of a phase error in mdeg, at the sensor's sensitivity."""
+    return mdeg / 1000 / SENSITIVITY_DEG_PER_K
+
+
+def shift_mdeg(shift):
+    """Phase in mdeg of a shift of the bitstream mean."""
+    return shift / MEAN_PER_DEG * 1000
+
+
+def law_formula(law):
+    """c0 + c1 T + c2 T^2 with the signs written out."""
+    c0, c1, c2 = law
+    return f"{c0:.4g} {'-' if c1 < 0 else '+'} {abs(c1):.4g} T {'-' if c2 < 0 else '+'} {abs(c2):.4g} T^2"
+
+
+def law_table(law, temperatures=LAW_TEMPERATURES):
+    """Markdown rows of the sensor's lag, the readout's phase law and the mean with and without it."""
+    lines = ["| Temperature (C) | Sensor lag a (deg) | Readout phase P (mdeg) | Mean, sensor alone | Mean with P |",
+             "|---|---|---|---|---|"]
+    for temp in temperatures:
+        phase = charge_post.law_mdeg(law, temp)
+        lines.append(f"| {fmt(temp)} | {math.degrees(analytic.lag_rad(temp)):.3f} | {phase:.1f} | "
+                     f"{analytic.bitstream_mean(temp):.5f} | {analytic.bitstream_mean(temp, extra_lag_deg=phase / 1000):.5f} |")
     return lines
+
+
+def phase_table(figures, corners, law):
+    """Markdown rows of the readout's phase at each corner and its distance from the law; figures is
+    {corner: {name: value}} of the charge bench's nominal runs."""
+    lines = ["| Corner | Readout phase (mdeg) | In K | P(T) (mdeg) | Distance from P (mdeg) | In K |",
+             "|---|---|---|---|---|---|"]
+    for corner, temp in corners.items():
+        phase = figures[corner]["readout_phase_mdeg"]
+        distance = figures[corner]["readout_phase_deviation_mdeg"]
+        expected = charge_post.law_mdeg(law, temp)
+        if abs(distance - abs(phase - expected)) > 0.05:
+            raise ValueError(f"the charge run at {corner} was judged against another law than {charge_post.LAW.name}")
+        lines.append(f"| {corner} ({fmt(temp)} C) | {phase:.1f} | {kelvin(phase):.3f} | {expected:.1f} | "
+                     f"{distance:.1f} | {kelvin(distance):.3f} |")
+    return lines
+
+
+def offset_table(figures, corners):
+    """Markdown rows of each sample's offset shift with the heater running and off, as a mean, a phase and a
+    temperature; figures is {corner: {sample: {name: value}}}."""
+    lines = ["| Corner | Sample | Running: shift | mdeg | K | Off: shift | mdeg | K |", "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for sample, found in sorted(figures[corner].items()):
+            cells = []
+            for name in OFFSET_FIGURES:
+                shift = found[name]
+                cells += [f"{shift:.5f}", f"{shift_mdeg(shift):.1f}", f"{kelvin(shift_mdeg(shift)):.3f}"]
+            lines.append(f"| {corner} ({fmt(corners[corner])} C) | {sample} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def sample_figures(spec_folder, bench, corners, names, samples=SAMPLES):
+    """{corner: {sample: {name: value}}} from the post.log of each mismatch sample's run."""
+    return {corner: {k: read.read_figures(Path(spec_folder) / bench / f"{corner}_sample_{k}" / "post.log", names)
+                     for k in range(1, samples + 1)} for corner in corners}
 
 
 def wake_table(figures, corners, rows=WAKE_FIGURES):
@@ -263,9 +299,20 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
         specs = read.read_specs([LIMITS, CONFIG])
         return [f"Figures of {run}.", "", *results_table(specs, values, corners, read.read_pending(PENDING))]
 
-    def mismatch():
-        values = read.read_values(Path(spec_folder) / "values.csv")
-        return [f"Figures of {run}.", "", *mismatch_table(values, corners)]
+    def accuracy_law():
+        law = charge_post.read_law()
+        return [f"P(T) = {law_formula(law)} mdeg, T in C, from scripts/{charge_post.LAW.name} "
+                "(`make readout-law`, doc/readout_law.md).", "", *law_table(law)]
+
+    def accuracy_phase():
+        figures = corner_figures(spec_folder, "charge", corners, PHASE_FIGURES)
+        return [f"Printed by the charge bench in {folder_run}.", "",
+                *phase_table(figures, corners, charge_post.read_law())]
+
+    def accuracy_offset():
+        shown = {corner: corners[corner] for corner in OFFSET_CORNERS}
+        figures = sample_figures(spec_folder, "charge", shown, OFFSET_FIGURES)
+        return [f"Printed by the charge bench in {folder_run}.", "", *offset_table(figures, shown)]
 
     def wake():
         figures = corner_figures(spec_folder, "wake", corners, [name for name, _, _ in WAKE_FIGURES])
@@ -331,7 +378,8 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
                 "*Drawn by layout/core.py (`make layout`), which writes this picture.*"]
 
     # make each block on its own, so that one missing input stops no other
-    for name, make in [("analytic", analytic_law), ("results", results), ("mismatch", mismatch), ("wake", wake),
+    for name, make in [("analytic", analytic_law), ("results", results), ("accuracy_law", accuracy_law),
+                       ("accuracy_phase", accuracy_phase), ("accuracy_offset", accuracy_offset), ("wake", wake),
                        ("model", model), ("controller", controller),
                        ("headroom", headroom), ("crossed", crossed), ("plot_mean", plot_mean),
                        ("plot_noise", plot_noise), ("plot_lag", plot_lag), ("plot_linearity", plot_linearity),

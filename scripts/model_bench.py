@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import analytic
+import charge_post
 import conversion_post
 import model_decks
 import model_params
@@ -73,18 +74,12 @@ def block_parameters(setting, folder, cpu):
     model_decks.run_ngspice(deck, cpu=cpu)
     vn, etf, _ = noise_post.estimate(folder)
 
-    # Charge per period with each reference held, as the charge bench makes it
+    # Charge per period with each reference held, as the charge bench makes it, in the sensor's steady state
     deck = model_decks.write_deck("model_charge.spice", ROOT / "benches/charge.spice", folder, header, netlist,
                                   buffers=True)
     model_decks.run_ngspice(deck, cpu=cpu)
-    table = waveform.read_table(folder / "charge.txt", ["v(cmp_clk)", "v(int_rst)", "v(int_chop)",
-                                                        "v(xdut.outp)", "v(xdut.outn)"])
+    table = waveform.read_table(folder / "charge.txt", charge_post.COLUMNS)
     step0, step1, offset_low, offset_high = model_params.charge_steps(table, threshold)
-
-    # The bench sensor's own start-up in the charge run's two periods
-    deck = model_decks.write_deck("model_sensor.spice", ROOT / "benches/model_sensor.spice", folder, header, netlist)
-    model_decks.run_ngspice(deck, cpu=cpu)
-    startup = model_params.sensor_startup(waveform.read_table(folder / "model_sensor.txt", ["thermopile"]))
 
     values = dict(model_params.DEFAULTS)
     for n, (_, folded) in terms.items():
@@ -101,17 +96,14 @@ def block_parameters(setting, folder, cpu):
         "vcm_v": vcm,
     })
 
-    # Each heater-off period holds one slot of the other int_chop state before the swap at slot 5, so
-    # the measured difference is 30/32 of the true one
+    # Each offset period holds one slot of the other int_chop state before the swap at slot 5, so the
+    # measured difference is 30/32 of the true one
     scale = -c_int / (2 * HEATER_PERIOD_S)
     values["int_error_a"] = scale * (offset_high + offset_low) / 2
     values["int_offset_a"] = scale * (offset_high - offset_low) / 2 * 32 / 30
 
-    # Fit the sensor's sensitivity and an extra lag to the charge run's two steps. The steps are first
-    # divided by the sensor's start-up ratios, because the charge run takes them while the thermopile's
-    # DC term still rises, and that moved its mean by 0.018 at 125 C.
-    steady0, steady1 = step0 / startup[0], step1 / startup[1]
-    sensitivity, extra_lag = model_params.fit_sensor(values, steady0, steady1, setting["temp"], setting["vddh"])
+    # Fit the sensor's sensitivity and an extra lag to the charge run's two steady-state steps
+    sensitivity, extra_lag = model_params.fit_sensor(values, step0, step1, setting["temp"], setting["vddh"])
     values["sensitivity_v_per_w"] = sensitivity
     values["extra_lag_deg"] = extra_lag
 
@@ -133,15 +125,12 @@ def block_parameters(setting, folder, cpu):
     figure("charge_step0_mv", step0 * 1e3)
     figure("charge_step1_mv", step1 * 1e3)
     figure("charge_mu", step0 / (step0 - step1))
-    figure("sensor_startup0", startup[0])
-    figure("sensor_startup1", startup[1])
-    figure("charge_mu_steady", steady0 / (steady0 - steady1))
     figure("fitted_sensitivity_v_per_w", sensitivity)
     figure("fitted_fundamental_mvpp", model_params.fundamental_vpp(values) * 1e3)
     figure("fitted_extra_lag_mdeg", extra_lag * 1000)
     figure("fitted_lag_mdeg", (values["gm1_lag_deg"] + extra_lag) * 1000)
     print(f"fitted_sensitivity_v_per_w and fitted_extra_lag_mdeg are fitted so that the model's steps equal the "
-          f"charge run's, taken to the steady state by the sensor's start-up ratios; the sensor's own 0.405 V/W gives {model_params.PLAN_FUNDAMENTAL_VPP * 1e3:g} mVpp at 25 C "
+          f"charge run's steady-state ones; the sensor's own 0.405 V/W gives {model_params.PLAN_FUNDAMENTAL_VPP * 1e3:g} mVpp at 25 C "
           f"and 2.5 mW, and fitted_lag_mdeg (gm term and extra lag) stands beside the AC's "
           f"{values['gm1_lag_deg'] * 1000:.1f} mdeg folded and {static_lag * 1000:.1f} mdeg static at 115 kHz",
           flush=True)

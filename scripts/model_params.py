@@ -212,17 +212,12 @@ def comparator_offset(table, threshold):
 # Charge per period
 
 def charge_steps(table, threshold):
-    """(step0, step1, offset of int_chop low, offset of int_chop high), V per period, from the charge run."""
-    steps, chopped = charge_post.period_steps(table, threshold)
-    states = [chopped[k] for k in charge_post.OFFSET_PERIODS]
-    if sorted(states) != [False, True]:
-        raise ParameterError("the heater-off periods do not hold one period of each int_chop state")
-    offset = {chopped[k]: steps[k] for k in charge_post.OFFSET_PERIODS}
+    """(step0, step1, offset of int_chop low, offset of int_chop high), V per period, from the charge run.
 
-    def reference(periods):
-        return float(np.mean([steps[k] - offset[chopped[k]] for k in periods]))
-
-    return reference(charge_post.PHI0_PERIODS), reference(charge_post.PHI1_PERIODS), offset[False], offset[True]
+    The references are the steady-state steps with the offset of their own int_chop state taken out,
+    and the offsets are those with the heater running, as the charge bench's figures take them."""
+    found = charge_post.charges(table, threshold)
+    return found["step0"], found["step1"], found["offset"][False], found["offset"][True]
 
 
 def demodulated(time, value, period, reference, period_s=HEATER_PERIOD_S):
@@ -240,21 +235,6 @@ def demodulated(time, value, period, reference, period_s=HEATER_PERIOD_S):
     edges = period * period_s + np.array([first, last + 1]) * period_s / SLOTS
     window = np.diff(np.interp(edges, grid, integral))[0]
     return float(2 * window - integral[-1])
-
-
-def sensor_startup(table, periods=60):
-    """Ratios of the sensor's charge in the charge run's periods to its steady charge, for phi0 and phi1.
-
-    The charge run holds phi0 in the first heater period after the heater starts and phi1 in the
-    second; the steady charges come from periods periods - 2 and periods - 1."""
-    time, value = table["time"], table["thermopile"]
-    ratios = []
-    for reference, period in ((0, 0), (1, 1)):
-        steady = demodulated(time, value, periods - 2 + reference, reference)
-        if steady == 0:
-            raise ParameterError("the sensor gives no steady charge")
-        ratios.append(demodulated(time, value, period, reference) / steady)
-    return tuple(ratios)
 
 
 def window_charge(values, reference, temp_c, vddh, period_s=HEATER_PERIOD_S):

@@ -75,3 +75,25 @@ def test_garbled_harmonics_fail(harmonics):
 def test_equal_references_fail():
     with pytest.raises(ValueError):
         analytic.bitstream_mean(25, 135, 135)
+
+
+@pytest.mark.parametrize("temp, slope", [(-40, 0.02156), (25, 0.02208), (125, 0.02385)])
+def test_mean_slope_per_degree_of_extra_lag(temp, slope):
+    print(f"the mean moves by {slope} per degree of extra lag at {temp} C")
+    assert analytic.mean_slope_per_deg(temp) == pytest.approx(slope, abs=2e-5)
+
+
+def test_extra_lag_delays_every_harmonic_by_its_multiple():
+    print("an extra lag of 10 deg on the fundamental alone equals a reference 10 deg earlier")
+    lag = analytic.lag_rad(25)
+    delayed = analytic.demodulated_charge(math.radians(112.5), lag, 1, math.radians(10))
+    assert delayed == pytest.approx(analytic.demodulated_charge(math.radians(102.5), lag, 1), rel=1e-12)
+    print("and 30 deg on the third harmonic")
+    third = analytic.demodulated_charge(math.radians(112.5), lag, 3, math.radians(10)) - delayed
+    expected = math.exp(-math.sqrt(3) * lag) / 9 * math.cos(3 * math.radians(112.5) - math.sqrt(3) * lag - math.radians(30))
+    assert third == pytest.approx(expected, rel=1e-9)
+
+
+def test_extra_lag_raises_the_mean():
+    print("a lag of 0.1 deg raises the mean at 25 C by 0.0022")
+    assert analytic.bitstream_mean(25, extra_lag_deg=0.1) - analytic.bitstream_mean(25) == pytest.approx(0.00221, abs=2e-5)

@@ -182,7 +182,7 @@ def test_limits_of_the_project_read():
     assert read.read_corners(datasheet.LIMITS) == CORNERS
 
 
-# offset shift as a phase error
+# analytic law
 
 def test_analytic_table_known_answer():
     print("the law gives 0.5084 at 25 C, and its slope matches the rise from -40 to 125 C in size")
@@ -192,28 +192,65 @@ def test_analytic_table_known_answer():
     assert 0.5 * (0.8048 - 0.3170) / 165 < slope < 2 * (0.8048 - 0.3170) / 165
 
 
-def test_slope_agrees_with_the_analytic_mean_over_temperature():
-    print("the mean's slope per mdeg times the phase's slope per kelvin is the mean's slope per kelvin")
-    for temp in (-40.0, 25.0, 125.0):
-        per_kelvin = (analytic.bitstream_mean(temp + 0.01) - analytic.bitstream_mean(temp - 0.01)) / 0.02
-        phase_per_kelvin = math.degrees(analytic.lag_rad(temp + 0.01) - analytic.lag_rad(temp - 0.01)) / 0.02 * 1e3
-        assert datasheet.slope_per_mdeg(temp) * phase_per_kelvin == pytest.approx(per_kelvin, rel=1e-3)
+# accuracy
+
+CASE_LAW = (30.0, -0.2, 0.0021)
 
 
-def test_mismatch_table_known_answer(tmp_path):
-    slope = datasheet.slope_per_mdeg(25.0)
-    text = "".join(f"offset_shift,tt sample {k},{k * 1000 * slope},,schematic\n" for k in (1, 2))
-    text += "".join(f"offset_shift,ss_hot sample {k},0.002,,schematic\n" for k in (2, 1))
-    lines = datasheet.mismatch_table(values(tmp_path, text), CORNERS)
-    assert lines[3] == "| tt (25 C) | phase error, mdeg | 1000.0 | 2000.0 |"
-    assert lines[4].startswith("| ss_hot (125 C) | offset shift | 0.00200 | 0.00200 |")
+def test_law_formula_signs():
+    assert datasheet.law_formula((38.06, -0.2228, 0.001357)) == "38.06 - 0.2228 T + 0.001357 T^2"
+    assert datasheet.law_formula((-1.0, 0.5, -0.002)) == "-1 + 0.5 T - 0.002 T^2"
 
 
-def test_mismatch_table_with_a_missing_sample_fails(tmp_path):
-    text = "offset_shift,tt sample 1,0.001,,schematic\noffset_shift,tt sample 2,0.001,,schematic\n" \
-           "offset_shift,ss_hot sample 1,0.002,,schematic\n"
-    with pytest.raises(ValueError, match="ss_hot"):
-        datasheet.mismatch_table(values(tmp_path, text), CORNERS)
+def test_law_table_known_answer():
+    print("50 mdeg of readout phase adds 0.05 deg times the slope to the sensor's mean")
+    lines = datasheet.law_table((50.0, 0.0, 0.0), [-40, 25, 125])
+    assert lines[2] == "| -40 | 35.111 | 50.0 | 0.31704 | 0.31812 |"
+    assert lines[3] == "| 25 | 43.810 | 50.0 | 0.50845 | 0.50955 |"
+    assert lines[4] == "| 125 | 56.835 | 50.0 | 0.80485 | 0.80604 |"
+    print("a law rising by 1 mdeg/C gives 75 mdeg at 25 C")
+    assert datasheet.law_table((50.0, 1.0, 0.0), [25])[2] == "| 25 | 43.810 | 75.0 | 0.50845 | 0.51010 |"
+
+
+def test_phase_table_from_cases():
+    print("the case's phases against P(T) = 30 - 0.2 T + 0.0021 T^2, in mdeg and in K at 0.132 deg/K")
+    figures = datasheet.corner_figures(CASES, "charge", CORNERS, datasheet.PHASE_FIGURES)
+    lines = datasheet.phase_table(figures, CORNERS, CASE_LAW)
+    assert lines[2:] == ["| tt (25 C) | 33.3 | 0.252 | 26.3 | 7.0 | 0.053 |",
+                         "| ss_cold (-40 C) | 55.0 | 0.417 | 41.4 | 13.6 | 0.103 |",
+                         "| ss_hot (125 C) | 60.0 | 0.455 | 37.8 | 22.2 | 0.168 |",
+                         "| ff_hot (125 C) | 20.0 | 0.152 | 37.8 | 17.8 | 0.135 |"]
+
+
+def test_phase_table_against_another_law_fails():
+    figures = datasheet.corner_figures(CASES, "charge", CORNERS, datasheet.PHASE_FIGURES)
+    with pytest.raises(ValueError, match="another law"):
+        datasheet.phase_table(figures, CORNERS, (30.0, -0.2, 0.0))
+
+
+def test_offset_table_from_cases():
+    print("0.000222 of mean is 10 mdeg and 0.0758 K")
+    shown = {"tt": 25.0, "ss_hot": 125.0}
+    lines = datasheet.offset_table(datasheet.sample_figures(CASES, "charge", shown, datasheet.OFFSET_FIGURES), shown)
+    assert len(lines) == 12
+    assert lines[2] == "| tt (25 C) | 1 | 0.00022 | 10.0 | 0.076 | 0.00044 | 20.0 | 0.152 |"
+    assert lines[6] == "| tt (25 C) | 5 | 0.00111 | 50.0 | 0.379 | 0.00222 | 100.0 | 0.758 |"
+    assert lines[8] == "| ss_hot (125 C) | 2 | 0.00444 | 200.0 | 1.515 | 0.00002 | 1.0 | 0.008 |"
+
+
+def test_offset_table_with_a_missing_sample_fails(tmp_path):
+    shutil.copytree(CASES / "charge", tmp_path / "charge")
+    (tmp_path / "charge" / "ss_hot_sample_4" / "post.log").unlink()
+    with pytest.raises(ValueError, match="ss_hot_sample_4"):
+        datasheet.sample_figures(tmp_path, "charge", {"tt": 25.0, "ss_hot": 125.0}, datasheet.OFFSET_FIGURES)
+
+
+def test_offset_table_without_the_heater_off_figure_fails(tmp_path):
+    shutil.copytree(CASES / "charge", tmp_path / "charge")
+    path = tmp_path / "charge" / "tt_sample_2" / "post.log"
+    path.write_text(path.read_text().replace("offset_shift_off", "offset_shift_of"))
+    with pytest.raises(ValueError, match="offset_shift_off"):
+        datasheet.sample_figures(tmp_path, "charge", {"tt": 25.0}, datasheet.OFFSET_FIGURES)
 
 
 # headroom and crossed tables

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
+import charge_post
 import datasheet
 import datasheet_plots
 import datasheet_read as read
@@ -47,6 +48,7 @@ def wake_table(path):
 def made_up_spec(folder):
     """A spec folder as `make test` leaves it, with made-up figures."""
     shutil.copytree(CASES / "conversion", folder / "conversion")
+    shutil.copytree(CASES / "charge", folder / "charge")
     text = "row,where,value,unit,netlist\n"
     for spec in read.read_specs([datasheet.LIMITS, datasheet.CONFIG]):
         if spec["figure"].split(".")[0] == "model":
@@ -85,6 +87,7 @@ def workspace(tmp_path, monkeypatch):
     pending = tmp_path / "pending"
     pending.write_text("tdsense:spec:model_agreement        a made-up reason\n")
     monkeypatch.setattr(datasheet, "PENDING", pending)
+    monkeypatch.setattr(charge_post, "LAW", CASES / "readout_law.txt")
     return made_up_spec(tmp_path / "spec"), doc
 
 
@@ -97,6 +100,9 @@ def test_whole_datasheet_from_made_up_runs(workspace):
     assert "| model_agreement | at most 0.02 | pending |" in text
     assert "| Agreement of the two means |  | 2.5 | 2.5 | 2.5 | 2.5 |" in text
     assert "| Violations after detailed routing |  | 3 |" in text
+    assert "P(T) = 30 - 0.2 T + 0.0021 T^2 mdeg" in text
+    assert "| ss_hot (125 C) | 60.0 | 0.455 | 37.8 | 22.2 | 0.168 |" in text
+    assert "| ss_hot (125 C) | 5 | 0.00111 | 50.0 | 0.379 | 0.00002 | 1.0 | 0.008 |" in text
     rows = {}
     for line in text.splitlines():
         if line.startswith("| "):

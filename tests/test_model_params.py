@@ -248,28 +248,17 @@ def test_parameter_file_round_trip(tmp_path):
             model_params.read_params(path)
 
 
-def sensor_run(early_gain, periods=62, points_per_period=2048):
-    """A fundamental with the law's lag at 25 C whose amplitude is early_gain for the first three periods."""
+def sensor_run(periods=62, points_per_period=2048):
+    """A fundamental with the law's lag at 25 C."""
     period = 1 / HEATER_HZ
     time = np.linspace(0, periods * period, periods * points_per_period + 1)
     lag = analytic.lag_rad(25)
-    wave = np.sin(2 * np.pi * HEATER_HZ * time - lag) * np.where(time < 3 * period, early_gain, 1.0)
-    return {"time": time, "thermopile": wave}
-
-
-def test_steady_sensor_has_no_startup():
-    print("a steady fundamental gives start-up ratios of 1")
-    assert model_params.sensor_startup(sensor_run(1.0)) == pytest.approx((1.0, 1.0), abs=1e-6)
-
-
-def test_startup_ratios_follow_the_early_amplitude():
-    print("half the amplitude in the first periods gives ratios of 0.5, so the steps double")
-    assert model_params.sensor_startup(sensor_run(0.5)) == pytest.approx((0.5, 0.5), abs=1e-6)
+    return {"time": time, "thermopile": np.sin(2 * np.pi * HEATER_HZ * time - lag)}
 
 
 def test_demodulated_fundamental_follows_the_law():
     print("phi0 and phi1 of a pure fundamental balance at the law's first-harmonic mean")
-    run = sensor_run(1.0)
+    run = sensor_run()
     q0 = model_params.demodulated(run["time"], run["thermopile"], 40, 0)
     q1 = model_params.demodulated(run["time"], run["thermopile"], 41, 1)
     expected = analytic.demodulated_charge(math.radians(112.5), analytic.lag_rad(25), 1)
@@ -277,6 +266,7 @@ def test_demodulated_fundamental_follows_the_law():
     assert q0 / (q0 - q1) == pytest.approx(expected / (expected - other), abs=1e-5)
 
 
-def test_short_sensor_run_fails():
+def test_period_outside_the_sensor_run_fails():
+    run = sensor_run(periods=40)
     with pytest.raises(ParameterError):
-        model_params.sensor_startup(sensor_run(1.0, periods=40))
+        model_params.demodulated(run["time"], run["thermopile"], 40, 0)
