@@ -15,18 +15,18 @@ RECORD = ROOT / "doc" / "charge_precision.md"
 BENCHES = ("charge", "charge_fine")
 TEMP_C = 25.0
 THRESHOLD = 0.6
-SHOWN = [("step0_mv", "Reference step, phi0 (mV)", 4), ("step1_mv", "Reference step, phi1 (mV)", 4),
-         ("offset_step_mv", "Offset step, heater running (mV)", 5),
-         ("offset_step_off_mv", "Offset step, heater off (mV)", 5), ("charge_mu", "Mean", 6),
+SHOWN = [("step0_mv", "Reference step, phi0 (mV)", 3), ("step1_mv", "Reference step, phi1 (mV)", 3),
+         ("offset_step_mv", "Offset step, heater running (mV)", 4),
+         ("offset_step_off_mv", "Offset step, heater off (mV)", 4), ("charge_mu", "Mean", 6),
          ("offset_shift", "Offset shift, heater running", 6), ("offset_shift_off", "Offset shift, heater off", 6),
-         ("readout_phase_mdeg", "Readout phase (mdeg)", 4)]
+         ("readout_phase_mdeg", "Readout phase (mdeg)", 1)]
 
 
 def record_text(found, seconds, command, commit):
     rows = []
     for name, label, digits in SHOWN:
         bench, fine = found["charge"][name], found["charge_fine"][name]
-        rows.append(f"| {label} | {bench:.{digits}g} | {fine:.{digits}g} | {bench - fine:.2g} |")
+        rows.append(f"| {label} | {bench:.{digits}f} | {fine:.{digits}f} | {bench - fine:+.{digits}f} |")
     rows.append(f"| CPU time (s) | {seconds['charge']:.0f} | {seconds['charge_fine']:.0f} | |")
     table = "\n".join(rows)
     return f"""# Charge bench precision

@@ -93,8 +93,11 @@ Mismatch, five fixed-seed samples at tt (`--samples 5`):
 |---|---|---|---|---|---|---|---|
 | Bitstream mean, distance from the analytic value | at most 0.03 | 0.0072 (33 ones) | 0.0084 (32 ones) | 0.0072 (33 ones) | 0.0072 (33 ones) | 0.0084 (32 ones) | conversion |
 | Readout current (printed; the row judges the nominal run) | at most 300 uA at tt | 305.4 uA | 288.3 uA | 302.8 uA | 296.1 uA | 304.7 uA | conversion |
-| Offset shift, offset step over the step per count, at tt (own) | at most 0.005 | 0.00071 | 0.00103 | 0.00100 | 0.00166 | 0.00038 | charge |
-| Offset shift, offset step over the step per count, at ss_hot (own) | at most 0.005 | 0.00269 | 0.00236 | 0.00139 | 0.00160 | 0.00055 | charge |
+| Offset shift with the heater off and the sensor cold, at tt (own, then at most 0.005) | | 0.00071 | 0.00103 | 0.00100 | 0.00166 | 0.00038 | charge |
+| The same at ss_hot (own, then at most 0.005) | | 0.00269 | 0.00236 | 0.00139 | 0.00160 | 0.00055 | charge |
+
+The two offset rows above are those of the charge bench in that run. The bench and the row have changed since
+(see Accuracy below), and the present figures are given there.
 
 In three of the five samples the readout current is 302.8 to 305.4 uA, above the 300 uA that the row sets for the
 nominal run at tt. The row does not judge samples, but mismatch moves the current by up to 5.1% from the nominal
@@ -106,6 +109,38 @@ tests/faults/halved_gm_bias.patch (the bias branch that sets vcm mirrors 1:1 ins
 at half its current and the gm that the model takes falls) by noise; tests/faults/int_chop_restart.patch (int_chop
 toggles at the last decision of a conversion and no longer restarts low) by logic_bench; and, in signoff/core.toml,
 tests/faults/unstrapped_column.patch by LVS.
+
+### Accuracy
+
+An untrimmed reading errs by what the readout adds to the sensor's phase: its own phase, which moves over the
+corners, and the offset residual that mismatch leaves after the chopping. The charge bench measures both. After
+the release it runs one period of recovery, an offset pair (one period of each int_chop state) with the heater
+off, a period in which the heater starts, an offset pair with the heater switching, three periods in which the
+sensor's heat settles, and one period each with phi0 and phi1. Its sensor (`etf_gated`) is held at the heater's
+mean power until the three settling periods, so that both offset pairs see the thermopile's DC term and the
+references are taken in the steady state. The bench prints the offset step and shift of each pair, the mean of
+the two references, and the readout's phase: the mean against the analytic one through the analytic mean's
+slope per degree of extra lag (0.0216, 0.0221 and 0.0238 at -40, 25 and 125 C), positive for a lag. One run at
+tt takes 134 CPU seconds (the bench's run of `make charge-precision`).
+
+The phase's trend with temperature is the law P(T) in `scripts/readout_law.txt`, the quadratic through nominal
+runs at tt at -40, 25 and 125 C (`make readout-law`, doc/readout_law.md). The own row readout_phase holds the
+phase of every corner within 20 mdeg of P at the corner's temperature, and the own row offset_shift holds the
+shift with the heater running within 0.0005 of mean in five samples at tt and ss_hot.
+
+| Corner | Readout phase | Distance from P(T) | Offset shift, nominal, heater running and off |
+|---|---|---|---|
+| tt (25 C) | 33.3 mdeg (0.25 K) | 0.0 mdeg (a point of the law) | 0.00090, 0.00090 |
+| ss_cold (-40 C) | 83.7 mdeg (0.63 K) | **34.6 mdeg** | 0.00152, 0.00156 |
+| ss_hot (125 C) | 30.2 mdeg (0.23 K) | 1.2 mdeg | 0.00143, 0.00148 |
+| ff_hot (125 C) | 33.3 mdeg (0.25 K) | 1.9 mdeg | 0.00095, 0.00093 |
+
+The figures come from `signoff sim signoff/tdsense.toml charge --corner ss_cold,ss_hot,ff_hot --samples 0` and the
+nominal tt run of `--corner tt,ss_hot --samples 5`, on the circuit and bench of commit 2c23e86. In the five samples the shift with the heater running
+is 0.00037 to 0.00190 at tt and 0.00107 to 0.00301 at ss_hot (`--corner tt,ss_hot --samples 5`), and the shift
+with the heater off lies within 0.0001 of it in every run. Both rows miss and stand in signoff/pending. Of the
+nominal shift at tt, 0.00038 is the thermopile's DC term (doc/failures.md). At reltol 1e-4 the offset step at
+tt moves by 8 uV and the mean by 0.00003 (doc/charge_precision.md).
 
 ### Runs outside CI
 
@@ -119,6 +154,11 @@ tests/faults/unstrapped_column.patch by LVS.
   compares the 64 decisions and the integrator's voltage at each strobe: 0 decisions differ, and the strobe
   voltages differ by at most 0.59 mV. The bench's run took 1359 CPU seconds and the fine run 2593, both at once
   with other runs on the machine.
+- `make readout-law` runs the charge bench at tt at -40, 25 and 125 C and writes the readout's phase law P(T)
+  into `scripts/readout_law.txt`, which the charge bench's post and the datasheet read, with its record in
+  doc/readout_law.md. Run it again whenever the readout's circuit changes, and commit both files.
+- `make charge-precision` runs the charge bench at tt at its reltol of 1e-3 and a copy at 1e-4, and writes the
+  figures of both into doc/charge_precision.md.
 - `make model-records` runs the model with its tt parameters from -40 to 125 C in 5 C steps, one 60 ms conversion
   each, and one conversion of 65,536 periods for a bitstream spectrum (doc/model_records.md).
 - `make datasheet` rebuilds the datasheet's tables and plots (doc/datasheet.md) from the last `make test` and `make
@@ -252,7 +292,9 @@ heater power drives a thermal RC line whose far end is at ambient and whose RC p
 diffusivity follows T^-1.8. The thermopile is 7.1 kOhm in eight segments with its n-well junction capacitance,
 67.4 fF at each segment end (a 10 by 10 um dpantenna at 0.75 V of reverse bias), and its midpoint is on vcm.
 `tests/test_etf.py` holds the model's phase at
-115 kHz and 345 kHz within 0.5 deg of phi = -r sqrt(pi f / D) at -40, 25 and 125 C.
+115 kHz and 345 kHz within 0.5 deg of phi = -r sqrt(pi f / D) at -40, 25 and 125 C. The charge bench uses
+`etf_gated`, the same line and thermopile with a gate input: while the gate is low, the line is driven by a
+constant power in place of the heater's, and the heater stays an electrical load.
 
 ## Analytic value
 

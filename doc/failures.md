@@ -604,3 +604,29 @@ before had no capitals in their paths.
 Fix: the bench copies each quoted $ROOT file into its run folder under a lowercase name and names it relative to
 that folder, as signoff does for the deck benches (tests/test_model_decks.py). A charge deck written this way into a
 folder with capitals gave the same steps as before.
+
+## Charge bench: reference steps taken in the sensor's start-up
+
+The charge bench took phi0 and phi1 in the first two heater periods after the heater started, from a cold
+sensor, and its mean at tt read 0.51404 against 0.50918 once the references were taken in the steady state.
+
+Cause: the thermopile's DC term still rose in those periods and the line's response to the heater had not
+settled. The bench sensor alone, with an ideal heater at 27 C, moved the mean by 0.0038 in the first period
+and still by 0.00008 three periods after the heater's first pulse. The model bench divided the steps by
+start-up ratios from a sensor-only run, which left the correction of a start-up 40 times the budget's tenth
+to a separate simulation.
+
+Fix: the charge bench's sensor (`etf_gated`) holds its line at the heater's mean power until its heat is let
+in at slot 8 of a heater period, where the heater's switched part has no mean over the half period on either
+side, and the references are taken three periods later. The sensor alone then moves the mean by at most
+0.00003 at -40, 25 and 125 C (tests/test_charge_startup.py), against 0.00007 at 125 C one period earlier. The
+model bench fits the charge run's steps as they are, and its sensor-only run is gone.
+
+## Charge bench: the thermopile's DC term reads as an offset
+
+With the sensor's line held at the heater's mean power in the offset periods, the nominal offset step at tt
+is -0.138 mV a period (offset shift 0.00090), against -0.080 mV (0.00052) with the line held cold in the same
+periods (a copy of the charge bench with the held power set to 0, nominal at tt). The thermopile's DC term,
+about 1 mV at the readout's input, so leaves -0.058 mV a period, 0.00038 of mean or 17 mdeg, that the
+reference's own window does not cancel. Every conversion period carries the DC term, so the bench keeps it in
+both offset pairs and the row offset_shift counts it. Not fixed: the offset row stays pending (signoff/pending).
