@@ -30,7 +30,7 @@ venable enable 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 .param t_sensor={t_release+6*period+3*clk_period}
 vsensor_gate sensor_gate 0 pwl(0 0 {t_sensor} 0 {t_sensor+1n} 1)
 * The held power is 0.971 of vddh^2 / 2R (the charge run at tt heats with 0.977); 5% of error in it
-* moves the mean by less than 0.00001 at period 10.
+* moves the mean by about 0.00001 at period 10 (the sensor alone at 25 C).
 xetf hout vssh etfp etfn vcm vdd sensor_gate etf_gated power={0.971*vddh*vddh/576}
 
 * The bench, not the comparator, picks the reference: the decision level at the slot 5 that ends a

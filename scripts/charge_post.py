@@ -108,6 +108,12 @@ def law_mdeg(law, temp_c):
     return c0 + c1 * temp_c + c2 * temp_c ** 2
 
 
+def law_formula(law):
+    """c0 + c1 T + c2 T^2 with the signs written out."""
+    c0, c1, c2 = law
+    return f"{c0:.4g} {'-' if c1 < 0 else '+'} {abs(c1):.4g} T {'-' if c2 < 0 else '+'} {abs(c2):.4g} T^2"
+
+
 def figures(table, threshold, temp_c, law):
     """Charge per period for each reference, the offsets with the heater running and off, the mean that the
     references give, its shifts by the offsets, and the readout's phase against the law."""

@@ -159,12 +159,6 @@ def shift_mdeg(shift):
     return shift / MEAN_PER_DEG * 1000
 
 
-def law_formula(law):
-    """c0 + c1 T + c2 T^2 with the signs written out."""
-    c0, c1, c2 = law
-    return f"{c0:.4g} {'-' if c1 < 0 else '+'} {abs(c1):.4g} T {'-' if c2 < 0 else '+'} {abs(c2):.4g} T^2"
-
-
 def law_table(law, temperatures=LAW_TEMPERATURES):
     """Markdown rows of the sensor's lag, the readout's phase law and the mean with and without it."""
     lines = ["| Temperature (C) | Sensor lag a (deg) | Readout phase P (mdeg) | Mean, sensor alone | Mean with P |",
@@ -301,7 +295,7 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
 
     def accuracy_law():
         law = charge_post.read_law()
-        return [f"P(T) = {law_formula(law)} mdeg, T in C, from scripts/{charge_post.LAW.name} "
+        return [f"P(T) = {charge_post.law_formula(law)} mdeg, T in C, from scripts/{charge_post.LAW.name} "
                 "(`make readout-law`, doc/readout_law.md).", "", *law_table(law)]
 
     def accuracy_phase():

@@ -56,7 +56,6 @@ def law_text(coefficients, phases):
 
 
 def record_text(coefficients, phases, cpu_seconds, commit):
-    c0, c1, c2 = coefficients
     rows = "\n".join(f"| {temp:g} | {phase:.1f} | {phase / 132:.3f} |" for temp, phase in sorted(phases.items()))
     return f"""# Readout phase law
 
@@ -64,7 +63,7 @@ The readout adds its own phase to the sensor's. Its trend with temperature is th
 charge bench's `readout_phase_deviation_mdeg` and the datasheet take from `scripts/readout_law.txt`. It is set
 from three nominal charge runs at tt and at -40, 25 and 125 C, as the quadratic through their phases:
 
-    P(T) = {c0:.4g} + {c1:.4g} T + {c2:.4g} T^2 mdeg, T in C
+    P(T) = {charge_post.law_formula(coefficients)} mdeg, T in C
 
 | Temperature (C) | Readout phase (mdeg) | In kelvin at 0.132 deg/K |
 |---|---|---|

@@ -205,6 +205,11 @@ def test_law_reads_its_coefficients(tmp_path):
     assert charge_post.law_mdeg(law, -40.0) == pytest.approx(92.1, abs=1e-9)
 
 
+def test_law_formula_signs():
+    assert charge_post.law_formula((38.06, -0.2228, 0.001357)) == "38.06 - 0.2228 T + 0.001357 T^2"
+    assert charge_post.law_formula((-1.0, 0.5, -0.002)) == "-1 + 0.5 T - 0.002 T^2"
+
+
 @pytest.mark.parametrize("text", ["c0 1\nc1 2\n", "c0 1\nc1 2\nc2 x\n", "c0 1\nc1 2\nc2 3\nc2 3\n",
                                   "c0 1\nc1 2\nc3 3\n", "c0 1 2\nc1 2\nc2 3\n", "c0 nan\nc1 2\nc2 3\n", ""])
 def test_garbled_law_fails(tmp_path, text):

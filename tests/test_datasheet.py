@@ -197,11 +197,6 @@ def test_analytic_table_known_answer():
 CASE_LAW = (30.0, -0.2, 0.0021)
 
 
-def test_law_formula_signs():
-    assert datasheet.law_formula((38.06, -0.2228, 0.001357)) == "38.06 - 0.2228 T + 0.001357 T^2"
-    assert datasheet.law_formula((-1.0, 0.5, -0.002)) == "-1 + 0.5 T - 0.002 T^2"
-
-
 def test_law_table_known_answer():
     print("50 mdeg of readout phase adds 0.05 deg times the slope to the sensor's mean")
     lines = datasheet.law_table((50.0, 0.0, 0.0), [-40, 25, 125])

@@ -121,7 +121,7 @@ mean power until the three settling periods, so that both offset pairs see the t
 references are taken in the steady state. The bench prints the offset step and shift of each pair, the mean of
 the two references, and the readout's phase: the mean against the analytic one through the analytic mean's
 slope per degree of extra lag (0.0216, 0.0221 and 0.0238 at -40, 25 and 125 C), positive for a lag. One run at
-tt takes 134 CPU seconds (the bench's run of `make charge-precision`).
+tt takes 134 to 148 CPU seconds (the bench's runs of `make charge-precision`, with other runs on the machine).
 
 The phase's trend with temperature is the law P(T) in `scripts/readout_law.txt`, the quadratic through nominal
 runs at tt at -40, 25 and 125 C (`make readout-law`, doc/readout_law.md). The own row readout_phase holds the
