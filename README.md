@@ -138,7 +138,9 @@ shift with the heater running within 0.0005 of mean in five samples at tt and ss
 The figures come from `signoff sim signoff/tdsense.toml charge --corner ss_cold,ss_hot,ff_hot --samples 0` and the
 nominal tt run of `--corner tt,ss_hot --samples 5`, on the circuit and bench of commit 2c23e86. In the five samples the shift with the heater running
 is 0.00037 to 0.00190 at tt and 0.00107 to 0.00301 at ss_hot (`--corner tt,ss_hot --samples 5`), and the shift
-with the heater off lies within 0.0001 of it in every run. Both rows miss and stand in signoff/pending. Of the
+with the heater off lies within 0.0001 of it in every run. Mismatch also moves the phase, to 26.7 to 36.8 mdeg
+at tt and 0.6 to 36.7 mdeg at ss_hot in the same samples; the row readout_phase judges the nominal runs. Both
+rows miss and stand in signoff/pending. Of the
 nominal shift at tt, 0.00038 is the thermopile's DC term (doc/failures.md). At reltol 1e-4 the offset step at
 tt moves by 8 uV and the mean by 0.00003 (doc/charge_precision.md).
 
@@ -266,7 +268,7 @@ make datasheet      # the datasheet's tables and plots from the last make test a
 `make sim` prints `bitstream_mean`, `analytic_mean` and `mean_error` among the figures of the conversion bench. It
 took 1359 CPU seconds at tt (the conversion run of `make accuracy`, with other runs on the machine), against the 5
 minutes of the plan (see the pending list). `make test` runs every bench at every corner. `make headroom`, `make
-crossed` and `make accuracy` are not part of CI; their results are recorded in doc/ and under Runs outside CI
+crossed`, `make accuracy`, `make readout-law` and `make charge-precision` are not part of CI; their results are recorded in doc/ and under Runs outside CI
 above.
 
 ## Files
