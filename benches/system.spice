@@ -1,8 +1,9 @@
 * tdsense system harness
 
-* The macro with its sensor, supplies and the controller in Icarus. A deck that includes this defines
-* the model controller and the enable source, and joins the controller's decision input (decision) and
-* the heater buffer's input (heat_drive) to their sources.
+* The macro with its supplies and the controller in Icarus. A deck that includes this defines the
+* model controller, the enable source and the sensor (its heater on hout and vssh, its midpoint on vcm),
+* and joins the controller's decision input (decision) and the heater buffer's input (heat_drive) to
+* their sources.
 
 .param clk_period={1/3.68e6}
 
@@ -34,9 +35,6 @@ vreset rst_n 0 pwl(0 0 500n 0 500.2n {vdd})
 abridge_in [clk rst_n enable decision] [clk_d rst_n_d enable_d bs_d] to_digital
 acontroller [clk_d rst_n_d enable_d bs_d] [heat_d chop_d ph_d cmp_clk_d int_rst_d int_chop_d pd_d done_d] controller
 abridge_out [heat_d chop_d ph_d cmp_clk_d int_rst_d int_chop_d pd_d done_d] [heat_c chop_c ph_c cmp_clk_c int_rst_c int_chop_c pd_c done] to_analog
-
-* Sensor, its heater on hout and its midpoint on vcm
-xetf hout vssh etfp etfn vcm vdd etf
 
 * Macro
 xdut vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs tdsense
