@@ -63,6 +63,15 @@ MODEL_FIGURES = [
     ("speed_ratio", "Transistor CPU time a period over the model's", ""),
     ("transistor_cpu_s", "CPU time of the transistor conversion", "s"),
 ]
+ELECTRICAL_FIGURES = [
+    ("conversion", "iref_v", "iref pin voltage while converting, the reference's compliance", "V"),
+    ("wake", "iref_pd_v", "iref pin voltage in power-down", "V"),
+    ("heater", "on_current_ma", "Heater current while on, 288 Ohm heater", "mA"),
+    ("lag", "etfp_ff", "etfp capacitance at 115 kHz", "fF"),
+    ("lag", "etfn_ff", "etfn capacitance at 115 kHz", "fF"),
+    ("conversion", "bs_delay_ns", "bs valid after cmp_clk rises, longest of the conversion", "ns"),
+    ("conversion", "idd_ua", "Readout current, heater excluded", "uA"),
+]
 CONTROLLER_FIGURES = [
     ("failures", "Failed checks of the controller bench around the model", ""),
     ("unknown_outputs", "Output bits X or Z after reset, RTL", ""),
@@ -218,6 +227,16 @@ def wake_table(figures, corners, rows=WAKE_FIGURES):
     return lines
 
 
+def electrical_figures(spec_folder, corners, rows=ELECTRICAL_FIGURES):
+    """{corner: {bench.name: value}} of the electrical table, each from its own bench's post.log."""
+    found = {corner: {} for corner in corners}
+    for bench in sorted({bench for bench, _, _, _ in rows}):
+        names = [name for owner, name, _, _ in rows if owner == bench]
+        for corner, figures in corner_figures(spec_folder, bench, corners, names).items():
+            found[corner].update({f"{bench}.{name}": value for name, value in figures.items()})
+    return found
+
+
 def headroom_table(header, rows, signoff_corners):
     """Markdown rows: each device's margin at the sign-off corners and its least at the crossings."""
     if header[0] != "Device" or [name for name in signoff_corners if name not in header]:
@@ -328,6 +347,11 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
         figures = corner_figures(spec_folder, "wake", corners, [name for name, _, _ in WAKE_FIGURES])
         return [f"Printed by the wake bench in {folder_run}.", "", *wake_table(figures, list(corners))]
 
+    def electrical():
+        rows = [(f"{bench}.{name}", about, unit) for bench, name, about, unit in ELECTRICAL_FIGURES]
+        return [f"Printed by the conversion, wake, heater and lag benches in {folder_run}.", "",
+                *wake_table(electrical_figures(spec_folder, corners), list(corners), rows)]
+
     def model():
         names = [name for name, _, _ in MODEL_FIGURES]
         figures = {corner: read.read_figures(Path(spec_folder) / "model" / corner / "command.log", names)
@@ -391,7 +415,8 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
 
     # make each block on its own, so that one missing input stops no other
     for name, make in [("analytic", analytic_law), ("results", results), ("accuracy_law", accuracy_law),
-                       ("accuracy_phase", accuracy_phase), ("accuracy_offset", accuracy_offset), ("wake", wake),
+                       ("accuracy_phase", accuracy_phase), ("accuracy_offset", accuracy_offset),
+                       ("electrical", electrical), ("wake", wake),
                        ("model", model), ("controller", controller),
                        ("headroom", headroom), ("crossed", crossed), ("plot_mean", plot_mean),
                        ("plot_noise", plot_noise), ("plot_lag", plot_lag), ("plot_linearity", plot_linearity),

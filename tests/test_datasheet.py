@@ -307,3 +307,40 @@ def test_block_replaced_between_its_markers():
 def test_block_without_a_single_pair_of_markers_fails(text):
     with pytest.raises(ValueError):
         datasheet.replace_block(text, "wake", ["new"])
+
+
+# electrical table
+
+ELECTRICAL_CASE = {
+    "conversion": {"iref_v": (0.52, 0.586, 0.45, 0.48), "bs_delay_ns": (0.8, 1.6, 1.2, 0.6), "idd_ua": (290, 187, 361, 455)},
+    "wake": {"iref_pd_v": (1.2, 1.08, 1.08, 1.32)},
+    "heater": {"on_current_ma": (4.0, 3.6, 3.5, 4.4)},
+    "lag": {"etfp_ff": (196.5, 190.0, 200.0, 205.0), "etfn_ff": (195.2, 189.0, 199.0, 204.0)},
+}
+
+
+def electrical_case(folder):
+    for bench, figures in ELECTRICAL_CASE.items():
+        for index, corner in enumerate(CORNERS):
+            run = folder / bench / corner
+            run.mkdir(parents=True)
+            (run / "post.log").write_text("".join(f"{name} = {values[index]}\n" for name, values in figures.items()))
+    return folder
+
+
+def test_electrical_table_known_answer(tmp_path):
+    print("each row takes its own bench's figure at each corner")
+    rows = [(f"{bench}.{name}", about, unit) for bench, name, about, unit in datasheet.ELECTRICAL_FIGURES]
+    lines = datasheet.wake_table(datasheet.electrical_figures(electrical_case(tmp_path), CORNERS), list(CORNERS), rows)
+    table = {line.split(" | ")[0].lstrip("| "): line for line in lines[2:]}
+    assert table["iref pin voltage while converting, the reference's compliance"].endswith("| 0.52 | 0.586 | 0.45 | 0.48 |")
+    assert table["etfn capacitance at 115 kHz"].endswith("| 195.2 | 189 | 199 | 204 |")
+    assert table["bs valid after cmp_clk rises, longest of the conversion"].endswith("| 0.8 | 1.6 | 1.2 | 0.6 |")
+    assert table["Heater current while on, 288 Ohm heater"].endswith("| 4 | 3.6 | 3.5 | 4.4 |")
+
+
+def test_electrical_table_without_a_bench_fails(tmp_path):
+    electrical_case(tmp_path)
+    shutil.rmtree(tmp_path / "lag")
+    with pytest.raises(ValueError, match="lag"):
+        datasheet.electrical_figures(tmp_path, CORNERS)
