@@ -97,25 +97,25 @@ C {lab_pin.sym} 340 990 0 1 {name=l103 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 340 960 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {same as M1} 260 1020 0 0 0.2 0.2 {}
 T {Break-before-make demodulator} -400 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M5 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M5 w=4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l145 sig_type=std_logic lab=dp}
 C {lab_pin.sym} -20 1250 0 0 {name=l146 sig_type=std_logic lab=int_chop_b}
 C {lab_pin.sym} 20 1280 0 1 {name=l147 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 1250 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {output swap onto the virtual ground, toggled once a period with int_chop so that the charge the switches above pump alternates in sign; a transmission gate, 30 kOhm at ss/-40C in series with a current source} -60 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=M6 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output swap onto the virtual ground, toggled once a period with int_chop so that the charge the switches above pump alternates in sign. 0.3u like the ph switches, where the threshold is 0.1 V below that of 0.13u: 2.6 kOhm at ss/-40C, against 17 kOhm at 0.13u} -60 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=M6 w=4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 1 {name=l149 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 1540 0 0 {name=l150 sig_type=std_logic lab=int_chop_b}
 C {lab_pin.sym} 20 1570 0 1 {name=l151 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 1540 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {output swap, straight} -60 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1830 0 0 {name=M7 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1830 0 0 {name=M7 w=4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1800 0 1 {name=l153 sig_type=std_logic lab=dp}
 C {lab_pin.sym} -20 1830 0 0 {name=l154 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 1860 0 1 {name=l155 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 20 1830 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {output swap, crossed} -60 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2120 0 0 {name=M8 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2120 0 0 {name=M8 w=4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2090 0 1 {name=l157 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 2120 0 0 {name=l158 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 2150 0 1 {name=l159 sig_type=std_logic lab=vgp}

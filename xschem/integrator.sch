@@ -144,7 +144,7 @@ C {lab_pin.sym} 1280 750 0 1 {name=l83 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1240 780 0 0 {name=l84 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1280 810 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 780 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {output sink, 13 uA, set by the output common-mode loop} 1200 840 0 0 0.2 0.2 {}
+T {output sink, 16 uA at tt (10 to 24 uA over the corners), set by the output common-mode loop} 1200 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 780 0 0 {name=M22 w=12.5u l=4u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 750 0 1 {name=l87 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1660 780 0 0 {name=l88 sig_type=std_logic lab=cmfb}
@@ -461,19 +461,19 @@ C {sg13g2_pr/rppd.sym} 0 3670 0 0 {name=R6 w=0.5e-6 l=177e-6 model=rppd body=vss
 C {lab_pin.sym} 0 3640 0 1 {name=l283 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 3700 0 1 {name=l284 sig_type=std_logic lab=pcd}
 T {92 kOhm with a PTAT current sets the fold sources 60 to 110 mV into saturation and leaves the PMOS cascodes 70 mV or more at ff/125C} -60 3730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3960 0 0 {name=M62 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3960 0 0 {name=M62 w=8u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3930 0 1 {name=l285 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} -20 3960 0 0 {name=l286 sig_type=std_logic lab=int_chop_b}
 C {lab_pin.sym} 20 3990 0 1 {name=l287 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 3960 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {input chopper, transmission gate: 15 kOhm at ss/-40C, where both halves see only 0.54 V of drive} -60 4020 0 0 0.2 0.2 {}
+T {input chopper: 0.3u, where the threshold is 0.1 V below that of 0.13u, 1.3 kOhm at ss/-40C with 0.55 V of drive (8.6 kOhm at 0.13u). The PMOS half adds little there (95 kOhm)} -60 4020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4250 0 0 {name=M63 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4220 0 1 {name=l289 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} -20 4250 0 0 {name=l290 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 4280 0 1 {name=l291 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 4250 0 1 {name=l292 sig_type=std_logic lab=vdd}
 T {input chopper, PMOS half} -60 4310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4540 0 0 {name=M64 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4540 0 0 {name=M64 w=8u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4510 0 1 {name=l293 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} -20 4540 0 0 {name=l294 sig_type=std_logic lab=int_chop_b}
 C {lab_pin.sym} 20 4570 0 1 {name=l295 sig_type=std_logic lab=gate_n}
@@ -485,7 +485,7 @@ C {lab_pin.sym} -20 4830 0 0 {name=l298 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 4860 0 1 {name=l299 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 20 4830 0 1 {name=l300 sig_type=std_logic lab=vdd}
 T {input chopper, straight} -60 4890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5120 0 0 {name=M66 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5120 0 0 {name=M66 w=8u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5090 0 1 {name=l301 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} -20 5120 0 0 {name=l302 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 5150 0 1 {name=l303 sig_type=std_logic lab=gate_n}
@@ -497,7 +497,7 @@ C {lab_pin.sym} -20 5410 0 0 {name=l306 sig_type=std_logic lab=int_chop_b}
 C {lab_pin.sym} 20 5440 0 1 {name=l307 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 20 5410 0 1 {name=l308 sig_type=std_logic lab=vdd}
 T {input chopper, crossed} -60 5470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=M68 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=M68 w=8u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5670 0 1 {name=l309 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} -20 5700 0 0 {name=l310 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 5730 0 1 {name=l311 sig_type=std_logic lab=gate_p}

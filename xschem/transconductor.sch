@@ -139,7 +139,7 @@ C {lab_pin.sym} 660 1230 0 1 {name=l129 sig_type=std_logic lab=source_l}
 C {lab_pin.sym} 620 1200 0 0 {name=l130 sig_type=std_logic lab=fixed_bias}
 C {lab_pin.sym} 660 1170 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1200 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {fixed source: 6/7 of the pair current, long for flicker, wide for 0.2 V at 125 C} 580 1260 0 0 0.2 0.2 {}
+T {fixed source: 0.65 of the pair current (44 of 68 uA at tt), long for flicker, wide for a saturation voltage of 0.2 V at 125 C} 580 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=M12 l=2u w=144u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1230 0 1 {name=l133 sig_type=std_logic lab=source_r}
 C {lab_pin.sym} 940 1200 0 0 {name=l134 sig_type=std_logic lab=fixed_bias}
