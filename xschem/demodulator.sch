@@ -14,13 +14,13 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=vgp}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vgn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l105 sig_type=std_logic lab=ph_inv}
-C {lab_pin.sym} -20 0 0 0 {name=l106 sig_type=std_logic lab=ph}
+C {lab_pin.sym} -20 0 0 0 {name=l106 sig_type=std_logic lab=ph_late}
 C {lab_pin.sym} 20 -30 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {inverter, 2:1, drives a 4u and a 1u gate} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l109 sig_type=std_logic lab=ph_inv}
-C {lab_pin.sym} 300 0 0 0 {name=l110 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 300 0 0 0 {name=l110 sig_type=std_logic lab=ph_late}
 C {lab_pin.sym} 340 30 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {same as MP1} 260 60 0 0 0.2 0.2 {}
@@ -48,12 +48,36 @@ C {lab_pin.sym} 1580 0 0 0 {name=l126 sig_type=std_logic lab=crossed}
 C {lab_pin.sym} 1620 30 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {same as MP5} 1540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MP13 l=0.18u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 30 0 1 {name=l185 sig_type=std_logic lab=ph_b}
+C {lab_pin.sym} 1900 0 0 0 {name=l186 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 1940 -30 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 0 0 1 {name=l188 sig_type=std_logic lab=vdd}
+T {same as MC11, so that ph stays within 0.16 ns of the chopper in every pairing of directions} 1860 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MP14 l=0.28u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -30 0 1 {name=l189 sig_type=std_logic lab=ph_b}
+C {lab_pin.sym} 2220 0 0 0 {name=l190 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 2260 30 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 0 0 1 {name=l192 sig_type=std_logic lab=vss}
+T {same as MC12} 2180 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 240 0 0 {name=MP15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 270 0 1 {name=l193 sig_type=std_logic lab=ph_late}
+C {lab_pin.sym} 1900 240 0 0 {name=l194 sig_type=std_logic lab=ph_b}
+C {lab_pin.sym} 1940 210 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 240 0 1 {name=l196 sig_type=std_logic lab=vdd}
+T {same as MC13 in the chopper} 1860 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=MP16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 210 0 1 {name=l197 sig_type=std_logic lab=ph_late}
+C {lab_pin.sym} 2220 240 0 0 {name=l198 sig_type=std_logic lab=ph_b}
+C {lab_pin.sym} 2260 270 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 240 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {same as MC13 in the chopper} 2180 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MP7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l129 sig_type=std_logic lab=crossed_series}
-C {lab_pin.sym} -20 240 0 0 {name=l130 sig_type=std_logic lab=ph}
+C {lab_pin.sym} -20 240 0 0 {name=l130 sig_type=std_logic lab=ph_late}
 C {lab_pin.sym} 20 210 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 240 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {NOR of ph and direct, same as MP3} -60 300 0 0 0.2 0.2 {}
+T {NOR of ph_late and direct, same as MP3} -60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 240 0 0 {name=MP8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 270 0 1 {name=l133 sig_type=std_logic lab=crossed}
 C {lab_pin.sym} 300 240 0 0 {name=l134 sig_type=std_logic lab=direct}
@@ -62,7 +86,7 @@ C {lab_pin.sym} 340 240 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {same as MP4} 260 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=l137 sig_type=std_logic lab=crossed}
-C {lab_pin.sym} 620 240 0 0 {name=l138 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 620 240 0 0 {name=l138 sig_type=std_logic lab=ph_late}
 C {lab_pin.sym} 660 270 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 240 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {same as MP5} 580 300 0 0 0.2 0.2 {}

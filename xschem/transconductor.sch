@@ -16,22 +16,22 @@ C {opin.sym} -400 320 0 0 {name=p9 lab=op}
 C {opin.sym} -400 360 0 0 {name=p10 lab=on}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l255 sig_type=std_logic lab=chop_inv}
-C {lab_pin.sym} -20 0 0 0 {name=l256 sig_type=std_logic lab=chop}
+C {lab_pin.sym} -20 0 0 0 {name=l256 sig_type=std_logic lab=chop_late}
 C {lab_pin.sym} 20 -30 0 1 {name=l257 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l258 sig_type=std_logic lab=vdd}
 T {inverter, 2:1, drives a 6u and a 1.5u gate} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l259 sig_type=std_logic lab=chop_inv}
-C {lab_pin.sym} 300 0 0 0 {name=l260 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 300 0 0 0 {name=l260 sig_type=std_logic lab=chop_late}
 C {lab_pin.sym} 340 30 0 1 {name=l261 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l262 sig_type=std_logic lab=vss}
 T {same as MC1} 260 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MC3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 30 0 1 {name=l263 sig_type=std_logic lab=straight_series}
-C {lab_pin.sym} 620 0 0 0 {name=l264 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 620 0 0 0 {name=l264 sig_type=std_logic lab=chop_late}
 C {lab_pin.sym} 660 -30 0 1 {name=l265 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 0 0 1 {name=l266 sig_type=std_logic lab=vdd}
-T {NOR of chop and crossed: series pull-up, 3u net, charges 60 fF of switch gates} 580 60 0 0 0.2 0.2 {}
+T {NOR of chop_late and crossed: series pull-up, 3u net, charges 60 fF of switch gates} 580 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MC4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 30 0 1 {name=l267 sig_type=std_logic lab=straight}
 C {lab_pin.sym} 940 0 0 0 {name=l268 sig_type=std_logic lab=crossed}
@@ -40,16 +40,40 @@ C {lab_pin.sym} 980 0 0 1 {name=l270 sig_type=std_logic lab=vdd}
 T {late input next to the output} 900 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MC5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l271 sig_type=std_logic lab=straight}
-C {lab_pin.sym} 1260 0 0 0 {name=l272 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1260 0 0 0 {name=l272 sig_type=std_logic lab=chop_late}
 C {lab_pin.sym} 1300 30 0 1 {name=l273 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 0 0 1 {name=l274 sig_type=std_logic lab=vss}
-T {opens the straight switches first when chop rises} 1220 60 0 0 0.2 0.2 {}
+T {opens the straight switches first when chop_late rises} 1220 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MC6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l275 sig_type=std_logic lab=straight}
 C {lab_pin.sym} 1580 0 0 0 {name=l276 sig_type=std_logic lab=crossed}
 C {lab_pin.sym} 1620 30 0 1 {name=l277 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {same as MC5} 1540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MC11 l=0.18u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 30 0 1 {name=l303 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 1900 0 0 0 {name=l304 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1940 -30 0 1 {name=l305 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 0 0 1 {name=l306 sig_type=std_logic lab=vdd}
+T {delay, slow rise: sets the chopper's falling edge, which times every reference edge, 0.95 ns after chop at tt and within 0.18 ns of the heater's power edge at the four corners (bench edges)} 1860 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MC12 l=0.28u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -30 0 1 {name=l307 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 2220 0 0 0 {name=l308 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 2260 30 0 1 {name=l309 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 0 0 1 {name=l310 sig_type=std_logic lab=vss}
+T {delay, slow fall: the rising edge follows chop by 0.92 ns at tt, so that ph meets the chopper in either direction} 2180 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 240 0 0 {name=MC13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 270 0 1 {name=l311 sig_type=std_logic lab=chop_late}
+C {lab_pin.sym} 1900 240 0 0 {name=l312 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 1940 210 0 1 {name=l313 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 240 0 1 {name=l314 sig_type=std_logic lab=vdd}
+T {restores a sharp edge for the NOR pair. Fed from the slow node directly, the NORs slowed the switch gates to 0.56 ns and moved the offset} 1860 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=MC14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 210 0 1 {name=l315 sig_type=std_logic lab=chop_late}
+C {lab_pin.sym} 2220 240 0 0 {name=l316 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 2260 270 0 1 {name=l317 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 240 0 1 {name=l318 sig_type=std_logic lab=vss}
+T {same as MC13} 2180 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MC7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l279 sig_type=std_logic lab=crossed_series}
 C {lab_pin.sym} -20 240 0 0 {name=l280 sig_type=std_logic lab=chop_inv}
