@@ -90,9 +90,10 @@ def main():
     process = subprocess.Popen(COMMAND, cwd=ROOT)
     _, status, usage = os.wait4(process.pid, 0)
     cpu_seconds = usage.ru_utime + usage.ru_stime
+    # signoff sim also exits non-zero when a run misses the row against the old law, which is what a new law is
+    # made for, so a run is judged by its post log alone: one that failed has no phase and stops the fit
     if os.waitstatus_to_exitcode(status) != 0:
-        print("readout_law: signoff sim failed", file=sys.stderr)
-        return 1
+        print("readout_law: signoff sim reported a failure or a missed row; reading each run's phase", file=sys.stderr)
     phases = run_phases()
     coefficients = fit(phases)
     for temp, phase in sorted(phases.items()):
