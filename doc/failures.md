@@ -630,3 +630,53 @@ periods (a copy of the charge bench with the held power set to 0, nominal at tt)
 about 1 mV at the readout's input, so leaves -0.058 mV a period, 0.00038 of mean or 17 mdeg, that the
 reference's own window does not cancel. Every conversion period carries the DC term, so the bench keeps it in
 both offset pairs and the row offset_shift counts it. Not fixed: the offset row stays pending (signoff/pending).
+
+## Front end: int_chop switches in weak inversion at ss, -40 C
+
+The demodulator's output swap (XM5 to XM8) and the integrator's input chopper (XM62, XM64, XM66, XM68) were
+0.13 um NMOS devices at the level of the virtual ground. At ss, -40 C and 1.08 V the output swap had a
+gate-source voltage of 0.552 V against a threshold of 0.557 V (17.2 kOhm, with its PMOS half at 190 kOhm), and
+the integrator's chopper 8.6 kOhm (operating point of the charge deck with the pins held, pd low). In series
+with the core's outputs they added their own phase at that corner alone: the readout's phase at ss_cold read
+83.7 mdeg, 34.6 mdeg from P(-40 C).
+
+Cause: the kit's threshold at 0.13 um lies about 0.1 V above the one at 0.3 um (0.557 against 0.457 V at
+ss, -40 C), where the 0.3 um ph switches beside them have 2.6 kOhm.
+
+Fix: both groups are 0.3 um long at their old widths, 2.6 kOhm for the output swap and 1.3 kOhm for the
+integrator's chopper at ss, -40 C. On the charge bench (nominal) the readout's phase at ss_cold fell from 83.7
+to 48.1 mdeg and at tt from 33.3 to 31.8 mdeg. The virtual-ground reset (XM44, 1.8 kOhm) only acts during
+int_rst and keeps its size.
+
+## Heater and chopper edges 0.6 to 0.9 ns apart
+
+From the same pin edge, the heater's power moved 0.84 to 1.43 ns later and the chopper's switch gates 0.26 to
+0.53 ns later over the four locked corners (bench edges), a skew of 0.59 to 0.90 ns, or 24 to 37 mdeg of the
+readout's phase that moved by 13 mdeg over the corners.
+
+Cause: heat reaches the heater through the level shifter, two tapered stages and the 1480 um output PMOS on
+vddh, and the power's falling edge also waits for hout to discharge through the heater. The chopper's driver
+is three small stages on vdd. Every reference edge falls on a slot boundary where chop falls and ph holds, so
+the chopper's falling edge, not ph, times the demodulation. On the charge bench at tt, chop and ph delayed
+together by 2 ns at the pins moved the readout's phase by -65 mdeg, and heat delayed by 2 ns by +82 mdeg
+(scratch copies of the nominal run). The earlier charge bench, whose references fell in the sensor's
+start-up, moved by less than 5 mdeg for a common delay of 3 or 20 ns, so it could not see this skew.
+
+Tried: a slow inverter in front of each driver, feeding the NOR pair directly. The NOR on the slow input then
+let the switch gates fall in 0.56 ns instead of 0.25 ns, and the nominal offset step at tt moved from -0.07 to
+-0.36 mV a period (earlier charge bench).
+
+Fix: in each driver a slow inverter (0.46/0.18 um PMOS, 0.16/0.28 um NMOS) and a sharpening inverter come before
+the old inverter and NOR pair, so the switch gates keep their edges and break-before-make gaps (63 to 169 ps,
+`signoff sim benches/gaps.toml gaps --schematic`). The skew is now 0.04 to 0.17 ns and ph stays within 0.16 ns of
+the chopper in every pairing of directions (bench edges). The own row reference_skew holds it at 0.3 ns.
+
+## Heater driver: level shifter returns its current through pd and heat
+
+The level shifter's NMOS take their sources on pd and heat, so each heater edge drives current into the pd pin,
+which holds every block's power-down gates. Behind the bench's kit buffer, pd rises by up to 128 mV at tt and
+111 mV at ss_hot at each heater edge (a scratch copy of the charge bench with pd saved).
+
+The heater-synchronous part of the offset, the shift with the heater running less the shift with it off, is
+0.000024 of mean at tt and 0.000004 at ss_hot (charge bench, nominal), against the 0.0005 of the offset row.
+The level shifter keeps its returns.
