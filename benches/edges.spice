@@ -24,7 +24,8 @@ vchop chop 0 pulse({vdd} 0 {t0-50p} 100p 100p {slot-100p} {2*slot})
 vph ph 0 pulse({vdd} 0 {t0-50p} 100p 100p {slot-100p} {2*slot})
 vpd pd 0 0
 vint_rst int_rst 0 {vdd}
-vint_chop int_chop 0 0
+* int_chop rises at slot 5 and falls at slot 21, as it toggles once a heater period
+vint_chop int_chop 0 pulse(0 {vdd} {t0+5*slot-50p} 100p 100p {16*slot-100p} {32*slot})
 vcmp_clk cmp_clk 0 0
 
 * Macro, sensor and reference
@@ -38,6 +39,7 @@ xreference vdd_source iref reference
 .save v(heat) v(chop) v(ph) v(heater_high) v(heater_low)
 + v(xdut.xcore.xtransconductor_straight) v(xdut.xcore.xtransconductor_crossed)
 + v(xdut.xcore.xdemodulator_direct) v(xdut.xcore.xdemodulator_crossed)
++ v(int_chop) v(xdut.xcore.xdemodulator_int_chop_late) v(xdut.xcore.xdemodulator_int_chop_b)
 .tran 10p {t0+32*slot+100n} 0 2n
 
 .control
@@ -49,5 +51,8 @@ let chop_straight = v(xdut.xcore.xtransconductor_straight)
 let chop_crossed = v(xdut.xcore.xtransconductor_crossed)
 let ph_direct = v(xdut.xcore.xdemodulator_direct)
 let ph_crossed = v(xdut.xcore.xdemodulator_crossed)
-wrdata edges.txt v(heat) v(chop) v(ph) heater_v chop_straight chop_crossed ph_direct ph_crossed
+let swap_late = v(xdut.xcore.xdemodulator_int_chop_late)
+let swap_b = v(xdut.xcore.xdemodulator_int_chop_b)
+wrdata edges.txt v(heat) v(chop) v(ph) heater_v chop_straight chop_crossed ph_direct ph_crossed v(int_chop)
++ swap_late swap_b
 .endc

@@ -32,16 +32,18 @@ GROUPS = [
                                     "xdemodulator/XM10"]),
     ("chop driver", "row", ["xtransconductor/XMC*"]),
     ("ph driver", "row", ["xdemodulator/XMP*"]),
+    ("swap driver", "row", ["xdemodulator/XMS*", "xdemodulator/XR*"]),
     ("bias", "row", ["xtransconductor/*"]),
 ]
-CLOCKED = ["chop driver", "ph driver"]
+CLOCKED = ["chop driver", "ph driver", "swap driver"]
 
 # Rows from the bottom edge up. The outputs op and on meet at the border of the NWell, and the poly
 # resistors go to the NMOS rows, which sit on the substrate.
 FLOORPLAN = [
     ("nmos", ["chopper"]), ("nmos", ["pair"]), ("nmos", ["pair copies"]), ("nmos", ["cmfb", "bias"]),
-    ("nmos", ["chop driver", "ph driver"]), ("nmos", ["demodulator", "output swap"]), ("nmos", ["nmos cascodes"]),
-    ("pmos", ["pmos cascodes"]), ("pmos", ["chop driver", "ph driver", "output swap pmos"]), ("pmos", ["cmfb sources"]),
+    ("nmos", ["chop driver", "ph driver"]), ("nmos", ["swap driver"]), ("nmos", ["demodulator", "output swap"]),
+    ("nmos", ["nmos cascodes"]), ("pmos", ["pmos cascodes"]), ("pmos", ["chop driver", "ph driver", "output swap pmos"]),
+    ("pmos", ["swap driver"]), ("pmos", ["cmfb sources"]),
     ("pmos", ["fixed sources"]), ("pmos", ["cmfb", "bias"]),
 ]
 

@@ -8,7 +8,8 @@ import numpy as np
 
 import waveform
 
-COLUMNS = ["v(heat)", "v(chop)", "v(ph)", "heater_v", "chop_straight", "chop_crossed", "ph_direct", "ph_crossed"]
+COLUMNS = ["v(heat)", "v(chop)", "v(ph)", "heater_v", "chop_straight", "chop_crossed", "ph_direct", "ph_crossed",
+           "v(int_chop)", "swap_late", "swap_b"]
 HEATER_OHM = 288
 
 # The heater's power settles within the window after its pin edge, and the gates within the reach
@@ -101,6 +102,9 @@ def figures(table, vdd):
     heater_mean = (rise + fall) / 2
     demodulator = (demodulator_fall + demodulator_rise) / 2
     pairings = [abs(chopper - ph) for chopper in (chopper_fall, chopper_rise) for ph in (demodulator_fall, demodulator_rise)]
+
+    # The output swap flips where ph holds, so it must wait for the chopped current to turn at the swap
+    swap = float(np.mean(switch_delays(time, table["v(int_chop)"], table["swap_late"], table["swap_b"], level)))
     return {
         "heater_rise_ns": rise,
         "heater_fall_ns": fall,
@@ -111,6 +115,8 @@ def figures(table, vdd):
         "reference_skew_ns": abs(heater_mean - chopper_fall),
         "demodulator_skew_ns": abs(heater_mean - demodulator),
         "switch_skew_ns": max(pairings),
+        "swap_ns": swap,
+        "swap_after_ph_ns": swap - demodulator,
     }
 
 
