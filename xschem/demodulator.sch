@@ -169,15 +169,15 @@ C {lab_pin.sym} -20 3280 0 0 {name=l174 sig_type=std_logic lab=int_chop_b}
 C {lab_pin.sym} 20 3310 0 1 {name=l175 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 3280 0 1 {name=l176 sig_type=std_logic lab=vdd}
 T {output swap, PMOS half of M8} -60 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3570 0 0 {name=MP11 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3570 0 0 {name=MP11 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3540 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 3570 0 0 {name=l178 sig_type=std_logic lab=int_chop_b}
-C {lab_pin.sym} 20 3600 0 1 {name=l179 sig_type=std_logic lab=int_chop_late}
+C {lab_pin.sym} -20 3570 0 0 {name=l178 sig_type=std_logic lab=int_chop_late}
+C {lab_pin.sym} 20 3600 0 1 {name=l179 sig_type=std_logic lab=int_chop_b}
 C {lab_pin.sym} 20 3570 0 1 {name=l180 sig_type=std_logic lab=vdd}
 T {second phase of the swap gates} -60 3630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3860 0 0 {name=MP12 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3830 0 1 {name=l181 sig_type=std_logic lab=int_chop_late}
-C {lab_pin.sym} -20 3860 0 0 {name=l182 sig_type=std_logic lab=int_chop_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3860 0 0 {name=MP12 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3830 0 1 {name=l181 sig_type=std_logic lab=int_chop_b}
+C {lab_pin.sym} -20 3860 0 0 {name=l182 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 3890 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3860 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {as MP11} -60 3920 0 0 0.2 0.2 {}
@@ -186,50 +186,22 @@ C {lab_pin.sym} 20 4230 0 1 {name=l201 sig_type=std_logic lab=int_chop_slow}
 C {lab_pin.sym} -20 4200 0 0 {name=l202 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 4170 0 1 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 4200 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {delay for the output swap, as MP13} -60 4260 0 0 0.2 0.2 {}
+T {delay, as MP13: int_chop keeps its timing against ph from before the delay stages, because the offset of the mismatch samples grew fourfold with the swap 0.9 ns ahead of ph} -60 4260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 4200 0 0 {name=MS2 l=0.28u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 4170 0 1 {name=l205 sig_type=std_logic lab=int_chop_slow}
 C {lab_pin.sym} 300 4200 0 0 {name=l206 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 340 4230 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 4200 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {as MP14} 260 4260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4500 0 0 {name=MS3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4530 0 1 {name=l209 sig_type=std_logic lab=int_chop_fast}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4500 0 0 {name=MS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4530 0 1 {name=l209 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} -20 4500 0 0 {name=l210 sig_type=std_logic lab=int_chop_slow}
 C {lab_pin.sym} 20 4470 0 1 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 4500 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {as MP15} -60 4560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 4500 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 4470 0 1 {name=l213 sig_type=std_logic lab=int_chop_fast}
+T {drives the swap's gates and MP11} -60 4560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 4500 0 0 {name=MS4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 4470 0 1 {name=l213 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 300 4500 0 0 {name=l214 sig_type=std_logic lab=int_chop_slow}
 C {lab_pin.sym} 340 4530 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 4500 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {as MP16} 260 4560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4800 0 0 {name=R1 w=0.5e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4770 0 1 {name=l217 sig_type=std_logic lab=int_chop_fast}
-C {lab_pin.sym} 0 4830 0 1 {name=l218 sig_type=std_logic lab=int_chop_rc}
-T {with MS5 and MS6, holds the swap about 0.65 ns after the ph switches, where the offset of mismatch sample 1 was least with int_chop delayed at the pin (charge bench, tt and ss_hot): the chopped current turns at the core's output that much after the chopper} -60 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5100 0 0 {name=MS5 l=0.6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 5070 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 5100 0 0 {name=l220 sig_type=std_logic lab=int_chop_rc}
-C {lab_pin.sym} 20 5130 0 1 {name=l221 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 5100 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {gate capacitance of the RC delay} -60 5160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 5100 0 0 {name=MS6 l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 5070 0 1 {name=l223 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 5100 0 0 {name=l224 sig_type=std_logic lab=int_chop_rc}
-C {lab_pin.sym} 340 5130 0 1 {name=l225 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 5100 0 1 {name=l226 sig_type=std_logic lab=vdd}
-T {gate capacitance of the RC delay, so that both edges see a similar load} 260 5160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=MS7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5430 0 1 {name=l227 sig_type=std_logic lab=int_chop_b}
-C {lab_pin.sym} -20 5400 0 0 {name=l228 sig_type=std_logic lab=int_chop_rc}
-C {lab_pin.sym} 20 5370 0 1 {name=l229 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 5400 0 1 {name=l230 sig_type=std_logic lab=vdd}
-T {sharpens the RC edge for the swap's gates} -60 5460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 5400 0 0 {name=MS8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 5370 0 1 {name=l231 sig_type=std_logic lab=int_chop_b}
-C {lab_pin.sym} 300 5400 0 0 {name=l232 sig_type=std_logic lab=int_chop_rc}
-C {lab_pin.sym} 340 5430 0 1 {name=l233 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 5400 0 1 {name=l234 sig_type=std_logic lab=vss}
-T {as MS7} 260 5460 0 0 0.2 0.2 {}
+T {as MS3} 260 4560 0 0 0.2 0.2 {}

@@ -469,7 +469,7 @@ C {lab_pin.sym} 20 3960 0 1 {name=l288 sig_type=std_logic lab=vss}
 T {input chopper: 0.3u, where the threshold is 0.1 V below that of 0.13u, 1.3 kOhm at ss/-40C with 0.55 V of drive (8.6 kOhm at 0.13u). The PMOS half adds little there (95 kOhm)} -60 4020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4250 0 0 {name=M63 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4220 0 1 {name=l289 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} -20 4250 0 0 {name=l290 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 4250 0 0 {name=l290 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 4280 0 1 {name=l291 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 4250 0 1 {name=l292 sig_type=std_logic lab=vdd}
 T {input chopper, PMOS half} -60 4310 0 0 0.2 0.2 {}
@@ -481,13 +481,13 @@ C {lab_pin.sym} 20 4540 0 1 {name=l296 sig_type=std_logic lab=vss}
 T {input chopper, straight} -60 4600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4830 0 0 {name=M65 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4800 0 1 {name=l297 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} -20 4830 0 0 {name=l298 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 4830 0 0 {name=l298 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 4860 0 1 {name=l299 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 20 4830 0 1 {name=l300 sig_type=std_logic lab=vdd}
 T {input chopper, straight} -60 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5120 0 0 {name=M66 w=8u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5090 0 1 {name=l301 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} -20 5120 0 0 {name=l302 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 5120 0 0 {name=l302 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 5150 0 1 {name=l303 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 20 5120 0 1 {name=l304 sig_type=std_logic lab=vss}
 T {input chopper, crossed} -60 5180 0 0 0.2 0.2 {}
@@ -499,7 +499,7 @@ C {lab_pin.sym} 20 5410 0 1 {name=l308 sig_type=std_logic lab=vdd}
 T {input chopper, crossed} -60 5470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=M68 w=8u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5670 0 1 {name=l309 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} -20 5700 0 0 {name=l310 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 5700 0 0 {name=l310 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 5730 0 1 {name=l311 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 5700 0 1 {name=l312 sig_type=std_logic lab=vss}
 T {input chopper, crossed} -60 5760 0 0 0.2 0.2 {}
@@ -511,13 +511,13 @@ C {lab_pin.sym} 20 5990 0 1 {name=l316 sig_type=std_logic lab=vdd}
 T {input chopper, crossed} -60 6050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6280 0 0 {name=M70 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6250 0 1 {name=l317 sig_type=std_logic lab=fn}
-C {lab_pin.sym} -20 6280 0 0 {name=l318 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 6280 0 0 {name=l318 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 6310 0 1 {name=l319 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 20 6280 0 1 {name=l320 sig_type=std_logic lab=vdd}
 T {output chopper at the PMOS cascode sources: swaps the pair drains and fold sources together, 3 mV drop} -60 6340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6570 0 0 {name=M71 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6540 0 1 {name=l321 sig_type=std_logic lab=fp}
-C {lab_pin.sym} -20 6570 0 0 {name=l322 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 6570 0 0 {name=l322 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 6600 0 1 {name=l323 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 20 6570 0 1 {name=l324 sig_type=std_logic lab=vdd}
 T {output chopper, straight} -60 6630 0 0 0.2 0.2 {}
@@ -547,25 +547,49 @@ C {lab_pin.sym} 20 7730 0 1 {name=l340 sig_type=std_logic lab=vss}
 T {sink chopper, straight} -60 7790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 8020 0 0 {name=M76 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 7990 0 1 {name=l341 sig_type=std_logic lab=sn}
-C {lab_pin.sym} -20 8020 0 0 {name=l342 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 8020 0 0 {name=l342 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 8050 0 1 {name=l343 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 20 8020 0 1 {name=l344 sig_type=std_logic lab=vss}
 T {sink chopper, crossed} -60 8080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 8310 0 0 {name=M77 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 8280 0 1 {name=l345 sig_type=std_logic lab=sp}
-C {lab_pin.sym} -20 8310 0 0 {name=l346 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 8310 0 0 {name=l346 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 8340 0 1 {name=l347 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 20 8310 0 1 {name=l348 sig_type=std_logic lab=vss}
 T {sink chopper, crossed} -60 8370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 8600 0 0 {name=M78 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 8570 0 1 {name=l349 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 8600 0 0 {name=l350 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 8600 0 0 {name=l350 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 8630 0 1 {name=l351 sig_type=std_logic lab=int_chop_b}
 C {lab_pin.sym} 20 8600 0 1 {name=l352 sig_type=std_logic lab=vdd}
 T {int_chop inverter} -60 8660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 8890 0 0 {name=M79 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 8860 0 1 {name=l353 sig_type=std_logic lab=int_chop_b}
-C {lab_pin.sym} -20 8890 0 0 {name=l354 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} -20 8890 0 0 {name=l354 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 8920 0 1 {name=l355 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 8890 0 1 {name=l356 sig_type=std_logic lab=vss}
 T {int_chop inverter} -60 8950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 9200 0 0 {name=M80 l=0.18u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 9230 0 1 {name=l357 sig_type=std_logic lab=int_chop_slow}
+C {lab_pin.sym} -20 9200 0 0 {name=l358 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 20 9170 0 1 {name=l359 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 9200 0 1 {name=l360 sig_type=std_logic lab=vdd}
+T {delay of int_chop, as the core's MS1, so that the integrator's swaps keep their timing against the demodulator's output swap} -60 9260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 9200 0 0 {name=M81 l=0.28u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 9170 0 1 {name=l361 sig_type=std_logic lab=int_chop_slow}
+C {lab_pin.sym} 300 9200 0 0 {name=l362 sig_type=std_logic lab=int_chop}
+C {lab_pin.sym} 340 9230 0 1 {name=l363 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 9200 0 1 {name=l364 sig_type=std_logic lab=vss}
+T {as MS2 in the core} 260 9260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 9500 0 0 {name=M82 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 9530 0 1 {name=l365 sig_type=std_logic lab=int_chop_late}
+C {lab_pin.sym} -20 9500 0 0 {name=l366 sig_type=std_logic lab=int_chop_slow}
+C {lab_pin.sym} 20 9470 0 1 {name=l367 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 9500 0 1 {name=l368 sig_type=std_logic lab=vdd}
+T {drives the integrator's choppers and M78} -60 9560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 9500 0 0 {name=M83 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 9470 0 1 {name=l369 sig_type=std_logic lab=int_chop_late}
+C {lab_pin.sym} 300 9500 0 0 {name=l370 sig_type=std_logic lab=int_chop_slow}
+C {lab_pin.sym} 340 9530 0 1 {name=l371 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 9500 0 1 {name=l372 sig_type=std_logic lab=vss}
+T {as M82} 260 9560 0 0 0.2 0.2 {}
