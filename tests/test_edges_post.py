@@ -43,10 +43,12 @@ def toggling(time, fall, rise, first_high):
 
 
 def waveforms(rise=0.6 * NS, fall=1.4 * NS, straight=(0.30 * NS, 0.20 * NS), crossed=(0.40 * NS, 0.24 * NS),
-              direct=(0.28 * NS, 0.30 * NS), ph_crossed=(0.30 * NS, 0.34 * NS), fall_tau=None, stop=EDGES[-1] + 400e-9):
+              direct=(0.28 * NS, 0.30 * NS), ph_crossed=(0.30 * NS, 0.34 * NS), swap=(1.5 * NS, 1.6 * NS), fall_tau=None,
+              stop=EDGES[-1] + 400e-9):
     """Pins that switch on the slot grid, a heater power that follows heat, and gates that follow the pins.
 
-    Each gate's delays are given after the pins' falling and rising edges. The heater power ramps linearly over 0.4 ns
+    Each gate's delays are given after the pins' falling and rising edges, and int_chop rises at slot 5 and falls
+    at slot 21, with the swap's two gates following it by the delays in swap. The heater power ramps linearly over 0.4 ns
     centred on each delay, so that its edge of equal area lies exactly at the delay. With fall_tau the power falls
     exponentially from the pin edge instead."""
     time = time_grid(stop)
@@ -62,6 +64,9 @@ def waveforms(rise=0.6 * NS, fall=1.4 * NS, straight=(0.30 * NS, 0.20 * NS), cro
         power += power_on * decay * (time >= EDGES[1]) * (time < EDGES[2])
     power += ramp(time, EDGES[2] + rise - 0.2 * NS, 0.4 * NS, 0, power_on) * (time >= EDGES[2])
     pins = toggling(time, 0.0, 0.0, first_high=False)
+    int_chop = np.where((time >= 1e-6 + 5 * SLOT) & (time < 1e-6 + 21 * SLOT), VDD, 0.0)
+    swap_late = np.where((time >= 1e-6 + 5 * SLOT + swap[0]) & (time < 1e-6 + 21 * SLOT + swap[0]), VDD, 0.0)
+    swap_b = np.where((time >= 1e-6 + 5 * SLOT + swap[1]) & (time < 1e-6 + 21 * SLOT + swap[1]), 0.0, VDD)
     return {
         "time": time,
         "v(heat)": heat,
@@ -72,6 +77,9 @@ def waveforms(rise=0.6 * NS, fall=1.4 * NS, straight=(0.30 * NS, 0.20 * NS), cro
         "chop_crossed": toggling(time, *crossed, first_high=False),
         "ph_direct": toggling(time, *direct, first_high=True),
         "ph_crossed": toggling(time, *ph_crossed, first_high=False),
+        "v(int_chop)": int_chop,
+        "swap_late": swap_late,
+        "swap_b": swap_b,
     }
 
 
@@ -88,6 +96,14 @@ def test_known_delays():
     assert found["reference_skew_ns"] == pytest.approx(0.65, abs=0.006)
     assert found["demodulator_skew_ns"] == pytest.approx(0.695, abs=0.006)
     assert found["switch_skew_ns"] == pytest.approx(0.10, abs=0.004)
+    assert found["swap_ns"] == pytest.approx(1.55, abs=0.003)
+    assert found["swap_after_ph_ns"] == pytest.approx(1.245, abs=0.005)
+
+
+def test_swap_before_ph_reads_negative():
+    print("a swap 0.1 ns after its pin, against ph at 0.305 ns, leads ph by 0.205 ns")
+    found = edges_post.figures(waveforms(swap=(0.1 * NS, 0.1 * NS)), VDD)
+    assert found["swap_after_ph_ns"] == pytest.approx(-0.205, abs=0.005)
 
 
 def test_swapped_edges_keep_their_names():
@@ -187,7 +203,7 @@ def test_script_prints_the_figures(tmp_path):
     assert float(printed["heater_ns"]) == pytest.approx(1.0, abs=0.005)
 
 
-@pytest.mark.parametrize("case", ["missing file", "garbled value", "missing column", "no supply"])
+@pytest.mark.parametrize("case", ["missing file", "garbled value", "missing column", "missing swap", "no supply"])
 def test_script_fails_without_a_good_input(tmp_path, case):
     print(f"{case}: the script exits non-zero and prints no figure")
     table = waveforms()
@@ -201,6 +217,9 @@ def test_script_fails_without_a_good_input(tmp_path, case):
         (tmp_path / "edges.txt").write_text("\n".join(text))
     if case == "missing column":
         text = (tmp_path / "edges.txt").read_text().replace("ph_crossed", "ph_other")
+        (tmp_path / "edges.txt").write_text(text)
+    if case == "missing swap":
+        text = (tmp_path / "edges.txt").read_text().replace("swap_b", "swap_other")
         (tmp_path / "edges.txt").write_text(text)
     code, output = run_script(tmp_path, vdd)
     assert code != 0

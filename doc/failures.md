@@ -668,8 +668,9 @@ let the switch gates fall in 0.56 ns instead of 0.25 ns, and the nominal offset 
 
 Fix: in each driver a slow inverter (0.46/0.18 um PMOS, 0.16/0.28 um NMOS) and a sharpening inverter come before
 the old inverter and NOR pair, so the switch gates keep their edges and break-before-make gaps (63 to 169 ps,
-`signoff sim benches/gaps.toml gaps --schematic`). The skew is now 0.04 to 0.17 ns and ph stays within 0.16 ns of
-the chopper in every pairing of directions (bench edges). The own row reference_skew holds it at 0.3 ns.
+`signoff sim benches/gaps.toml gaps --schematic`). int_chop passes the same delay in the demodulator and the
+integrator (see "Front end: offset residual under mismatch" below). The own row reference_skew holds the skew at
+0.3 ns; the edge bench's figures are in the README.
 
 ## Heater driver: level shifter returns its current through pd and heat
 
@@ -680,3 +681,35 @@ which holds every block's power-down gates. Behind the bench's kit buffer, pd ri
 The heater-synchronous part of the offset, the shift with the heater running less the shift with it off, is
 0.000024 of mean at tt and 0.000004 at ss_hot (charge bench, nominal), against the 0.0005 of the offset row.
 The level shifter keeps its returns.
+
+## Front end: offset residual under mismatch
+
+With the heater running, the offset shift of the charge bench reached 0.00190 of mean at tt and 0.00301 at
+ss_hot in the five mismatch samples (0.00090 and 0.00143 in the nominal runs), against 0.0005. The sample
+numbers below name different dies from one circuit to the next, because the draws follow the extracted core's
+instance order, which moves with every change of the core. Every figure is from `signoff sim
+signoff/tdsense.toml charge --corner tt,ss_hot --samples 5` or a scratch copy of one of its runs.
+
+Attempt 1, the delay stages of the chop and ph drivers (entry above), with int_chop as before: the nominal
+shift fell to 0.00012 at tt and 0.00059 at ss_hot, but the samples spread to 0.00005 to 0.00376 at tt and
+0.00012 to 0.00879 at ss_hot.
+
+Cause found: the timing of int_chop against ph. int_chop turns the output swap at a slot boundary where ph
+holds, and the delay stages had moved ph 0.9 ns behind it. Delaying int_chop at the pin took sample 1 from
+0.00376 to 0.00135 (0.9 ns) and 0.00046 (1.4 ns) at tt, and from 0.00879 to 0.00221 (1.55 ns) and 0.00063
+(2.1 ns) at ss_hot, but sample 3 only from 0.00113 to 0.00071 (1.6 ns) at tt and from 0.00296 to 0.00206
+(2.15 ns) at ss_hot. In that ss_hot run of sample 3, taking the mismatch off the input pair alone left 0.00238,
+off the demodulator's switches alone 0.00186, off the whole core 0.00190, off the integrator 0.00197, and off
+every device of the macro 0.00186: at that timing the offset is systematic, and neither the pair nor the
+switches dominate. Delaying ph by a further 0.7 ns made samples 1 and 3 worse (0.00107 and 0.00098 at tt).
+
+Attempt 2, the output swap alone driven through a slow inverter, a poly resistor on two gate capacitors and
+two inverters, 0.46 ns (tt) and 0.53 ns (ss_hot) behind the ph switches: the nominal shift rose to 0.00110 and
+0.00133, and the samples read 0.00005 to 0.00203 at tt and 0.00017 to 0.00408 at ss_hot.
+
+Attempt 3, int_chop delayed in the demodulator and in the integrator by the same slow and sharpening inverters as
+ph, so that it keeps its timing against ph from before the delay stages (the swap 0.27 ns ahead of the ph
+switches at tt and 0.46 ns at ss_hot, bench edges): the nominal shift is 0.00011 at tt and 0.00015 at ss_hot,
+and the samples read 0.00076 to 0.00180 at tt and 0.00126 to 0.00435 at ss_hot. This is the present circuit.
+
+Not fixed: the offset row stays pending with these attempts (signoff/pending).
