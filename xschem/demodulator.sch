@@ -48,13 +48,13 @@ C {lab_pin.sym} 1580 0 0 0 {name=l126 sig_type=std_logic lab=crossed}
 C {lab_pin.sym} 1620 30 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {same as MP5} 1540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MP13 l=0.18u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MP13 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 30 0 1 {name=l185 sig_type=std_logic lab=ph_b}
 C {lab_pin.sym} 1900 0 0 0 {name=l186 sig_type=std_logic lab=ph}
 C {lab_pin.sym} 1940 -30 0 1 {name=l187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {same as MC11, so that ph stays within 0.16 ns of the chopper in every pairing of directions} 1860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MP14 l=0.28u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MP14 l=0.26u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l189 sig_type=std_logic lab=ph_b}
 C {lab_pin.sym} 2220 0 0 0 {name=l190 sig_type=std_logic lab=ph}
 C {lab_pin.sym} 2260 30 0 1 {name=l191 sig_type=std_logic lab=vss}
@@ -181,13 +181,13 @@ C {lab_pin.sym} -20 3860 0 0 {name=l182 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 3890 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3860 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {as MP11} -60 3920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MS1 l=0.18u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MS1 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4230 0 1 {name=l201 sig_type=std_logic lab=int_chop_slow}
 C {lab_pin.sym} -20 4200 0 0 {name=l202 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 4170 0 1 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 4200 0 1 {name=l204 sig_type=std_logic lab=vdd}
 T {delay, as MP13: int_chop keeps its timing against ph from before the delay stages, because the offset of the mismatch samples grew fourfold with the swap 0.9 ns ahead of ph} -60 4260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 4200 0 0 {name=MS2 l=0.28u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 4200 0 0 {name=MS2 l=0.26u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 4170 0 1 {name=l205 sig_type=std_logic lab=int_chop_slow}
 C {lab_pin.sym} 300 4200 0 0 {name=l206 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 340 4230 0 1 {name=l207 sig_type=std_logic lab=vss}

@@ -569,13 +569,13 @@ C {lab_pin.sym} -20 8890 0 0 {name=l354 sig_type=std_logic lab=int_chop_late}
 C {lab_pin.sym} 20 8920 0 1 {name=l355 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 8890 0 1 {name=l356 sig_type=std_logic lab=vss}
 T {int_chop inverter} -60 8950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 9200 0 0 {name=M80 l=0.18u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 9200 0 0 {name=M80 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 9230 0 1 {name=l357 sig_type=std_logic lab=int_chop_slow}
 C {lab_pin.sym} -20 9200 0 0 {name=l358 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 20 9170 0 1 {name=l359 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 9200 0 1 {name=l360 sig_type=std_logic lab=vdd}
 T {delay of int_chop, as the core's MS1, so that the integrator's swaps keep their timing against the demodulator's output swap} -60 9260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 9200 0 0 {name=M81 l=0.28u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 9200 0 0 {name=M81 l=0.26u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 9170 0 1 {name=l361 sig_type=std_logic lab=int_chop_slow}
 C {lab_pin.sym} 300 9200 0 0 {name=l362 sig_type=std_logic lab=int_chop}
 C {lab_pin.sym} 340 9230 0 1 {name=l363 sig_type=std_logic lab=vss}

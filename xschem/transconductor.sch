@@ -50,13 +50,13 @@ C {lab_pin.sym} 1580 0 0 0 {name=l276 sig_type=std_logic lab=crossed}
 C {lab_pin.sym} 1620 30 0 1 {name=l277 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {same as MC5} 1540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MC11 l=0.18u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MC11 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 30 0 1 {name=l303 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 1900 0 0 0 {name=l304 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 1940 -30 0 1 {name=l305 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l306 sig_type=std_logic lab=vdd}
 T {delay, slow rise: sets the chopper's falling edge, which times every reference edge, 0.95 ns after chop at tt and within 0.18 ns of the heater's power edge at the four corners (bench edges)} 1860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MC12 l=0.28u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MC12 l=0.26u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l307 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 2220 0 0 0 {name=l308 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 2260 30 0 1 {name=l309 sig_type=std_logic lab=vss}
