@@ -53,7 +53,7 @@ C {lab_pin.sym} 1940 30 0 1 {name=l185 sig_type=std_logic lab=ph_b}
 C {lab_pin.sym} 1900 0 0 0 {name=l186 sig_type=std_logic lab=ph}
 C {lab_pin.sym} 1940 -30 0 1 {name=l187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {same as MC11, so that ph stays within 0.16 ns of the chopper in every pairing of directions} 1860 60 0 0 0.2 0.2 {}
+T {same as MC11, so that ph stays within 0.09 ns of the chopper in every pairing of directions} 1860 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MP14 l=0.26u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l189 sig_type=std_logic lab=ph_b}
 C {lab_pin.sym} 2220 0 0 0 {name=l190 sig_type=std_logic lab=ph}

@@ -55,13 +55,13 @@ C {lab_pin.sym} 1940 30 0 1 {name=l303 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 1900 0 0 0 {name=l304 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 1940 -30 0 1 {name=l305 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l306 sig_type=std_logic lab=vdd}
-T {delay, slow rise: sets the chopper's falling edge, which times every reference edge, 0.95 ns after chop at tt and within 0.18 ns of the heater's power edge at the four corners (bench edges)} 1860 60 0 0 0.2 0.2 {}
+T {delay, slow rise: sets the chopper's falling edge, which times every reference edge, 1.00 ns after chop at tt and within 0.25 ns of the heater's power edge at the four locked corners (bench edges)} 1860 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MC12 l=0.26u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l307 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 2220 0 0 0 {name=l308 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 2260 30 0 1 {name=l309 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 0 0 1 {name=l310 sig_type=std_logic lab=vss}
-T {delay, slow fall: the rising edge follows chop by 0.92 ns at tt, so that ph meets the chopper in either direction} 2180 60 0 0 0.2 0.2 {}
+T {delay, slow fall: the rising edge follows chop by 0.99 ns at tt, so that ph meets the chopper in either direction} 2180 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 240 0 0 {name=MC13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 270 0 1 {name=l311 sig_type=std_logic lab=chop_late}
 C {lab_pin.sym} 1900 240 0 0 {name=l312 sig_type=std_logic lab=chop_b}

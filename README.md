@@ -130,17 +130,42 @@ shift with the heater running within 0.0005 of mean in five samples at tt and ss
 
 | Corner | Readout phase | Distance from P(T) | Offset shift, nominal, heater running and off |
 |---|---|---|---|
-| tt (25 C) | 33.3 mdeg (0.25 K) | 0.0 mdeg (a point of the law) | 0.00090, 0.00090 |
-| ss_cold (-40 C) | 83.7 mdeg (0.63 K) | **34.6 mdeg** | 0.00152, 0.00156 |
-| ss_hot (125 C) | 30.2 mdeg (0.23 K) | 1.2 mdeg | 0.00143, 0.00148 |
-| ff_hot (125 C) | 33.3 mdeg (0.25 K) | 1.9 mdeg | 0.00095, 0.00093 |
+| tt (25 C) | 2.0 mdeg (0.015 K) | 0.0 mdeg (a point of the law) | 0.00006, 0.00003 |
+| ss_cold (-40 C) | 11.5 mdeg (0.087 K) | 5.6 mdeg | 0.00014, 0.00007 |
+| ss_hot (125 C) | -7.8 mdeg (-0.059 K) | 13.1 mdeg | 0.00023, 0.00022 |
+| ff_hot (125 C) | 18.1 mdeg (0.137 K) | 12.8 mdeg | 0.00016, 0.00015 |
 
-The figures come from `signoff sim signoff/tdsense.toml charge --corner ss_cold,ss_hot,ff_hot --samples 0` and the
-nominal tt run of `--corner tt,ss_hot --samples 5`, on the circuit and bench of commit 2c23e86. In the five samples the shift with the heater running
-is 0.00037 to 0.00190 at tt and 0.00107 to 0.00301 at ss_hot (`--corner tt,ss_hot --samples 5`), and the shift
-with the heater off lies within 0.0001 of it in every run. Both rows miss and stand in signoff/pending. Of the
-nominal shift at tt, 0.00038 is the thermopile's DC term (doc/failures.md). At reltol 1e-4 the offset step at
-tt moves by 8 uV and the mean by 0.00003 (doc/charge_precision.md).
+The figures come from `signoff sim signoff/tdsense.toml charge --corner tt,ss_cold,ss_hot,ff_hot --samples 5` on
+commit 8fb6301, with the law of the same circuit. The shift with the heater running in the five samples is 0.00016
+to 0.00144 at tt and 0.00031 to 0.00373 at ss_hot (0.00042 to 0.00196 at ss_cold and 0.00015 to 0.00124 at ff_hot,
+which the row does not judge), and the shift with the heater off lies within 0.0002 of it in every run. The
+offset row misses and stands in signoff/pending with its attempts. The samples' readout phase lies within 18 mdeg
+of P(T) at tt, ss_cold and ss_hot, but ff_hot sample 4 reads -47.8 mdeg, 53 mdeg from P(125 C); the row judges
+the nominal runs. At reltol 1e-4 the offset step at tt moves by 8 uV and the mean by 0.00003
+(doc/charge_precision.md).
+
+### Edge timing
+
+The heater's power edge is the phase reference. Every reference edge falls on a slot boundary where chop falls and
+ph holds, so the demodulation is timed by the chopper's falling edge. The edge bench (`benches/edges.spice`,
+`scripts/edges_post.py`) drives heat, chop, ph and int_chop with 100 ps edges at the macro's pins and prints the
+delays from the pin edges to the heater's power, taken as the step of equal area under the 288 Ohm heater of the
+bench sensor, and to the vdd/2 crossings of the chopper's, the demodulator's and the output swap's switch gates.
+The own row reference_skew holds the heater against the chopper within 0.3 ns (1 ns is 41 mdeg). The chop and ph
+drivers carry a delay stage for it, and int_chop passes the same stage in the demodulator and the integrator.
+
+| Figure (ns) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Heater power, rising, falling and mean | 0.58, 1.40, 0.99 | 0.89, 1.70, 1.30 | 0.92, 1.94, 1.43 | 0.44, 1.24, 0.84 |
+| Chopper gates, after chop falls | 1.00 | 1.54 | 1.58 | 0.74 |
+| Demodulator gates, after ph switches (mean of both directions) | 0.99 | 1.55 | 1.63 | 0.75 |
+| Skew of the chopper against the heater (row reference_skew) | 0.01 | 0.25 | 0.15 | 0.11 |
+| Largest skew of ph against the chopper over the four pairings of directions | 0.03 | 0.03 | 0.09 | 0.03 |
+| Output swap after int_chop, less the demodulator's delay | -0.27 | -0.44 | -0.46 | -0.19 |
+
+The figures come from `signoff sim signoff/tdsense.toml edges --corner CORNER` on commit 8fb6301; one run takes 49
+to 60 CPU seconds. Before the delay stages the chopper's gates followed the pin by 0.26 to 0.53 ns, and the skew
+was 0.65, 0.78, 0.90 and 0.59 ns at tt, ss_cold, ss_hot and ff_hot.
 
 ### Runs outside CI
 

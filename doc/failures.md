@@ -666,7 +666,7 @@ Tried: a slow inverter in front of each driver, feeding the NOR pair directly. T
 let the switch gates fall in 0.56 ns instead of 0.25 ns, and the nominal offset step at tt moved from -0.07 to
 -0.36 mV a period (earlier charge bench).
 
-Fix: in each driver a slow inverter (0.46/0.18 um PMOS, 0.16/0.28 um NMOS) and a sharpening inverter come before
+Fix: in each driver a slow inverter (0.5/0.18 um PMOS, 0.16/0.26 um NMOS) and a sharpening inverter come before
 the old inverter and NOR pair, so the switch gates keep their edges and break-before-make gaps (63 to 169 ps,
 `signoff sim benches/gaps.toml gaps --schematic`). int_chop passes the same delay in the demodulator and the
 integrator (see "Front end: offset residual under mismatch" below). The own row reference_skew holds the skew at
@@ -710,6 +710,8 @@ two inverters, 0.46 ns (tt) and 0.53 ns (ss_hot) behind the ph switches: the nom
 Attempt 3, int_chop delayed in the demodulator and in the integrator by the same slow and sharpening inverters as
 ph, so that it keeps its timing against ph from before the delay stages (the swap 0.27 ns ahead of the ph
 switches at tt and 0.46 ns at ss_hot, bench edges): the nominal shift is 0.00011 at tt and 0.00015 at ss_hot,
-and the samples read 0.00076 to 0.00180 at tt and 0.00126 to 0.00435 at ss_hot. This is the present circuit.
+and the samples read 0.00076 to 0.00180 at tt and 0.00126 to 0.00435 at ss_hot. The four slow inverters were then
+made a tenth faster, for the reference skew at ss_cold. On that circuit the nominal shift is 0.00006 at tt and
+0.00023 at ss_hot, and the samples read 0.00016 to 0.00144 at tt and 0.00031 to 0.00373 at ss_hot.
 
 Not fixed: the offset row stays pending with these attempts (signoff/pending).
