@@ -138,7 +138,7 @@ shift with the heater running within 0.0005 of mean in five samples at tt and ss
 The figures come from `signoff sim signoff/tdsense.toml charge --corner tt,ss_cold,ss_hot,ff_hot --samples 5` on
 commit 8fb6301, with the law of the same circuit. The shift with the heater running in the five samples is 0.00016
 to 0.00144 at tt and 0.00031 to 0.00373 at ss_hot (0.00042 to 0.00196 at ss_cold and 0.00015 to 0.00124 at ff_hot,
-which the row does not judge), and the shift with the heater off lies within 0.0002 of it in every run. The
+which the row does not judge), and the shift with the heater off lies within 0.00015 of it in every run. The
 offset row misses and stands in signoff/pending with its attempts. The samples' readout phase lies within 18 mdeg
 of P(T) at tt, ss_cold and ss_hot, but ff_hot sample 4 reads -47.8 mdeg, 53 mdeg from P(125 C); the row judges
 the nominal runs. At reltol 1e-4 the offset step at tt moves by 8 uV and the mean by 0.00003

@@ -679,8 +679,9 @@ which holds every block's power-down gates. Behind the bench's kit buffer, pd ri
 111 mV at ss_hot at each heater edge (a scratch copy of the charge bench with pd saved).
 
 The heater-synchronous part of the offset, the shift with the heater running less the shift with it off, is
-0.000024 of mean at tt and 0.000004 at ss_hot (charge bench, nominal), against the 0.0005 of the offset row.
-The level shifter keeps its returns.
+0.000033 of mean at tt and 0.000011 at ss_hot in the nominal runs, and the two differ by at most 0.00015 in the ten mismatch samples
+(charge bench, `--corner tt,ss_hot --samples 5`), against the 0.0005 of the offset row. The level shifter keeps
+its returns.
 
 ## Front end: offset residual under mismatch
 
