@@ -667,7 +667,7 @@ let the switch gates fall in 0.56 ns instead of 0.25 ns, and the nominal offset 
 -0.36 mV a period (earlier charge bench).
 
 Fix: in each driver a slow inverter (0.5/0.18 um PMOS, 0.16/0.26 um NMOS) and a sharpening inverter come before
-the old inverter and NOR pair, so the switch gates keep their edges and break-before-make gaps (63 to 169 ps,
+the old inverter and NOR pair, so the switch gates keep their edges and break-before-make gaps (59 to 154 ps,
 `signoff sim benches/gaps.toml gaps --schematic`). int_chop passes the same delay in the demodulator and the
 integrator (see "Front end: offset residual under mismatch" below). The own row reference_skew holds the skew at
 0.3 ns; the edge bench's figures are in the README.
