@@ -32,7 +32,7 @@ GROUPS = [
                                     "xdemodulator/XM10"]),
     ("chop driver", "row", ["xtransconductor/XMC*"]),
     ("ph driver", "row", ["xdemodulator/XMP*"]),
-    ("swap driver", "row", ["xdemodulator/XMS*", "xdemodulator/XR*"]),
+    ("swap driver", "row", ["xdemodulator/XMS*"]),
     ("bias", "row", ["xtransconductor/*"]),
 ]
 CLOCKED = ["chop driver", "ph driver", "swap driver"]
