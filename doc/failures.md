@@ -678,3 +678,89 @@ periods (a copy of the charge bench with the held power set to 0, nominal at tt)
 about 1 mV at the readout's input, so leaves -0.058 mV a period, 0.00038 of mean or 17 mdeg, that the
 reference's own window does not cancel. Every conversion period carries the DC term, so the bench keeps it in
 both offset pairs and the row offset_shift counts it. Not fixed: the offset row stays pending (signoff/pending).
+
+## Front end: int_chop switches in weak inversion at ss, -40 C
+
+The demodulator's output swap (XM5 to XM8) and the integrator's input chopper (XM62, XM64, XM66, XM68) were
+0.13 um NMOS devices at the level of the virtual ground. At ss, -40 C and 1.08 V the output swap had a
+gate-source voltage of 0.552 V against a threshold of 0.557 V (17.2 kOhm, with its PMOS half at 190 kOhm), and
+the integrator's chopper 8.6 kOhm (operating point of the charge deck with the pins held, pd low). In series
+with the core's outputs they added their own phase at that corner alone: the readout's phase at ss_cold read
+83.7 mdeg, 34.6 mdeg from P(-40 C).
+
+Cause: the kit's threshold at 0.13 um lies about 0.1 V above the one at 0.3 um (0.557 against 0.457 V at
+ss, -40 C), where the 0.3 um ph switches beside them have 2.6 kOhm.
+
+Fix: both groups are 0.3 um long at their old widths, 2.6 kOhm for the output swap and 1.3 kOhm for the
+integrator's chopper at ss, -40 C. On the charge bench (nominal) the readout's phase at ss_cold fell from 83.7
+to 48.1 mdeg and at tt from 33.3 to 31.8 mdeg. The virtual-ground reset (XM44, 1.8 kOhm) only acts during
+int_rst and keeps its size.
+
+## Heater and chopper edges 0.6 to 0.9 ns apart
+
+From the same pin edge, the heater's power moved 0.84 to 1.43 ns later and the chopper's switch gates 0.26 to
+0.53 ns later over the four locked corners (bench edges), a skew of 0.59 to 0.90 ns, or 24 to 37 mdeg of the
+readout's phase that moved by 13 mdeg over the corners.
+
+Cause: heat reaches the heater through the level shifter, two tapered stages and the 1480 um output PMOS on
+vddh, and the power's falling edge also waits for hout to discharge through the heater. The chopper's driver
+is three small stages on vdd. Every reference edge falls on a slot boundary where chop falls and ph holds, so
+the chopper's falling edge, not ph, times the demodulation. On the charge bench at tt, chop and ph delayed
+together by 2 ns at the pins moved the readout's phase by -65 mdeg, and heat delayed by 2 ns by +82 mdeg
+(scratch copies of the nominal run). The earlier charge bench, whose references fell in the sensor's
+start-up, moved by less than 5 mdeg for a common delay of 3 or 20 ns, so it could not see this skew.
+
+Tried: a slow inverter in front of each driver, feeding the NOR pair directly. The NOR on the slow input then
+let the switch gates fall in 0.56 ns instead of 0.25 ns, and the nominal offset step at tt moved from -0.07 to
+-0.36 mV a period (earlier charge bench).
+
+Fix: in each driver a slow inverter (0.5/0.18 um PMOS, 0.16/0.26 um NMOS) and a sharpening inverter come before
+the old inverter and NOR pair, so the switch gates keep their edges and break-before-make gaps (59 to 154 ps,
+`signoff sim benches/gaps.toml gaps --schematic`). int_chop passes the same delay in the demodulator and the
+integrator (see "Front end: offset residual under mismatch" below). The own row reference_skew holds the skew at
+0.3 ns; the edge bench's figures are in the README.
+
+## Heater driver: level shifter returns its current through pd and heat
+
+The level shifter's NMOS take their sources on pd and heat, so each heater edge drives current into the pd pin,
+which holds every block's power-down gates. Behind the bench's kit buffer, pd rises by up to 128 mV at tt and
+111 mV at ss_hot at each heater edge (a scratch copy of the charge bench with pd saved).
+
+The heater-synchronous part of the offset, the shift with the heater running less the shift with it off, is
+0.000033 of mean at tt and 0.000011 at ss_hot in the nominal runs, and the two differ by at most 0.00015 in the ten mismatch samples
+(charge bench, `--corner tt,ss_hot --samples 5`), against the 0.0005 of the offset row. The level shifter keeps
+its returns.
+
+## Front end: offset residual under mismatch
+
+With the heater running, the offset shift of the charge bench reached 0.00190 of mean at tt and 0.00301 at
+ss_hot in the five mismatch samples (0.00090 and 0.00143 in the nominal runs), against 0.0005. The sample
+numbers below name different dies from one circuit to the next, because the draws follow the extracted core's
+instance order, which moves with every change of the core. Every figure is from `signoff sim
+signoff/tdsense.toml charge --corner tt,ss_hot --samples 5` or a scratch copy of one of its runs.
+
+Attempt 1, the delay stages of the chop and ph drivers (entry above), with int_chop as before: the nominal
+shift fell to 0.00012 at tt and 0.00059 at ss_hot, but the samples spread to 0.00005 to 0.00376 at tt and
+0.00012 to 0.00879 at ss_hot.
+
+Cause found: the timing of int_chop against ph. int_chop turns the output swap at a slot boundary where ph
+holds, and the delay stages had moved ph 0.9 ns behind it. Delaying int_chop at the pin took sample 1 from
+0.00376 to 0.00135 (0.9 ns) and 0.00046 (1.4 ns) at tt, and from 0.00879 to 0.00221 (1.55 ns) and 0.00063
+(2.1 ns) at ss_hot, but sample 3 only from 0.00113 to 0.00071 (1.6 ns) at tt and from 0.00296 to 0.00206
+(2.15 ns) at ss_hot. In that ss_hot run of sample 3, taking the mismatch off the input pair alone left 0.00238,
+off the demodulator's switches alone 0.00186, off the whole core 0.00190, off the integrator 0.00197, and off
+every device of the macro 0.00186: at that timing the offset is systematic, and neither the pair nor the
+switches dominate. Delaying ph by a further 0.7 ns made samples 1 and 3 worse (0.00107 and 0.00098 at tt).
+
+Attempt 2, the output swap alone driven through a slow inverter, a poly resistor on two gate capacitors and
+two inverters, 0.46 ns (tt) and 0.53 ns (ss_hot) behind the ph switches: the nominal shift rose to 0.00110 and
+0.00133, and the samples read 0.00005 to 0.00203 at tt and 0.00017 to 0.00408 at ss_hot.
+
+Attempt 3, int_chop delayed in the demodulator and in the integrator by the same slow and sharpening inverters as
+ph, so that it keeps its timing against ph from before the delay stages (the swap 0.27 ns ahead of the ph
+switches at tt and 0.46 ns at ss_hot, bench edges): the nominal shift is 0.00011 at tt and 0.00015 at ss_hot,
+and the samples read 0.00076 to 0.00180 at tt and 0.00126 to 0.00435 at ss_hot. The four slow inverters were then
+made a tenth faster, for the reference skew at ss_cold. On that circuit the nominal shift is 0.00006 at tt and
+0.00023 at ss_hot, and the samples read 0.00016 to 0.00144 at tt and 0.00031 to 0.00373 at ss_hot.
+
+Not fixed: the offset row stays pending with these attempts (signoff/pending).
