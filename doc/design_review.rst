@@ -301,3 +301,155 @@ The amendment adds these departures from the plan.
      - With the kit's diode, two of five mismatch conversions at tt stopped on a time step too small in that
        diode. The capacitor alone did not cure that (see the design failures, xtrtol 1 did). It stays as the
        junction's capacitance at the thermopile's bias, which moves by 3% over the bias range.
+
+Review of the amendment after the specification was built
+----------------------------------------------------------
+
+The amendment after the specification was built added an accuracy budget, the drawn blocks and a cheaper
+conversion. Findings B1 to B7 come from one reader of that amendment, and the items N1 to N14 from runs made on
+the built project before this work. The table gives the fix and the run or test that covers each. The drawn
+blocks belong to a later step and stand in ``signoff/pending`` (rows ending in ``_drawn``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The CI budget did not close: at 12 ms a time point a 10 CPU-minute conversion allows fewer points a cycle
+       than the bench alone takes, and a flat extraction of the macro doubles the cost of a conversion.
+     - serious
+     - The seven kit buffers became two static replicas and seven drives through the buffer's measured output
+       resistance, and a conversion leaves out one decision in place of four. The flat extraction belongs to the
+       assembled macro.
+     - The CPU time of one conversion (``make accuracy``) and the CPU table of ``.ci/run`` in the README;
+       ``ci_cpu_time`` in ``signoff/pending``.
+   * - B2
+     - A running heater would hide the offset in the charge bench, because the thermopile's signal integrates
+       to about 0.6 V a period.
+     - serious
+     - The bench sensor ``etf_gated`` holds its line at the heater's mean power while its gate is low. The charge
+       bench keeps the heater switching in one offset pair and off in another, with the gate low in both.
+     - Row offset_shift (heater running) and the printed offset_shift_off, five samples at tt and ss_hot
+       (bench charge); tests/test_charge_post.py.
+   * - B3
+     - The heater row cannot see the drawn driver's wiring resistance.
+     - serious
+     - For the drawn heater driver: extract resistance there and put the assembly's heater path on top metal.
+     - Not built yet: ``heater_driver_drawn`` in ``signoff/pending``.
+   * - B4
+     - The accuracy budget left out the transconductor's phase.
+     - moderate
+     - The budget is on the readout's whole phase: a law P(T) from tt runs at -40, 25 and 125 C and at most
+       20 mdeg from it at every corner.
+     - Own row readout_phase (bench charge); ``make readout-law``, doc/readout_law.md.
+   * - B5
+     - The charge bench was said to be too coarse at reltol 1e-3.
+     - not a fault
+     - None. The bench keeps reltol 1e-3, and the check against reltol 1e-4 is a make target.
+     - ``make charge-precision``, doc/charge_precision.md.
+   * - B6
+     - Probed inner nets move when the integrator and comparator become one drawn block.
+     - moderate
+     - For the drawn blocks: a label on every probed net and probe names for each configuration.
+     - Not built yet: ``backend_drawn`` in ``signoff/pending``.
+   * - B7
+     - The leaf schematics keep their wire loads, and the loads between blocks would go without a replacement.
+     - minor
+     - For the drawn blocks and the assembly.
+     - Not built yet: ``backend_drawn``, ``heater_driver_drawn``, ``bias_drawn`` and ``macro_drawn`` in
+       ``signoff/pending``.
+   * - N1
+     - The charge bench's mean (0.5140 at tt) carried the sensor's start-up, and the model bench corrected it
+       with ratios from a separate sensor run.
+     - moderate
+     - The references are taken three periods after the gated sensor's heat is let in, where the sensor alone
+       lies within 0.00003 of its steady mean; the model bench fits those steps as they are.
+     - tests/test_charge_startup.py; the charge bench at every corner.
+   * - N2
+     - The readout's own phase moved by about 63 mdeg over the corners, 211 mdeg of it in the folded
+       transconductance at ss_cold.
+     - serious
+     - See N3 and N4. On the new bench the phase was 33.3, 83.7, 30.2 and 33.3 mdeg at tt, ss_cold, ss_hot and
+       ff_hot before the fixes.
+     - Own row readout_phase at every corner (bench charge).
+   * - N3
+     - The int_chop switches were in weak inversion at ss_cold (17.2 kOhm for the demodulator's XM5).
+     - serious
+     - The NMOS halves of the output swap and the integrator's input chopper are 0.3 um long (2.6 kOhm at
+       ss_cold), as the ph switches are.
+     - Row readout_phase at ss_cold; rows noise and phase_lag.
+   * - N4
+     - The heater's power edge came 0.59 to 0.90 ns after the chopper's switch gates (24 to 37 mdeg), and the
+       chopper's falling edge, not ph, times every reference edge.
+     - serious
+     - A slow and a sharpening inverter in the chop and ph drivers, and the same delay on int_chop in the
+       demodulator and the integrator.
+     - Own row reference_skew, at most 0.3 ns (bench edges); tests/test_edges_post.py.
+   * - N5
+     - The level shifter of the heater driver returns its current through pd and heat, and pd rises by up to
+       128 mV at each heater edge.
+     - minor
+     - None. The heater-synchronous offset (heater running less heater off) is 0.000033 of mean at tt and
+       0.000011 at ss_hot, a fifteenth of the offset row or less.
+     - The charge bench's offset_shift and offset_shift_off, printed side by side.
+   * - N6
+     - The offset residual under mismatch reached 0.0017 of mean at tt and 0.0027 at ss_hot, against a new
+       budget of 0.0005.
+     - serious
+     - Three recorded attempts on the drivers' and int_chop's timing (doc/failures.md); the row stays unmet.
+     - Row offset_shift (bench charge, five samples at tt and ss_hot); ``tdsense:spec:offset_shift`` in
+       ``signoff/pending``.
+   * - N7
+     - The wake row was taken only after an 18 us sleep, and the first wake started with pd low.
+     - moderate
+     - The wake bench holds pd and int_rst high through its operating point and times both wakes, and the row
+       takes the later.
+     - Row wake_time (wake_long_us and wake_short_us, bench wake); tests/test_wake_post.py.
+   * - N8
+     - The logic bench passed four slips: pd or heat wrong in reset, a one-flop synchroniser, overrange at 1 and
+       N - 1.
+     - moderate
+     - The bench checks every drive in reset, the synchroniser's exact three edges and overrange at 0, 1, N - 1
+       and N.
+     - tests/test_logic_bench.py applies each slip (tests/faults/) to a copy and expects the bench to fail.
+   * - N9
+     - The tests of the charge and wake post scripts took their expected values from the scripts' own
+       constants.
+     - moderate
+     - Typed-in periods, bands and known answers.
+     - tests/test_charge_post.py, tests/test_wake_post.py.
+   * - N10
+     - Size comments contradicted the runs: the transconductor's XM11 and the integrator's XM21 and XM22.
+     - minor
+     - The comments give the operating point's figures.
+     - Operating points of the charge deck at tt.
+   * - N11
+     - The model bench printed the comparator's offset below its sweep's step, and its 64 periods began one
+       period before the transistors'.
+     - moderate
+     - It prints the step that holds the offset and the largest strobe-voltage difference, and counts strobes
+       from the release.
+     - Bench model (comparator_offset_low_mv, comparator_offset_high_mv, strobe_difference_mv);
+       tests/test_model_params.py.
+   * - N12
+     - The model's linearity record read noise as nonlinearity.
+     - minor
+     - Noiseless runs read where the two reference charges balance, and one count's worth at each temperature.
+     - ``make model-records``, doc/model_records.md.
+   * - N13
+     - The datasheet gave no electrical table.
+     - minor
+     - The conversion, wake, heater and lag benches print the iref pin voltage, the heater current, the
+       thermopile pins' capacitance and the decision time, and the datasheet tabulates them.
+     - tests/test_conversion_post.py, tests/test_heater_post.py, tests/test_lag_post.py,
+       tests/test_datasheet.py.
+   * - N14
+     - One conversion took about 20 CPU minutes, with 37 time points a cycle in the bench alone.
+     - serious
+     - As B1. Clocks with fewer breakpoints lost edges or left Icarus behind ngspice (doc/failures.md).
+     - Row drive_edge (bench drive); ``make accuracy`` (same decisions as a run at reltol 1e-4).

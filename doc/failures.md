@@ -764,3 +764,31 @@ made a tenth faster, for the reference skew at ss_cold. On that circuit the nomi
 0.00023 at ss_hot, and the samples read 0.00016 to 0.00144 at tt and 0.00031 to 0.00373 at ss_hot.
 
 Not fixed: the offset row stays pending with these attempts (signoff/pending).
+
+## Conversion bench: kit buffers and clock corners in every cycle
+
+One conversion at tt took 1,125 to 1,359 CPU seconds in earlier runs, beside other runs, against 14 CPU minutes.
+A 60 us part of the conversion at tt took 10,911 accepted and 1,269 rejected time points (55 a clock cycle) and
+39,128 Newton iterations (scratch copies of the conversion bench, `rusage all`).
+
+Tried:
+- The clock made inside the controller's Icarus model, so that the clock source and its bridge leave the
+  analog side. ngspice rejected time points that Icarus had already passed ("time reversal in Icarus Shim VPI",
+  104 times in 28 us), and the run stopped on a time step too small at 27.8 us.
+- A clock with a 50 ps rise and no low plateau, with the controller's bridge delay cut to 10 ps or left at
+  100 ps, so that every breakpoint of a cycle falls within 60 ps. The run took 6,843 and 7,276 time points, but
+  the controller lost clock edges: int_rst fell at 24.7 us in place of 19.1 us and chop switched up to 446 ns
+  after the clock.
+- A clock with a 50 ps rise and a 100 ps plateau: 11,336 time points, more than before.
+- The trapezoid rule in place of gear: 9,206 time points and 33,991 iterations, 13% fewer, with the strobe
+  voltages within 0.8 mV of the gear run. It was not taken, because the comparator's decisions at ff_hot needed
+  gear at loose tolerances (entry "Comparator: wrong 1 mV decisions with loose transient settings").
+
+Fix: the seven kit buffers between the bridges and the macro's control pins became one pair of static
+replicas of the buffer and seven drives through its measured output resistance (benches/buffer_drive.spice),
+which leaves 20 fewer devices to evaluate at every iteration; the drive bench holds its edges within 12% of
+the kit buffer's at every corner (row drive_edge). The conversion leaves out one decision in place of four and
+ends at 585 us in place of 614 us. The time points a cycle did not fall (10,945 with the drives against
+10,911, same 60 us), so the saving is in devices and in the run's length: one conversion at tt took 778 CPU
+seconds (`signoff sim signoff/tdsense.toml conversion --corner tt` on the circuit of that time, beside other
+runs), with the same 33 ones.
