@@ -63,6 +63,10 @@ def made_up_spec(folder):
     for corner in CORNERS:
         (folder / "noise" / corner).mkdir(parents=True)
         (folder / "noise" / corner / "post.log").write_text("vn_nv = 7.5\netf_nv = 11\n")
+        (folder / "heater" / corner).mkdir(parents=True)
+        (folder / "heater" / corner / "post.log").write_text("on_current_ma = 4.1\n")
+        (folder / "lag" / corner).mkdir(parents=True)
+        (folder / "lag" / corner / "post.log").write_text("etfp_ff = 196\netfn_ff = 195\n")
         (folder / "wake" / corner).mkdir(parents=True)
         (folder / "wake" / corner / "post.log").write_text("".join(f"{name} = 1.5\n" for name in WAKE_NAMES))
     wake_table(folder / "wake" / "tt" / "wake.txt")
