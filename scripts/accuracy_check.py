@@ -44,11 +44,12 @@ def compare(bench, fine):
 
 
 def fine_deck(text):
-    """A bench deck with reltol = 1e-4 and xtrtol = 1, its includes reaching back to benches/."""
+    """A bench deck with reltol = 1e-4, chgtol = 1e-13 and xtrtol = 1, its includes reaching back to benches/."""
     text, count = re.subn(r"^\.option reltol=1e-3 ", ".option reltol=1e-4 ", text, flags=re.M)
     text, second = re.subn(r"^set xtrtol=\d+$", "set xtrtol=1", text, flags=re.M)
-    if count != 1 or second != 1:
-        raise ValueError("the conversion deck's reltol or xtrtol line was not found once")
+    text, third = re.subn(r"^(\.option reltol=1e-4 .*)chgtol=\S+", r"\1chgtol=1e-13", text, flags=re.M)
+    if count != 1 or second != 1 or third != 1:
+        raise ValueError("the conversion deck's reltol, chgtol or xtrtol line was not found once")
     return re.sub(r"^\.include (?!/)(\S+)", lambda m: f".include ../../benches/{m.group(1)}", text, flags=re.M)
 
 

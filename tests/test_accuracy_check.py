@@ -54,9 +54,9 @@ def test_short_run_fails():
 
 
 def test_fine_deck_changes_both_tolerances():
-    deck = ".include system.spice\n.option reltol=1e-3 abstol=1e-10\n.control\nset xtrtol=2\nrun\n.endc\n"
+    deck = ".include system.spice\n.option reltol=1e-3 abstol=1e-10 chgtol=1e-12\n.control\nset xtrtol=2\nrun\n.endc\n"
     fine = accuracy_check.fine_deck(deck)
-    assert ".option reltol=1e-4 abstol=1e-10" in fine
+    assert ".option reltol=1e-4 abstol=1e-10 chgtol=1e-13" in fine
     assert "set xtrtol=1" in fine
     assert ".include ../../benches/system.spice" in fine
 
@@ -64,3 +64,8 @@ def test_fine_deck_changes_both_tolerances():
 def test_fine_deck_refuses_a_deck_without_the_lines():
     with pytest.raises(ValueError):
         accuracy_check.fine_deck(".option abstol=1e-10\n.control\nrun\n.endc\n")
+
+
+def test_fine_deck_refuses_a_deck_without_chgtol():
+    with pytest.raises(ValueError):
+        accuracy_check.fine_deck(".option reltol=1e-3 abstol=1e-10\n.control\nset xtrtol=1\nrun\n.endc\n")
