@@ -792,3 +792,25 @@ ends at 585 us in place of 614 us. The time points a cycle did not fall (10,945 
 10,911, same 60 us), so the saving is in devices and in the run's length: one conversion at tt took 778 CPU
 seconds (`signoff sim signoff/tdsense.toml conversion --corner tt` on the circuit of that time, beside other
 runs), with the same 33 ones.
+
+## Conversion bench: the delayed drivers raised a conversion to 1,045 CPU seconds
+
+After the chop and ph drivers and int_chop gained their delay stages, one conversion at tt took 1,045 CPU
+seconds and 136,822 time points (make accuracy's bench run, beside its fine run), 64 a clock cycle against about
+50 before. About 40 of them fall in the first 7 ns after each rising clock edge, where the delay stages switch.
+
+Cause: the slow inverters' edges and the sharpening stages after them need short steps for 2 ns after each
+slot edge, where the drivers without delay stages had settled within 1 ns.
+
+Tried, on the first 60 us of the conversion (scratch copies of the bench deck, one ngspice each):
+- xtrtol 2 at chgtol 1e-13: 11,765 time points against 13,830, 15% fewer.
+- chgtol 1e-12: 8,929 time points, 35% fewer, with the first three strobe voltages within 0.06 mV of the run at
+  1e-13; but at ss_cold the run stopped at 1.9 us, during the wake, with the integrator's resistors beyond
+  their model's voltage limit and no error (1e-13 ran on). xtrtol 2 with chgtol 1e-12 stopped the same way at
+  tt.
+- chgtol 3e-13 and 5e-13: 11,091 and 9,891 time points at tt, and both ran the 60 us at ss_cold; 5e-13 also
+  at ss_hot.
+
+Fix: chgtol 5e-13 in the conversion bench only. make accuracy's fine run keeps chgtol 1e-13 with reltol 1e-4,
+so that it checks the looser charge tolerance as well. One conversion at tt then took 709 CPU seconds and
+97,169 time points (make accuracy's bench run on commit 3af1bdb, beside its fine run), with the same 33 ones.
