@@ -44,12 +44,15 @@ xph ph ph_in vdd vss sg13g2_buf_2
 
 * load the macro with its sensor and drive an unloaded copy from the same heater source
 xtds vdd vss vddh vssh iref pd heat chop ph cmp_clk int_rst int_chop etfp etfn vcm hout bs tdsense
-xsensor heater 0 sensor_p etfn vcm vdd etf
+xsensor heater 0 sensor_p sensor_n vcm vdd etf
 xreference heater 0 reference_p reference_n reference_mid vdd etf
 
 * vhold takes the thermopile's DC term before the AC run, so that the integrator's DC path can be
 * weak. It carries no signal current and adds nothing at 115 kHz.
 vhold sensor_p etfp dc 0
+
+* vsense_n carries the current into etfn, as vhold does into etfp.
+vsense_n sensor_n etfn dc 0
 
 * The copy's midpoint follows vcm, so that both thermopiles see the same junction bias.
 ereference reference_mid 0 vcm 0 1
@@ -79,6 +82,6 @@ write lag_op.raw v(etfp) v(etfn) v(xtds.outp) v(xtds.outn)
 
 * write both thermopiles' outputs at 115 kHz
 ac lin 1 115k 115k
-write lag_ac.raw v(etfp) v(etfn) v(reference_p) v(reference_n)
+write lag_ac.raw v(etfp) v(etfn) v(reference_p) v(reference_n) i(vhold) i(vsense_n)
 .endc
 .end
