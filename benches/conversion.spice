@@ -15,12 +15,12 @@ venable enable 0 pwl(0 0 1u 0 1.0002u {vdd})
 * int_rst falls near 19.1 us. The first decision closes a period of 31 slots and is left out, and the
 * 65th comes near 584.3 us.
 .save v(bs) v(cmp_clk) v(int_rst) v(xdut.outp) v(xdut.outn) i(vsupply) v(clk) v(chop) v(ph) v(iref)
-* Loosened tolerances and a 250 ns maximum step keep the run within 14 CPU minutes at tt, against about 47
+* Loosened tolerances and a 250 ns maximum step keep the run near 17 CPU minutes at tt, against about 47
 * with reltol=1e-4 and a 20 ns step. The comparator decides on tens of millivolts here, so the 1 mV accuracy
-* that reltol=1e-4 buys is not needed. chgtol=5e-13 takes 28% fewer time points than 1e-13 in the first
-* 60 us at tt; 1e-12 took 35% fewer but stopped at ss_cold during the wake (design failures). make accuracy
-* compares the run with one at reltol=1e-4 and chgtol=1e-13.
-.option reltol=1e-3 abstol=1e-10 chgtol=5e-13
+* that reltol=1e-4 buys is not needed. A looser chgtol (5e-13) let the comparator's latch go without
+* regenerating once in a conversion (design failures). make accuracy compares the run with one at
+* reltol=1e-4 and chgtol=1e-13.
+.option reltol=1e-3 abstol=1e-10 chgtol=1e-13
 .tran 250n 585u
 
 .control

@@ -796,21 +796,29 @@ runs), with the same 33 ones.
 ## Conversion bench: the delayed drivers raised a conversion to 1,045 CPU seconds
 
 After the chop and ph drivers and int_chop gained their delay stages, one conversion at tt took 1,045 CPU
-seconds and 136,822 time points (make accuracy's bench run, beside its fine run), 64 a clock cycle against about
-50 before. About 40 of them fall in the first 7 ns after each rising clock edge, where the delay stages switch.
+seconds and 136,822 time points (make accuracy's bench run on commit 71905e2, beside its fine run), 64 a clock
+cycle against about 50 before. About 40 of them fall in the first 7 ns after each rising clock edge, where the
+delay stages switch.
 
 Cause: the slow inverters' edges and the sharpening stages after them need short steps for 2 ns after each
 slot edge, where the drivers without delay stages had settled within 1 ns.
 
 Tried, on the first 60 us of the conversion (scratch copies of the bench deck, one ngspice each):
-- xtrtol 2 at chgtol 1e-13: 11,765 time points against 13,830, 15% fewer.
+- xtrtol 2 at chgtol 1e-13: 11,765 time points against 13,830, 15% fewer, about 890 CPU seconds for a whole
+  conversion; xtrtol 2 had stopped two of nine conversions before (entry "Conversion bench: time step too
+  small at a strobe").
 - chgtol 1e-12: 8,929 time points, 35% fewer, with the first three strobe voltages within 0.06 mV of the run at
   1e-13; but at ss_cold the run stopped at 1.9 us, during the wake, with the integrator's resistors beyond
   their model's voltage limit and no error (1e-13 ran on). xtrtol 2 with chgtol 1e-12 stopped the same way at
   tt.
 - chgtol 3e-13 and 5e-13: 11,091 and 9,891 time points at tt, and both ran the 60 us at ss_cold; 5e-13 also
   at ss_hot.
+- chgtol 5e-13 over the whole conversion (make accuracy on commit 3af1bdb): 709 CPU seconds and 97,169 time
+  points, with 33 ones, but the comparator did not decide at strobe 31: with 12.3 mV at its inputs, ngspice
+  stepped from 0.31 to 0.70 ns after cmp_clk rose across the latch's regeneration, and bs kept the last
+  decision. The fine run (reltol 1e-4, chgtol 1e-13) decided there, and from that strobe on the two runs
+  parted: 16 decisions differed, and the strobe voltages before it lay within 0.46 mV.
 
-Fix: chgtol 5e-13 in the conversion bench only. make accuracy's fine run keeps chgtol 1e-13 with reltol 1e-4,
-so that it checks the looser charge tolerance as well. One conversion at tt then took 709 CPU seconds and
-97,169 time points (make accuracy's bench run on commit 3af1bdb, beside its fine run), with the same 33 ones.
+Fix: none that keeps the decisions. The bench keeps chgtol 1e-13, and make accuracy's fine run keeps chgtol
+1e-13 with reltol 1e-4 whatever the bench takes. A conversion at tt stays near 17 CPU minutes against the 14
+of the plan, and signoff/pending lists it.
