@@ -214,8 +214,8 @@ was 0.65, 0.78, 0.90 and 0.59 ns at tt, ss_cold, ss_hot and ff_hot.
 - `make model-records` runs the model with its tt parameters from -40 to 125 C in 5 C steps, one noiseless 60 ms
   conversion each, and one conversion of 65,536 periods with noise for a bitstream spectrum
   (doc/model_records.md). The linearity is read where the two reference charges balance, below one count (6.1 to
-  6.6 mdeg): on commit 745383c the phase error was 109.2 to 112.1 mdeg over the range, a spread of 2.9 mdeg, and
-  the run took 337 CPU seconds on one core.
+  6.6 mdeg): on commit 478cf35 the phase error was 109.8 to 112.7 mdeg over the range, a spread of 2.9 mdeg, and
+  the run took 219 CPU seconds on one core, beside other runs.
 - `make datasheet` rebuilds the datasheet's tables and plots (doc/datasheet.md) from the last `make test` and `make
   model-records`.
 - The whole of `.ci/run` on commit 02c8fb1 took 366.5 CPU minutes (user and system time from /usr/bin/time) and

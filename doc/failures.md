@@ -822,3 +822,20 @@ Tried, on the first 60 us of the conversion (scratch copies of the bench deck, o
 Fix: none that keeps the decisions. The bench keeps chgtol 1e-13, and make accuracy's fine run keeps chgtol
 1e-13 with reltol 1e-4 whatever the bench takes. A conversion at tt stays near 17 CPU minutes against the 14
 of the plan, and signoff/pending lists it.
+
+## Control drive: held pins at ss_cold stopped the wake and charge benches
+
+In the CI run of `make test` on commit 478cf35 the wake bench at ss_cold stopped on a time step too small 0.8 us
+after its second wake (56.6 us), the charge bench at ss_cold 1.9 us after its wake (3.63 us, "trouble with node
+vdd"), and the model bench's charge run at ss_cold with it. In the last accepted points pd, held low by its
+drive, swung by a few millivolts about 0 V, and vocm and cmp_clk with it.
+
+Cause: each control drive took the buffer's pull-up or pull-down conductance by the sign of its own error,
+v(in) > v(out). On a held pin that error is near zero, so the conductance switched at the solution itself, and
+Newton's iteration went from one slope to the other. Scratch copies of both decks ran through with the
+conductance picked by the input's level alone (v(in) > vdd/2), as the buffer's conducting device is, and
+stopped again with the sign's choice.
+
+Fix: the drive picks its conductance by the input's level (benches/buffer_drive.spice). The wake bench and the
+charge bench at ss_cold, nominal and five samples, ran through (`signoff sim signoff/tdsense.toml wake --corner
+ss_cold` and `charge --corner ss_cold`), and the drive bench's edge error at tt moved from 0.104 to 0.112.
