@@ -327,7 +327,7 @@ blocks belong to a later step and stand in ``signoff/pending`` (rows ending in `
        resistance, and a conversion leaves out one decision in place of four. The flat extraction belongs to the
        assembled macro.
      - The CPU time of one conversion (``make accuracy``) and the CPU table of ``.ci/run`` in the README;
-       ``ci_cpu_time`` in ``signoff/pending``.
+       ``conversion_cpu_time`` and ``ci_cpu_time`` in ``signoff/pending``.
    * - B2
      - A running heater would hide the offset in the charge bench, because the thermopile's signal integrates
        to about 0.6 V a period.
@@ -451,5 +451,8 @@ blocks belong to a later step and stand in ``signoff/pending`` (rows ending in `
    * - N14
      - One conversion took about 20 CPU minutes, with 37 time points a cycle in the bench alone.
      - serious
-     - As B1. Clocks with fewer breakpoints lost edges or left Icarus behind ngspice (doc/failures.md).
-     - Row drive_edge (bench drive); ``make accuracy`` (same decisions as a run at reltol 1e-4).
+     - As B1. Clocks with fewer breakpoints lost edges or left Icarus behind ngspice, and a looser chgtol let
+       the comparator miss a decision (design failures). A conversion at tt took 588 CPU seconds in the CI run
+       of commit 8bdcf23 and 603 to 1045 in three runs of ``make accuracy``, against 14 CPU minutes.
+     - Row drive_edge (bench drive); ``make accuracy`` (same decisions as a run at reltol 1e-4 and chgtol
+       1e-13); ``conversion_cpu_time`` in ``signoff/pending``.

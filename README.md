@@ -30,32 +30,36 @@ modulator. The transconductor is chopped at 1.84 MHz, and the de-chopping is fol
 
 ## Results
 
-The figures below come from one CI run of `make test` on commit 02c8fb1, which ran `signoff run
-signoff/tdsense.toml` (every bench at every corner; the figures are in build/signoff/tdsense/spec/values.csv and
-each run's post.log). In that configuration the core (input chopper, transconductor and demodulator) is simulated
-from its extracted layout, and the bias, integrator, comparator, heater driver and the kit's buffers from their
-schematic netlists; signoff labels the rows 'schematic' for that reason. The limits are the specification's, and
-the rows marked 'own' are the project's. To repeat one figure, run `signoff sim signoff/tdsense.toml BENCH --corner
-CORNER`, with `--samples 5` for the mismatch rows.
+The figures below come from one CI run of `.ci/run` on a clean clone of commit 8bdcf23, whose `make test` ran
+`signoff run signoff/tdsense.toml` (every bench at every corner; the figures are in
+build/signoff/tdsense/spec/values.csv and each run's post.log). It ended SIGNOFF OPEN: every row held except
+offset_shift, which stands in signoff/pending. In that configuration the core (input chopper, transconductor and
+demodulator) is simulated from its extracted layout, and the bias, integrator, comparator and heater driver from
+their schematic netlists; signoff labels the rows 'schematic' for that reason. The limits are the
+specification's, and the rows marked 'own' are the project's. To repeat one figure, run `signoff sim
+signoff/tdsense.toml BENCH --corner CORNER`, with `--samples 5` for the mismatch rows.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Bitstream mean, distance from the analytic value | at most 0.03 | 0.0084 | 0.0045 | 0.0077 | 0.0077 | conversion |
-| Readout current, heater excluded | at most 300 uA at tt | 290.6 uA | 187.3 uA | 361.0 uA | 454.7 uA | conversion |
+| Bitstream mean, distance from the analytic value | at most 0.03 | 0.0072 | 0.0045 | 0.0077 | 0.0077 | conversion |
+| Readout current, heater excluded | at most 300 uA at tt | 291.3 uA | 187.9 uA | 361.6 uA | 455.7 uA | conversion |
 | Peak differential integrator swing (printed, no row) | linear range +-0.55 V | 0.27 V | 0.17 V | 0.16 V | 0.38 V | conversion |
 | Input-referred noise at 115 kHz (estimate from .noise) | at most 10 nV/rtHz | 7.20 | 7.70 | 8.91 | 7.84 | noise |
 | Thermopile's own noise, for comparison (printed, no row) | | 10.81 | 9.56 | 12.49 | 12.49 | noise |
-| Extra phase lag at 115 kHz | at most 40 mdeg | 28.8 | 30.7 | 29.5 | 29.7 | lag |
-| Integrator phase margin, -40, 25 and 125 C | at least 55 deg | 86.4 to 92.2 | 87.3 to 95.9 | 87.3 to 95.9 | 80.8 to 87.2 | stability |
-| Integrator CMFB phase margin, -40, 25 and 125 C | at least 45 deg | 102.9 to 106.8 | 101.9 to 105.0 | 101.9 to 105.0 | 97.7 to 99.9 | stability |
-| Transconductor CMFB phase margin, -40, 25 and 125 C | at least 45 deg | 99.4 to 108.6 | 75.4 to 105.6 | 75.4 to 105.6 | 102.2 to 106.9 | stability |
+| Extra phase lag at 115 kHz | at most 40 mdeg | 28.7 | 28.6 | 29.3 | 29.7 | lag |
+| Integrator phase margin, -40, 25 and 125 C | at least 55 deg | 86.4 to 91.9 | 91.1 to 95.9 | 91.1 to 95.9 | 80.5 to 86.7 | stability |
+| Integrator CMFB phase margin, -40, 25 and 125 C | at least 45 deg | 102.8 to 105.7 | 105.6 to 106.3 | 105.6 to 106.3 | 97.9 to 99.3 | stability |
+| Transconductor CMFB phase margin, -40, 25 and 125 C | at least 45 deg | 108.5 to 111.2 | 103.0 to 112.0 | 103.0 to 112.0 | 106.3 to 108.6 | stability |
 | Integrator DC gain, -40, 25 and 125 C (own) | at least 80 dB | 90.8 to 97.9 | 89.7 to 96.4 | 89.7 to 96.4 | 90.9 to 99.1 | stability |
 | Heater power, share of V^2/2R | at least 95% | 97.1 | 97.0 | 96.2 | 97.2 | heater |
-| Wake-up to a settled bias and a released, settled integrator | at most 20 us | 17.39 | 17.39 | 17.39 | 17.39 | wake |
-| Power-down current, vdd and vddh, with the reference's current | at most 10 uA at ff_hot | 0.0352 uA | 0.00212 uA | 0.705 uA | 4.83 uA | wake |
-| CMFB outputs, move after int_rst falls (own) | at most 20 mV | 0.23 mV | 0.27 mV | 0.12 mV | 0.38 mV | wake |
-| Model and transistor bitstream means over the same 64 periods | at most 0.02 | 0.0156 (33 and 32 ones) | 0.0000 (20 and 20 ones) | 0.0000 (52 and 52 ones) | 0.0000 (52 and 52 ones) | model |
-| Model phase resolution in a 60 ms conversion, rms (stretch) | at most 3 mdeg | 8.65 | 6.55 | 13.72 | 9.05 | model |
+| Wake-up to a settled bias and a released, settled integrator, the later of two wakes | at most 20 us | 17.39 | 17.39 | 17.39 | 17.39 | wake |
+| Power-down current, vdd and vddh, with the reference's current | at most 10 uA at ff_hot | 0.0359 uA | 0.00217 uA | 0.710 uA | 5.06 uA | wake |
+| CMFB outputs, move after int_rst falls (own) | at most 20 mV | 0.25 mV | 0.14 mV | 0.12 mV | 0.40 mV | wake |
+| Readout phase, distance from P(T) (own) | at most 20 mdeg | 0.5 | 2.2 | 13.8 | 9.1 | charge |
+| Heater against chopper edge skew (own) | at most 0.3 ns | 0.008 | 0.246 | 0.148 | 0.108 | edges |
+| Control drive's edge against the kit buffer's, relative (own) | at most 0.2 | 0.112 | 0.087 | 0.088 | 0.119 | drive |
+| Model and transistor bitstream means over the same 64 periods | at most 0.02 | 0.0000 (33 and 33 ones) | 0.0000 (20 and 20 ones) | 0.0000 (52 and 52 ones) | 0.0000 (52 and 52 ones) | model |
+| Model phase resolution in a 60 ms conversion, rms (stretch) | at most 3 mdeg | 7.67 | 6.55 | 14.45 | 7.46 | model |
 
 The controller's rows run once, at tt in name (benches logic and flow, no corners):
 
@@ -69,21 +73,16 @@ The controller's rows run once, at tt in name (benches logic and flow, no corner
 
 The model bench takes the model's parameters at each corner from its own block runs (the core's AC, the
 integrator's capacitance, gain and swing, the comparator's offset, the noise estimate and a charge run), then runs
-the model and the transistor conversion over the same 64 periods. The phase resolution comes from 16 seeded 60 ms
-conversions of the model with the readout's noise estimate and the thermopile's thermal noise; it is a stretch row,
-and the thermopile's noise alone bounds any 60 ms reading of this sensor near 4 mdeg rms (signoff/pending). The
-transistor conversion took 1218, 1194, 1134, 1125 CPU seconds at the four corners in that run, and the model ran a
-period 8,849 to 9,674 times faster. The controller has 784 standard cells in 12,610 um2.
-
-In that run the model's testbench counted the last strobe of the reset as the first after the release, so the
-model's 64 periods began one period before the transistors' (see the design failures). With the strobes counted
-from the release, the model bench at tt (`signoff sim signoff/tdsense.toml model --corner tt`, commit 745383c,
-1,073 CPU seconds, 792 of them in the transistor conversion) gave 32 ones from the model and 32 from the
-transistors, and 8.34 mdeg rms of phase resolution. The bench prints the comparator's offset as the 0.1 mV step
-of its sweep that holds it: at tt the offset lies between -0.050 and +0.050 mV, so its size is at most 0.050 mV.
-It also prints strobe_difference_mv, the largest difference of outp - outn between the model and the transistors
-at the 64 compared strobes: 149.4 mV at tt, at strobe 28, one strobe after the first of the two decisions on which
-the runs part. Before that strobe the two agree within 4.54 mV.
+the model and the transistor conversion over the same 64 periods, counted from the release of int_rst. The phase
+resolution comes from 16 seeded 60 ms conversions of the model with the readout's noise estimate and the
+thermopile's thermal noise; it is a stretch row, and the thermopile's noise alone bounds any 60 ms reading of this
+sensor near 4 mdeg rms (signoff/pending). The transistor conversion took 725, 701, 675 and 712 CPU seconds at tt,
+ss_cold, ss_hot and ff_hot in that run, and the model ran a period 14,000 to 15,560 times faster. The bench prints
+the comparator's offset as the 0.1 mV step of its sweep that holds it: at every corner it lies between -0.050 and
++0.050 mV. It also prints strobe_difference_mv, the largest difference of outp - outn between the model and the
+transistors at the 64 compared strobes: 152.9, 104.5, 2.0 and 4.5 mV at the four corners. At tt and ss_cold the
+two runs part on a decision near the threshold and meet again, with the same count of ones. The controller has 784
+standard cells in 12,610 um2.
 
 The readout-current and power-down rows judge tt and ff_hot alone; the other corners are printed for reference. The
 stability rows sweep -40, 25 and 125 C at each corner's process and supply, so ss_cold and ss_hot give the same
@@ -96,32 +95,22 @@ sleeps for 18 us and wakes again. Its power-down current is the mean of the vdd 
 has settled. The bench's reference is a PMOS mirror whose output branch sits on vdd, so what the macro takes from
 the reference is counted; the bias blocks iref in power-down. The wake-up time of each wake runs from pd falling to
 the latest of a settled bias, the release of int_rst and a settled integrator (each common mode within 5 mV of its
-level in the conversion), and the row takes the later of the two wakes. The bench prints both (wake_long_us and
-wake_short_us) and the node that set each.
-
-The table's wake figures come from the CI run of 02c8fb1, on the bench before the wake from the power-down
-operating point was added. On the present bench (`signoff sim signoff/tdsense.toml wake --corner CORNER`, bench of
-commit 3557818) both wakes took 17.39 us at every corner, set by int_rst, which the controller holds for that
-long. In the power-down operating point outp and outn sat at 3, 86, 4 and 1 mV at tt, ss_cold, ss_hot and ff_hot,
-and the integrator settled 1.8, 5.3, 2.1 and 1.2 us after pd fell. The run took 97, 99, 95 and 95 CPU seconds at
-the four corners, against the bench's time-out of 15 minutes. The noise is an estimate from .noise with the chopper static, folded over
-the chopper's odd harmonics.
+level in the conversion), and the row takes the later of the two wakes. In that run both wakes (wake_long_us and
+wake_short_us) took 17.39 us at every corner, set by int_rst, which the controller holds for that long, and the
+integrator settled 1.9, 4.0, 2.1 and 1.3 us after pd fell at tt, ss_cold, ss_hot and ff_hot. The noise is an
+estimate from .noise with the chopper static, folded over the chopper's odd harmonics.
 
 Mismatch, five fixed-seed samples at tt (`--samples 5`):
 
 | Row | Limit | Sample 1 | 2 | 3 | 4 | 5 | Bench |
 |---|---|---|---|---|---|---|---|
-| Bitstream mean, distance from the analytic value | at most 0.03 | 0.0072 (33 ones) | 0.0084 (32 ones) | 0.0072 (33 ones) | 0.0072 (33 ones) | 0.0084 (32 ones) | conversion |
-| Readout current (printed; the row judges the nominal run) | at most 300 uA at tt | 305.4 uA | 288.3 uA | 302.8 uA | 296.1 uA | 304.7 uA | conversion |
-| Offset shift with the heater off and the sensor cold, at tt (own, then at most 0.005) | | 0.00071 | 0.00103 | 0.00100 | 0.00166 | 0.00038 | charge |
-| The same at ss_hot (own, then at most 0.005) | | 0.00269 | 0.00236 | 0.00139 | 0.00160 | 0.00055 | charge |
+| Bitstream mean, distance from the analytic value | at most 0.03 | 0.0072 (33 ones) | 0.0072 (33 ones) | 0.0084 (32 ones) | 0.0072 (33 ones) | 0.0072 (33 ones) | conversion |
+| Readout current (printed; the row judges the nominal run) | at most 300 uA at tt | 290.1 uA | 284.9 uA | 293.7 uA | 294.4 uA | 303.7 uA | conversion |
 
-The two offset rows above are those of the charge bench in that run. The bench and the row have changed since
-(see Accuracy below), and the present figures are given there.
-
-In three of the five samples the readout current is 302.8 to 305.4 uA, above the 300 uA that the row sets for the
-nominal run at tt. The row does not judge samples, but mismatch moves the current by up to 5.1% from the nominal
-run, more than the nominal run's margin of 3.2%; signoff/pending lists it.
+In sample 5 the readout current is 303.7 uA, above the 300 uA that the row sets for the nominal run at tt. The row
+does not judge samples, but mismatch moves the current by up to 4.3% from the nominal run, more than the nominal
+run's margin of 2.9%; signoff/pending lists it. The offset shift of the same samples, and of five at ss_hot, is
+under Accuracy below.
 
 The faults check of the same run applies four planted faults to copies of the project, and each is caught:
 tests/faults/long_heater_switch.patch (the heater driver's output switch drawn 3 um long) by heater_power;
@@ -144,29 +133,46 @@ sensor's heat settles, and one period each with phi0 and phi1. Its sensor (`etf_
 mean power until the three settling periods, so that both offset pairs see the thermopile's DC term and the
 references are taken in the steady state. The bench prints the offset step and shift of each pair, the mean of
 the two references, and the readout's phase: the mean against the analytic one through the analytic mean's
-slope per degree of extra lag (0.0216, 0.0221 and 0.0238 at -40, 25 and 125 C), positive for a lag. One run at
-tt takes 134 to 148 CPU seconds (the bench's runs of `make charge-precision`, with other runs on the machine).
+slope per degree of extra lag (0.0216, 0.0221 and 0.0238 at -40, 25 and 125 C), positive for a lag. One run
+took 107 to 129 CPU seconds in the CI run of commit 8bdcf23 (fourteen runs, 1,647 CPU seconds in all).
 
 The phase's trend with temperature is the law P(T) in `scripts/readout_law.txt`, the quadratic through nominal
-runs at tt at -40, 25 and 125 C (`make readout-law`, doc/readout_law.md). The own row readout_phase holds the
-phase of every corner within 20 mdeg of P at the corner's temperature, and the own row offset_shift holds the
-shift with the heater running within 0.0005 of mean in five samples at tt and ss_hot.
+runs at tt at -40, 25 and 125 C (`make readout-law` on commit 493e4a8, doc/readout_law.md):
+P(T) = 8.973 - 0.1884 T + 0.001461 T^2 mdeg. The own row readout_phase holds the phase of every corner within
+20 mdeg of P at the corner's temperature, and the own row offset_shift holds the shift with the heater running
+within 0.0005 of mean in five samples at tt and ss_hot. A phase converts into temperature at the sensor's 0.132
+deg/K, so 1 mdeg is 7.6 mK, and a shift of 0.001 of mean is 45 mdeg (0.34 K).
 
 | Corner | Readout phase | Distance from P(T) | Offset shift, nominal, heater running and off |
 |---|---|---|---|
-| tt (25 C) | 2.0 mdeg (0.015 K) | 0.0 mdeg (a point of the law) | 0.00006, 0.00003 |
-| ss_cold (-40 C) | 11.5 mdeg (0.087 K) | 5.6 mdeg | 0.00014, 0.00007 |
-| ss_hot (125 C) | -7.8 mdeg (-0.059 K) | 13.1 mdeg | 0.00023, 0.00022 |
-| ff_hot (125 C) | 18.1 mdeg (0.137 K) | 12.8 mdeg | 0.00016, 0.00015 |
+| tt (25 C) | 4.7 mdeg (0.036 K) | 0.5 mdeg (0.004 K) | 0.00010, 0.00007 |
+| ss_cold (-40 C) | 16.6 mdeg (0.126 K) | 2.2 mdeg (0.017 K) | 0.00006, 0.00005 |
+| ss_hot (125 C) | -5.6 mdeg (-0.042 K) | 13.8 mdeg (0.105 K) | 0.00026, 0.00020 |
+| ff_hot (125 C) | 17.3 mdeg (0.131 K) | 9.1 mdeg (0.069 K) | 0.00012, 0.00012 |
 
-The figures come from `signoff sim signoff/tdsense.toml charge --corner tt,ss_cold,ss_hot,ff_hot --samples 5` on
-commit 8fb6301, with the law of the same circuit. The shift with the heater running in the five samples is 0.00016
-to 0.00144 at tt and 0.00031 to 0.00373 at ss_hot (0.00042 to 0.00196 at ss_cold and 0.00015 to 0.00124 at ff_hot,
-which the row does not judge), and the shift with the heater off lies within 0.00015 of it in every run. The
-offset row misses and stands in signoff/pending with its attempts. The samples' readout phase lies within 18 mdeg
-of P(T) at tt, ss_cold and ss_hot, but ff_hot sample 4 reads -47.8 mdeg, 53 mdeg from P(125 C); the row judges
-the nominal runs. At reltol 1e-4 the offset step at tt moves by 8 uV and the mean by 0.00003
-(doc/charge_precision.md).
+The offset shift in the five mismatch samples, with the heater running (the row) and off:
+
+| Corner | Sample | Running | mdeg | K | Off | mdeg | K |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.00107 | 48.1 | 0.364 | 0.00103 | 46.2 | 0.350 |
+| tt | 2 | 0.00014 | 6.5 | 0.049 | 0.00012 | 5.2 | 0.040 |
+| tt | 3 | 0.00095 | 42.6 | 0.323 | 0.00098 | 44.0 | 0.333 |
+| tt | 4 | 0.00050 | 22.3 | 0.169 | 0.00043 | 19.5 | 0.148 |
+| tt | 5 | 0.00047 | 21.2 | 0.160 | 0.00042 | 19.1 | 0.145 |
+| ss_hot | 1 | 0.00174 | 78.5 | 0.595 | 0.00151 | 67.9 | 0.515 |
+| ss_hot | 2 | 0.00018 | 8.0 | 0.060 | 0.00011 | 5.0 | 0.038 |
+| ss_hot | 3 | 0.00219 | 98.5 | 0.746 | 0.00201 | 90.6 | 0.686 |
+| ss_hot | 4 | 0.00103 | 46.2 | 0.350 | 0.00092 | 41.6 | 0.315 |
+| ss_hot | 5 | 0.00103 | 46.4 | 0.351 | 0.00090 | 40.4 | 0.306 |
+
+Both tables come from the charge bench in the CI run of commit 8bdcf23 (`signoff sim signoff/tdsense.toml charge
+--corner tt,ss_cold,ss_hot,ff_hot --samples 5` repeats it); the datasheet's accuracy section is made from the same
+runs (`make datasheet`). The row misses in six of the ten samples, by up to 0.00219 of mean (98.5 mdeg, 0.75 K)
+at ss_hot, and stands in signoff/pending with its three recorded attempts. The shift with the heater off lies
+within 0.00023 of the shift with it running in every run, so the part that follows the heater is small against
+the mismatch. The samples' readout phase lies 1.0 to 6.1 mdeg from P(25 C) at tt and 11.7 to 14.7 mdeg from
+P(125 C) at ss_hot; the row judges the nominal runs. At reltol 1e-4 the offset step at tt moved by 8 uV and the
+mean by 0.00003 (`make charge-precision` on commit aee8449, doc/charge_precision.md).
 
 ### Edge timing
 
@@ -187,9 +193,10 @@ drivers carry a delay stage for it, and int_chop passes the same stage in the de
 | Largest skew of ph against the chopper over the four pairings of directions | 0.03 | 0.03 | 0.09 | 0.03 |
 | Output swap after int_chop, less the demodulator's delay | -0.27 | -0.44 | -0.46 | -0.19 |
 
-The figures come from `signoff sim signoff/tdsense.toml edges --corner CORNER` on commit 8fb6301; one run takes 49
-to 60 CPU seconds. Before the delay stages the chopper's gates followed the pin by 0.26 to 0.53 ns, and the skew
-was 0.65, 0.78, 0.90 and 0.59 ns at tt, ss_cold, ss_hot and ff_hot.
+The figures come from the edges bench in the CI run of commit 8bdcf23 (`signoff sim signoff/tdsense.toml edges
+--corner CORNER` repeats one), whose edges runs took 122 CPU seconds in all. Before the delay stages the chopper's gates followed the
+pin by 0.26 to 0.53 ns, and the skew was 0.65, 0.78, 0.90 and 0.59 ns at tt, ss_cold, ss_hot and ff_hot (the edges
+bench on that circuit; see the design failures).
 
 ### Runs outside CI
 
@@ -201,16 +208,21 @@ was 0.65, 0.78, 0.90 and 0.59 ns at tt, ss_cold, ss_hot and ff_hot.
   nine crossings (doc/headroom.md). Every device keeps at least 50 mV at the sign-off corners. At two crossings the
   integrator's fold sources and PMOS cascodes keep 33 mV and its sinks just under 50 mV; signoff/pending lists it.
   The commit of that run is not recorded; the table was committed in 629a8e2.
-- `make accuracy` runs the conversion at tt at the bench's tolerances and at reltol 1e-4 (both at xtrtol 1), and
-  compares the 64 decisions and the integrator's voltage at each strobe: 0 decisions differ, and the strobe
-  voltages differ by at most 0.59 mV. The bench's run took 1359 CPU seconds and the fine run 2593, both at once
-  with other runs on the machine. These figures were recorded in commit 2a5bb93; the commit that the run was made
-  on is not recorded.
+- `make accuracy` runs the conversion at tt at the bench's tolerances and at reltol 1e-4 and chgtol 1e-13 (both at
+  xtrtol 1), and compares the 64 decisions and the integrator's voltage at each strobe. On commit 8bdcf23: 0
+  decisions differ, and the strobe voltages differ by at most 0.33 mV. The bench's run took 603 CPU seconds
+  (136,946 time points) and the fine run 1160, both at once beside a CI run. The same deck before the last change
+  of the control drive took 807 and 1045 CPU seconds for 136,821 time points in two runs of `make accuracy`
+  (commits 478cf35 and 71905e2), so the machine moves a run's CPU time by up to 70%; the time points are the
+  steadier figure. A bench at chgtol 5e-13 took 709 CPU seconds, but its comparator missed one decision
+  (design failures).
 - `make readout-law` runs the charge bench at tt at -40, 25 and 125 C and writes the readout's phase law P(T)
   into `scripts/readout_law.txt`, which the charge bench's post and the datasheet read, with its record in
-  doc/readout_law.md. Run it again whenever the readout's circuit changes, and commit both files.
+  doc/readout_law.md. On commit 493e4a8 the three runs gave 18.8, 5.2 and 8.2 mdeg at -40, 25 and 125 C and took
+  538 CPU seconds. Run it again whenever the readout's circuit changes, and commit both files.
 - `make charge-precision` runs the charge bench at tt at its reltol of 1e-3 and a copy at 1e-4, and writes the
-  figures of both into doc/charge_precision.md.
+  figures of both into doc/charge_precision.md. On commit aee8449 the offset step at tt moved by 8 uV and the mean
+  by 0.00003 between the two, and the runs took 148 and 264 CPU seconds.
 - `make model-records` runs the model with its tt parameters from -40 to 125 C in 5 C steps, one noiseless 60 ms
   conversion each, and one conversion of 65,536 periods with noise for a bitstream spectrum
   (doc/model_records.md). The linearity is read where the two reference charges balance, below one count (6.1 to
@@ -218,9 +230,15 @@ was 0.65, 0.78, 0.90 and 0.59 ns at tt, ss_cold, ss_hot and ff_hot.
   the run took 219 CPU seconds on one core, beside other runs.
 - `make datasheet` rebuilds the datasheet's tables and plots (doc/datasheet.md) from the last `make test` and `make
   model-records`.
-- The whole of `.ci/run` on commit 02c8fb1 took 366.5 CPU minutes (user and system time from /usr/bin/time) and
-  59.4 minutes of wall time on 8 cores, against the 100 CPU minutes of the plan; one conversion takes about 23 CPU
-  minutes against 5, and the run holds thirteen. signoff/pending lists both, with the attempts.
+- The whole of `.ci/run` on a clean clone of commit 8bdcf23 took 203.1 CPU minutes (user and system time from
+  /usr/bin/time) and 36.3 minutes of wall time on 8 cores, with an empty HOME, against the 100 CPU minutes of the
+  plan. By bench, from the CPU time of each bench's processes sampled every 2 s while it ran: conversion 90.0
+  minutes (nine runs of 549 to 695 s), model 61.8 (four corners, each with its transistor conversion of 675 to
+  725 s), charge 27.4 (fourteen runs of 107 to 129 s), noise 5.9, wake 5.3, edges 2.0, stability 1.5, heater 0.4,
+  lag and drive under 0.2 each; the faults check's copies are counted under their benches. The rest, about 8
+  minutes, is the build, pytest, the core's configuration, the logic bench and the flow, whose tools ran outside
+  the sampled folder. On a 2-core machine the run would take more than the 120 minutes that CI allows;
+  signoff/pending lists it.
 
 ## Core layout
 
@@ -270,14 +288,14 @@ keep their names when LVS does not match, as under a planted layout fault.
 
 signoff/core.toml holds the drawn core to its own phase-lag row, with the bench `benches/core_lag.spice`: the
 macro's lag bench with the other blocks from their leaf netlists. The figures come from the same CI run (commit
-02c8fb1, `signoff run signoff/core.toml`).
+8bdcf23, `signoff run signoff/core.toml`), which ended SIGNOFF PASS.
 
 | Check or figure | Result | Run |
 |---|---|---|
 | DRC errors (kit deck) | 0 | `signoff run signoff/core.toml` |
 | LVS | match | `signoff run signoff/core.toml` |
-| Area | 15,128 um2 | `signoff run signoff/core.toml` |
-| Extra phase lag at 115 kHz, at most 40 mdeg | tt 28.8, ss_cold 30.7, ss_hot 29.5, ff_hot 29.6 | `signoff run signoff/core.toml` |
+| Area | 16,367 um2 (55.5 by 294.9 um, 91 devices in 20 rows) | `signoff run signoff/core.toml`, `make layout` |
+| Extra phase lag at 115 kHz, at most 40 mdeg | tt 28.7, ss_cold 28.6, ss_hot 29.3, ff_hot 29.7 | `signoff run signoff/core.toml` |
 | Planted fault (an unstrapped diffusion column) | caught by LVS | `signoff run signoff/core.toml` (faults) |
 
 Every bench of signoff/tdsense.toml simulates the core from this extraction. `make extract` merges the extraction's
@@ -311,7 +329,9 @@ make sim        # one conversion at the typical corner: bitstream mean, analytic
 make test       # pytest, then signoff run on each configuration in signoff/, then the pending list
 make headroom   # margins of the signal-path devices at the locked and crossed corners, into doc/headroom.md
 make crossed    # the readout's rows at the crossed corners, into doc/crossed.md
-make accuracy   # one conversion at the bench's tolerances against one at reltol 1e-4 and xtrtol 1
+make accuracy   # one conversion at the bench's tolerances against one at reltol 1e-4, chgtol 1e-13 and xtrtol 1
+make readout-law    # the readout's phase law P(T) from tt charge runs at -40, 25 and 125 C
+make charge-precision  # the charge bench at reltol 1e-3 against 1e-4, into doc/charge_precision.md
 make model-records  # the model's linearity and a long bitstream spectrum, into doc/model_records.md
 make logic-bench    # the controller's self-checking bench around the model and its reset test
 make flow           # the controller through the stock OpenROAD flow, into build/flow
@@ -319,10 +339,11 @@ make datasheet      # the datasheet's tables and plots from the last make test a
 ```
 
 `make sim` prints `bitstream_mean`, `analytic_mean` and `mean_error` among the figures of the conversion bench. It
-took 1359 CPU seconds at tt (the conversion run of `make accuracy`, with other runs on the machine), against the 5
-minutes of the plan (see the pending list). `make test` runs every bench at every corner. `make headroom`, `make
-crossed`, `make accuracy`, `make readout-law` and `make charge-precision` are not part of CI; their results are recorded in doc/ and under Runs outside CI
-above.
+took 588 CPU seconds at tt in the CI run of commit 8bdcf23 and 603 to 1045 in three runs of `make accuracy` (see
+Runs outside CI), against the 14 CPU minutes that the architecture's section "Amendment after the specification
+was built" sets and the 5 of its budget table (see the pending list). `make test` runs every bench at every
+corner. `make headroom`, `make crossed`, `make accuracy`, `make readout-law` and `make charge-precision` are not
+part of CI; their results are recorded in doc/ and under Runs outside CI above.
 
 ## Files
 
