@@ -219,7 +219,7 @@ def sample_figures(spec_folder, bench, corners, names, samples=SAMPLES):
                      for k in range(1, samples + 1)} for corner in corners}
 
 
-def wake_table(figures, corners, rows=WAKE_FIGURES):
+def figure_table(figures, corners, rows):
     """Markdown rows of a bench's figures at each corner; figures is {corner: {name: value}}."""
     lines = ["| Figure | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for name, about, unit in rows:
@@ -345,18 +345,18 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
 
     def wake():
         figures = corner_figures(spec_folder, "wake", corners, [name for name, _, _ in WAKE_FIGURES])
-        return [f"Printed by the wake bench in {folder_run}.", "", *wake_table(figures, list(corners))]
+        return [f"Printed by the wake bench in {folder_run}.", "", *figure_table(figures, list(corners), WAKE_FIGURES)]
 
     def electrical():
         rows = [(f"{bench}.{name}", about, unit) for bench, name, about, unit in ELECTRICAL_FIGURES]
         return [f"Printed by the conversion, wake, heater and lag benches in {folder_run}.", "",
-                *wake_table(electrical_figures(spec_folder, corners), list(corners), rows)]
+                *figure_table(electrical_figures(spec_folder, corners), list(corners), rows)]
 
     def model():
         names = [name for name, _, _ in MODEL_FIGURES]
         figures = {corner: read.read_figures(Path(spec_folder) / "model" / corner / "command.log", names)
                    for corner in corners}
-        return [f"Printed by the model bench in {folder_run}.", "", *wake_table(figures, list(corners), MODEL_FIGURES)]
+        return [f"Printed by the model bench in {folder_run}.", "", *figure_table(figures, list(corners), MODEL_FIGURES)]
 
     def controller():
         names = [name for name, _, _ in CONTROLLER_FIGURES]
@@ -367,7 +367,7 @@ def build(spec_folder, run, doc_folder=DATASHEET.parent, folder_run=None):
                 raise ValueError(f"{Path(spec_folder) / bench} holds {len(logs)} runs, not one")
             figures.update(read.read_figures(logs[0], [name for name in names if name in BENCH_OF[bench]]))
         return [f"Printed by the logic and flow benches in {folder_run}.", "",
-                *wake_table({"Value": figures}, ["Value"], CONTROLLER_FIGURES)]
+                *figure_table({"Value": figures}, ["Value"], CONTROLLER_FIGURES)]
 
     def headroom():
         return ["From the headroom table (`make headroom`), where its command is given.", "",

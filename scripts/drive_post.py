@@ -4,8 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 import waveform
 
 LOADS = ("light", "heavy")

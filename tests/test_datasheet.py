@@ -331,7 +331,7 @@ def electrical_case(folder):
 def test_electrical_table_known_answer(tmp_path):
     print("each row takes its own bench's figure at each corner")
     rows = [(f"{bench}.{name}", about, unit) for bench, name, about, unit in datasheet.ELECTRICAL_FIGURES]
-    lines = datasheet.wake_table(datasheet.electrical_figures(electrical_case(tmp_path), CORNERS), list(CORNERS), rows)
+    lines = datasheet.figure_table(datasheet.electrical_figures(electrical_case(tmp_path), CORNERS), list(CORNERS), rows)
     table = {line.split(" | ")[0].lstrip("| "): line for line in lines[2:]}
     assert table["iref pin voltage while converting, the reference's compliance"].endswith("| 0.52 | 0.586 | 0.45 | 0.48 |")
     assert table["etfn capacitance at 115 kHz"].endswith("| 195.2 | 189 | 199 | 204 |")
