@@ -73,6 +73,23 @@ def decision_delay(table, threshold, after):
     return float(max(delays))
 
 
+def strobe_values(table, threshold, lead_in=LEAD_IN, periods=PERIODS):
+    """Decisions after the skipped first strobes, and the differential integrator voltage at each strobe's rise."""
+    time = table["time"]
+    released = waveform.crossings(time, table["v(int_rst)"], threshold, rising=False)
+    if len(released) != 1:
+        raise ValueError(f"int_rst fell {len(released)} times, not once")
+    rises = waveform.crossings(time, table["v(cmp_clk)"], threshold, rising=True)
+    falls = waveform.crossings(time, table["v(cmp_clk)"], threshold, rising=False)
+    rises, falls = rises[rises > released[0]], falls[falls > released[0]]
+    if len(rises) < lead_in + periods or len(falls) < lead_in + periods:
+        raise ValueError(f"the run holds {min(len(rises), len(falls))} strobes, not {lead_in + periods}")
+    rises, falls = rises[lead_in:lead_in + periods], falls[lead_in:lead_in + periods]
+    bits = waveform.sample(time, table["v(bs)"], falls) > threshold
+    volts = waveform.sample(time, table["v(xdut.outp)"] - table["v(xdut.outn)"], rises)
+    return bits, volts
+
+
 def figures(table, temp_c, threshold, lead_in=LEAD_IN, periods=PERIODS):
     """Bitstream mean over the periods that follow a lead-in, its analytic value, supply current and peak swing."""
     time = table["time"]

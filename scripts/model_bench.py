@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-import accuracy_check
 import analytic
 import charge_post
 import conversion_post
@@ -251,7 +250,7 @@ def transistor_mean(setting, folder, cpu):
     model_decks.run_ngspice(deck, cpu=cpu)
     table = waveform.read_table(folder / "conversion.txt", conversion_post.COLUMNS)
     found = conversion_post.figures(table, setting["temp"], setting["vdd"] / 2)
-    bits, volts = accuracy_check.strobe_values(table, setting["vdd"] / 2, lead_in=LEAD_IN, periods=PERIODS)
+    bits, volts = conversion_post.strobe_values(table, setting["vdd"] / 2, lead_in=LEAD_IN, periods=PERIODS)
     if int(np.sum(bits)) != found["ones"]:
         raise RunError(f"{int(np.sum(bits))} ones at the strobes against {found['ones']} in the conversion's count")
     return found["bitstream_mean"], found["ones"], bits, volts
