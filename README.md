@@ -230,15 +230,16 @@ bench on that circuit; see the design failures).
   the run took 219 CPU seconds on one core, beside other runs.
 - `make datasheet` rebuilds the datasheet's tables and plots (doc/datasheet.md) from the last `make test` and `make
   model-records`.
-- The whole of `.ci/run` on a clean clone of commit 8bdcf23 took 203.1 CPU minutes (user and system time from
-  /usr/bin/time) and 36.3 minutes of wall time on 8 cores, with an empty HOME, against the 100 CPU minutes of the
-  plan. By bench, from the CPU time of each bench's processes sampled every 2 s while it ran: conversion 90.0
-  minutes (nine runs of 549 to 695 s), model 61.8 (four corners, each with its transistor conversion of 675 to
-  725 s), charge 27.4 (fourteen runs of 107 to 129 s), noise 5.9, wake 5.3, edges 2.0, stability 1.5, heater 0.4,
-  lag and drive under 0.2 each; the faults check's copies are counted under their benches. The rest, about 8
-  minutes, is the build, pytest, the core's configuration, the logic bench and the flow, whose tools ran outside
-  the sampled folder. On a 2-core machine the run would take more than the 120 minutes that CI allows;
-  signoff/pending lists it.
+- The whole of `.ci/run` on a clean clone of commit b8632d5, with the lock beside it and an empty HOME, took
+  237.8 CPU minutes (user and system time from /usr/bin/time) and 37.5 minutes of wall time on 8 cores, against
+  the 100 CPU minutes of the plan; the run on commit 8bdcf23, whose figures fill the tables above, took 203.1 and
+  36.3. By bench in the run of b8632d5, from the CPU time of each bench's processes sampled every 2 s while it
+  ran: conversion 125.2 minutes (nine runs of 705 to 919 s), model 63.1 (four corners, each with its transistor
+  conversion of 671 to 724 s), charge 27.0 (fourteen runs of 104 to 139 s), noise 6.0, wake 5.4, edges 1.8,
+  stability 1.8, lag 0.4, heater 0.4 and drive under 0.1; the faults check's copies are counted under their
+  benches. The rest, about 7 minutes, is the build, pytest, the core's configuration, the logic bench and the
+  flow, whose tools ran outside the sampled folder. On a 2-core machine the run would take more than the 120
+  minutes that CI allows; signoff/pending lists it.
 
 ## Core layout
 
@@ -339,8 +340,8 @@ make datasheet      # the datasheet's tables and plots from the last make test a
 ```
 
 `make sim` prints `bitstream_mean`, `analytic_mean` and `mean_error` among the figures of the conversion bench. It
-took 588 CPU seconds at tt in the CI run of commit 8bdcf23 and 603 to 1045 in three runs of `make accuracy` (see
-Runs outside CI), against the 14 CPU minutes that the architecture's section "Amendment after the specification
+took 588 and 852 CPU seconds at tt in the CI runs of commits 8bdcf23 and b8632d5, and 603 to 1045 in three runs
+of `make accuracy` (see Runs outside CI), against the 14 CPU minutes that the architecture's section "Amendment after the specification
 was built" sets and the 5 of its budget table (see the pending list). `make test` runs every bench at every
 corner. `make headroom`, `make crossed`, `make accuracy`, `make readout-law` and `make charge-precision` are not
 part of CI; their results are recorded in doc/ and under Runs outside CI above.
