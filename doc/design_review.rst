@@ -452,7 +452,8 @@ blocks belong to a later step and stand in ``signoff/pending`` (rows ending in `
      - One conversion took about 20 CPU minutes, with 37 time points a cycle in the bench alone.
      - serious
      - As B1. Clocks with fewer breakpoints lost edges or left Icarus behind ngspice, and a looser chgtol let
-       the comparator miss a decision (design failures). A conversion at tt took 588 CPU seconds in the CI run
-       of commit 8bdcf23 and 603 to 1045 in three runs of ``make accuracy``, against 14 CPU minutes.
+       the comparator miss a decision (design failures). A conversion at tt took 588 and 852 CPU seconds in the
+       CI runs of commits 8bdcf23 and b8632d5 and 603 to 1045 in three runs of ``make accuracy``, against 14
+       CPU minutes.
      - Row drive_edge (bench drive); ``make accuracy`` (same decisions as a run at reltol 1e-4 and chgtol
        1e-13); ``conversion_cpu_time`` in ``signoff/pending``.
