@@ -306,8 +306,8 @@ Review of the amendment after the specification was built
 ----------------------------------------------------------
 
 The amendment after the specification was built added an accuracy budget, the drawn blocks and a cheaper
-conversion. Findings B1 to B7 come from one reader of that amendment, and the items N1 to N14 from runs made on
-the built project before this work. The table gives the fix and the run or test that covers each. The drawn
+conversion. Findings B1 to B7 come from one reader of that amendment, and the items N1 to N15 from runs made on
+the built project. The table gives the fix and the run or test that covers each. The drawn
 blocks belong to a later step and stand in ``signoff/pending`` (rows ending in ``_drawn``).
 
 .. list-table::
@@ -457,3 +457,9 @@ blocks belong to a later step and stand in ``signoff/pending`` (rows ending in `
        CPU minutes.
      - Row drive_edge (bench drive); ``make accuracy`` (same decisions as a run at reltol 1e-4 and chgtol
        1e-13); ``conversion_cpu_time`` in ``signoff/pending``.
+   * - N15
+     - The datasheet named no resistance for the heater's loop, though the heater-power figures hold with the
+       heater bench's 1.05 Ohm.
+     - moderate
+     - The datasheet's operating conditions limit the loop to 1.05 Ohm, divided as in the heater bench.
+     - Row heater_power (bench heater).

@@ -51,7 +51,7 @@ signoff/tdsense.toml BENCH --corner CORNER`, with `--samples 5` for the mismatch
 | Integrator CMFB phase margin, -40, 25 and 125 C | at least 45 deg | 102.8 to 105.7 | 105.6 to 106.3 | 105.6 to 106.3 | 97.9 to 99.3 | stability |
 | Transconductor CMFB phase margin, -40, 25 and 125 C | at least 45 deg | 108.5 to 111.2 | 103.0 to 112.0 | 103.0 to 112.0 | 106.3 to 108.6 | stability |
 | Integrator DC gain, -40, 25 and 125 C (own) | at least 80 dB | 90.8 to 97.9 | 89.7 to 96.4 | 89.7 to 96.4 | 90.9 to 99.1 | stability |
-| Heater power, share of V^2/2R | at least 95% | 97.1 | 97.0 | 96.2 | 97.2 | heater |
+| Heater power, share of V^2/2R, with 1.05 Ohm in the heater's loop | at least 95% | 97.1 | 97.0 | 96.2 | 97.2 | heater |
 | Wake-up to a settled bias and a released, settled integrator, the later of two wakes | at most 20 us | 17.39 | 17.39 | 17.39 | 17.39 | wake |
 | Power-down current, vdd and vddh, with the reference's current | at most 10 uA at ff_hot | 0.0359 uA | 0.00217 uA | 0.710 uA | 5.06 uA | wake |
 | CMFB outputs, move after int_rst falls (own) | at most 20 mV | 0.25 mV | 0.14 mV | 0.12 mV | 0.40 mV | wake |

@@ -44,6 +44,7 @@ low.
 | iref | 10 uA at 300 K, PTAT |
 | Controller clock (clk) | 3.68 MHz, 32 slots of a heater period |
 | Heater | 288 Ohm, between hout and vssh |
+| Heater loop resistance (vddh path, vssh path and both heater leads) | at most 1.05 Ohm |
 
 The macro is signed off at four corners (tt, ss_cold, ss_hot and ff_hot, as defined in the specification's
 corner list) and was also run at nine crossings of process, supply, temperature and passives, which are
@@ -57,7 +58,9 @@ geometry and material (see Reading the temperature).
 ## Electrical characteristics
 
 The reference that feeds iref must keep its current up to the pin voltage below, which is highest at ss_cold.
-The heater current flows from vddh through hout and the heater to vssh, so size the heater's supply path for it.
+The heater current flows from vddh through hout and the heater to vssh. The heater-power figures hold with at
+most 1.05 Ohm in that loop (0.35 Ohm on vddh, 0.1 Ohm on vssh and 0.3 Ohm on each heater lead, as in the heater
+bench), and V in V^2/2R is vddh at its source.
 The thermopile sees the capacitance of etfp and etfn, which sets the readout's extra phase lag. bs is valid from
 the delay below after cmp_clk rises until the next rising edge of cmp_clk, so the controller reads it one slot
 later, on the edge that starts slot 5.
